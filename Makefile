@@ -1,0 +1,40 @@
+# Alconvey build, benches and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
+NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice
+
+.PHONY: all netlist tt test signoff check clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and parallel runs share undo files unless told not to
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
+	  --tcl 'set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/cells/ccii_mode.spice: cells/ccii_mode.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+tt: netlist
+	signoff sim signoff/alconvey.toml func --corner tt
+
+test: netlist
+	python3 -m pytest -q tests
+
+# every configuration in signoff/, one after the other
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: netlist
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,109 @@
+Design review of the plan
+=========================
+
+The plan was reviewed before any design work, by reading and hand analysis
+against the kit's model files. The table keeps each finding with its failing
+case, its severity, what was done, and the run that covers it. A second
+reading of the plan later added cases R1 to R5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Z_X and phase margin budgeted with the compensation capacitor alone.
+       The error current charges all of C_AB (both Miller capacitors, the
+       gates of Mo1, Mo2 and the Z copies), which gave 16 to 26 ohm at tt.
+     - critical
+     - Z_X bought with the follower's gm (Mi, Mf at about 10 mS), C_AB
+       counted in full, nulling resistors on both Miller capacitors.
+       Schematic at tt: 11.8 ohm.
+     - rows zx, phase_margin, bandwidth
+   * - F2
+     - Mi runs at V_A - V_S while the diode Mf runs at its V_GS, so the pair's
+       V_DS differ by -0.34 to +0.76 V over corners, which makes 3 to 15 mV of
+       systematic offset.
+     - critical
+     - Identical cascodes Mic and Mfc on both devices, with a gate bias Vcg
+       made from the tail node through a replica diode and a resistor, so
+       both V_DS are held at about 0.2 V at every Y.
+     - rows offset and offset_systematic (no mismatch), Y at 0.8, 0.95, 1.1 V
+   * - F3
+     - Fixed cascodes cannot hold the Z copies' drains at V_X at ss_cold
+       (27 to 42 uA of error at 0.85 mA).
+     - critical
+     - Each copy drain is regulated to X by a small amplifier that drives
+       its folding-mirror gate (ccii_zmirror).
+     - rows zcopy at both ends of Y and Z, function
+   * - F4
+     - The LVT pfet copy pair Mo1:Mm1 matches three times worse than planned
+       (10.89 mV um).
+     - critical
+     - Mo1 and Mm1 sized from the kit's coefficient for about 5 uA of sigma
+       at 0.85 mA (288 um2 each); their gate capacitance is in C_AB.
+     - rows zcopy (30 samples), zx
+   * - F5
+     - Plain mirrors for Mb1, Mb7 and Mb2 at unequal drain voltages put about
+       17 uA of error straight into Z at I_X = 0.
+     - major
+     - Mb1 and Mb7 cascoded from one pfet rail, in one array of equal
+       fingers; Mb2 and the B sink Mb3 are fingers of one long nfet rail.
+     - row zcopy at I_X = 0 with mismatch
+   * - F6
+     - A Monticelli class-AB stage with two-diode stacks on both sides does
+       not fit 1.62 V at ss, -40 C.
+     - critical
+     - The nfet side of the floating pair sets the quiescent current (two
+       nfet diodes and one source fit). The pfet side is a smaller helper
+       whose bias stack may drop out at ss_cold; it then still lifts B when
+       X sinks current.
+     - project row iq_output_stage (within 30% of tt), rows zx and
+       phase_margin at ss_cold
+   * - F7
+     - An nfet or a standard pfet switch at VTREF is off at ss_cold.
+     - major
+     - Transmission gate with a wide LVT pfet whose well is switched to
+       VTREF when closed. Switch alone: 26 ohm at tt, 41 to 43 ohm at ss_cold.
+     - row test_gain (the bench prints ron_ohm)
+   * - F8
+     - Statistical rows had less margin than 30 samples resolve.
+     - major
+     - True sigma budgeted at (limit - systematic)/(3 x 1.26).
+     - rows offset and zcopy
+   * - R1
+     - The loop margin falls when X sinks current, because Mo2 is then
+       driven only through the A-to-B link.
+     - major
+     - The loop bench runs I_X at -0.8, 0 and +0.8 mA and Y at 0.8 and 1.1 V
+       and prints the lowest margin. Cc2 was enlarged to 2.4 pF for the
+       sinking case.
+     - row phase_margin
+   * - R2
+     - No bench showed the stability of the Z-mirror regulation loops.
+     - major
+     - Each regulation loop leaves ccii_zmirror through a port pair that
+       ccii_core shorts, so a Tian probe can be inserted; benches loop_zn and
+       loop_zp.
+     - project rows zmirror_n_margin, zmirror_p_margin
+   * - R3
+     - Mi's headroom is worst at I_X = +0.8 mA at ss_cold, Y = 1.1 V.
+     - major
+     - Checked with func at ss_cold in CI.
+     - row function at ss_cold
+   * - R4
+     - Z_X and bandwidth can be met on the schematic alone.
+     - major
+     - Not built yet: once ccii_core is drawn, zx and bw run on the
+       extracted core at every corner, in its own analog configuration.
+     - pending list
+   * - R5
+     - With VTREF open or at VSS in normal mode, a well tied to VTREF would
+       forward-bias the switch drain and take about 0.8 mA from X.
+     - major
+     - The switch well is tied to the higher of VDD and VTREF while open.
+     - project row zcopy_vtref_low (VTREF at 0 V)
