@@ -5,11 +5,15 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice
 
-.PHONY: all netlist tt test signoff check clean
+.PHONY: all netlist schematics tt test signoff check clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+# ccii_bias.sch is typed out by its script; the tests check that the two agree
+schematics:
+	python3 cells/ccii_bias_sch.py
 
 # xschem needs a ~/.xschem folder, and parallel runs share undo files unless told not to
 build/cells/%.spice: cells/%.sch

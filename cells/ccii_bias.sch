@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by cells/ccii_bias_sch.py from its device table: edit the script, not this file} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=IREF}
@@ -112,7 +113,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 1480 0 0 1 {name=l62 lab=vbp}
 C {lab_pin.sym} 1520 30 0 0 {name=l63 lab=vbn_source}
 C {lab_pin.sym} 1520 0 0 0 {name=l64 lab=VDD}
-T {20 uA sets the vbn slew tail} 1650 -10 0 0 0.2 0.2 {}
+T {20 uA, its gm settles vbn after the boost} 1650 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 160 0 0 {name=M17 L=0.5 W=160 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 1520 130 0 0 {name=l65 lab=vbn_source}
 C {lab_pin.sym} 1480 160 0 1 {name=l66 lab=vbp}

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met while designing, with its cause and the fix. Figures are
-from ngspice runs of the cell or of the whole conveyor at the corner named.
+from ngspice runs of the cell or of the whole conveyor at the corner named,
+on the schematics.
 
 Follower and output stage
 -------------------------
@@ -26,14 +27,36 @@ Input pair near triode
    With the first 2 um Rq the cascode bias left only 75 mV across Mi and Mf,
    so the pair sat at the triode edge and Z_X at low frequency was 1.5 ohm.
    Rq was lengthened to 7 um (about 0.2 V at 20 uA), which brought the low
-   frequency Z_X to 0.5 ohm and the 10 MHz figure from 11.6 to 10.7 ohm.
+   frequency Z_X to 0.5 ohm.
 
 Loop margin while X sinks current
    At I_X = -0.8 mA the first compensation (two equal 0.8 pF Miller
    capacitors) left 24 deg of margin, because Mo1 is nearly off and the
    signal reaches Mo2 only through the A-to-B link. A larger capacitor at B
-   with 8 um nulling resistors brought the worst case to 46 deg at tt
-   (Y = 0.8 V), while the margin at I_X = 0 stays near 70 deg.
+   (2.4 pF) with 8 um nulling resistors brought the worst case to 54 deg at
+   tt, while the margin at I_X = 0 stays near 70 deg.
+
+Tail current lost at low Y
+   With the tail Mb2 on the plain vbn rail, I_Z + I_X was 75 uA at Y = 0.8 V
+   and 9 uA at Y = 1.1 V (tt, no mismatch). The tail node sits at 0.19 V at
+   Y = 0.8 V against the 0.56 V of the rail's diode, and Mb2 lost 62 uA.
+   That current is taken from Mf, and the difference to Mb7 flows out of X.
+   The tail now mirrors a replica branch (Mbr, Mir, Mb2r) whose input device
+   has its gate on Y, so the replica tail sits at the same V_DS as Mb2, and
+   the replica current comes from the same pfet array as Mb1 and Mb7. The
+   error is now 7.5 to 9 uA over the Y range. The first replica used 20 um
+   fingers against the array's 10 um and left 15 uA; equal fingers fixed it.
+
+Bias ratio mismatch reaches Z
+   With mismatch, I_Z + I_X at I_X = 0 still spreads by about 19 uA (sigma,
+   tt). The balance at X needs I(Mb1) + I(Mb7) to equal the tail plus the B
+   sink, and the small replica devices set that ratio (Mbr and Mb2r have 160
+   and 80 um2). A follower with a mirror load (Mf's drain into a pfet mirror
+   that returns its current to A, XS a gate only) removes the term exactly
+   and brought the nominal error below 1 uA, but the loop lost its margin
+   (-35 to +25 deg at tt over the compensations tried), because X no longer
+   sees the damping of the Mf diode and the gm into A doubles. The diode
+   follower is kept for now, and the zcopy row with mismatch is open.
 
 Test path
 ---------
@@ -51,3 +74,54 @@ Well switches leaking at ff_hot
    At L = 0.35 um the well devices of the test switch drew 1.45 uA from VDD
    into VTREF held at 0 V, and an open VTREF floated to 1.75 V. At L = 1 um
    the current is 19 nA and the open-VTREF leakage 5 nA.
+
+Switch leakage with the supply off
+   With VDD at 0 V and VTREF driven to 0.95 V, the open 320 um LVT switch
+   leaks up to 33 uA at ff_hot, because without a supply its gate cannot rise
+   above VTREF. Series switches would fix it at about twice the on
+   resistance. It is not fixed.
+
+Z mirrors
+---------
+
+Fold cascodes at the triode edge
+   On vbpc, the Z-side pfet cascodes left Mm2 and Mm3 at V_SD = 0.236 V
+   against a V_dsat of 0.228 V at 0.85 mA, and the Z output resistance fell
+   to about 30 kohm (-8 to +15 uA of error at -0.8 mA). A local cascode bias
+   (MB1 to MB3) gives them 0.34 V, and the error is -2 to +5 uA.
+
+Regulation loop margin
+   Growing Mm2 and Mm3 to 800/1.5 um for matching dropped the pfet loop's
+   margin to 52 deg at +0.8 mA. Its Miller capacitor was raised from 1.8 to
+   3.55 pF, which restored 66 deg.
+
+Bias generator
+--------------
+
+Plain mirrors settled too slowly
+   20 to 40 uA cannot slew 30 pF of rail gates by 0.7 V in well under
+   0.5 us within the current budget. Each main rail has a slew boost that
+   compares one rail unit with a trip current and switches off near the
+   final value. It stays off in steady state, in all 30 mismatch samples at
+   tt.
+
+Weak vbp boost at ss cold
+   The first vbp boost was a pfet with its source on vbp, and body effect
+   took its drive near the final value (820 ns at ss_cold). It is now an nfet
+   pull-down driven through an inverter stage.
+
+vbp undershoot
+   The boost turned off late and vbp undershot by about 50 mV, recovering in
+   0.4 us. The trip went from 8 to 5 uA and the vbp diode current from 20 to
+   30 uA.
+
+Rails moving with the supply
+   The nfet unit moved from 10.25 to 10.85 uA over 1.62 to 1.98 V, because
+   the V_DS of the vbp sink and the vbn feeder followed VDD. Every mirror is
+   now cascoded from its own gate, and the unit stays within 9.77 to
+   9.92 uA.
+
+IREF cascode headroom
+   The first IREF cascode left only 0.08 V on an L = 2 um diode, since the
+   LVT threshold at L = 0.5 um is too close. The IREF diode and its copies
+   moved to L = 4 um.
