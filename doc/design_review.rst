@@ -22,7 +22,7 @@ reading of the plan later added cases R1 to R5.
      - critical
      - Z_X bought with the follower's gm (Mi, Mf at about 10 mS), C_AB
        counted in full, nulling resistors on both Miller capacitors.
-       Schematic at tt: 11.8 ohm.
+       Schematic at tt: 12.4 ohm.
      - rows zx, phase_margin, bandwidth
    * - F2
      - Mi runs at V_A - V_S while the diode Mf runs at its V_GS, so the pair's
@@ -38,7 +38,8 @@ reading of the plan later added cases R1 to R5.
        (27 to 42 uA of error at 0.85 mA).
      - critical
      - Each copy drain is regulated to X by a small amplifier that drives
-       its folding-mirror gate (ccii_zmirror).
+       its folding-mirror gate (ccii_zmirror); a Miller capacitor from the
+       copy drain to those gates keeps each regulation loop near 70 deg.
      - rows zcopy at both ends of Y and Z, function
    * - F4
      - The LVT pfet copy pair Mo1:Mm1 matches three times worse than planned
@@ -53,6 +54,11 @@ reading of the plan later added cases R1 to R5.
      - major
      - Mb1 and Mb7 cascoded from one pfet rail, in one array of equal
        fingers; Mb2 and the B sink Mb3 are fingers of one long nfet rail.
+       The plain rail lost 62 uA of tail current at Y = 0.8 V, so the tail
+       now mirrors a replica at the tail's own V_DS, fed from the pfet
+       array (7.5 to 9 uA of error left, no mismatch). With mismatch the
+       error is still about 19 uA sigma, set by the small replica devices,
+       and the row is open.
      - row zcopy at I_X = 0 with mismatch
    * - F6
      - A Monticelli class-AB stage with two-diode stacks on both sides does
@@ -68,7 +74,7 @@ reading of the plan later added cases R1 to R5.
      - An nfet or a standard pfet switch at VTREF is off at ss_cold.
      - major
      - Transmission gate with a wide LVT pfet whose well is switched to
-       VTREF when closed. Switch alone: 26 ohm at tt, 41 to 43 ohm at ss_cold.
+       VTREF when closed. Switch alone: 26.6 ohm at tt, 44.2 ohm at ss_cold.
      - row test_gain (the bench prints ron_ohm)
    * - F8
      - Statistical rows had less margin than 30 samples resolve.
@@ -87,13 +93,17 @@ reading of the plan later added cases R1 to R5.
      - No bench showed the stability of the Z-mirror regulation loops.
      - major
      - Each regulation loop leaves ccii_zmirror through a port pair that
-       ccii_core shorts, so a Tian probe can be inserted; benches loop_zn and
-       loop_zp.
+       ccii_core shorts, so a Tian probe can be inserted. The loop bench
+       measures both regulation loops as well as the conveyor loop.
      - project rows zmirror_n_margin, zmirror_p_margin
    * - R3
      - Mi's headroom is worst at I_X = +0.8 mA at ss_cold, Y = 1.1 V.
      - major
-     - Checked with func at ss_cold in CI.
+     - Simulated there: V_A - V_S = 0.27 V, Mi stays saturated (0.146 V
+       against a V_dsat of 0.067 V) and its cascode Mic sits at the triode
+       edge (0.123 V against 0.137 V). The whole circuit still meets the
+       function rows at ss_cold. The cascode bias is to be revisited with
+       the corners.
      - row function at ss_cold
    * - R4
      - Z_X and bandwidth can be met on the schematic alone.

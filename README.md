@@ -48,7 +48,35 @@ This is the first cut: every block is transistors from the kit, simulated as sch
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (kit devices with junction areas and estimated wire loads, nothing drawn yet), in one sign-off run of 2026-12-24 (`signoff run signoff/alconvey.toml`, verdict SIGNOFF OPEN). Rows with mismatch give the worst of mean ± 3σ over 30 fixed-seed samples at each point. Only the typical corner was designed for. The slow and fast columns are recorded as they came.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 12.4 Ω | 11.1 Ω | 15.9 Ω | met |
+| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 322 MHz | 396 MHz | 254 MHz | met |
+| V_X − V_Y, mismatch, Y 0.8 to 1.1 V (offset) | ±15 mV | −4.9 to 7.2 mV | −6.1 to 6.6 mV | −1.4 to 10.3 mV | met |
+| I_Z + I_X, mismatch (zcopy) | ±50 µA | −68 to 61 µA | −72 to 72 µA | −87 to 40 µA | open |
+| Loop phase margin, worst of I_X ±0.8 mA and 0, Y 0.8 and 1.1 V (loop) | ≥ 45° | 53.6° | 40.0° | 62.5° | open |
+| Start-up settling (startup) | ≤ 2 µs | 0.19 µs | 0.19 µs | 0.23 µs | met |
+| Test-mode gain error (tmgain) | ±2 % | −0.03 % | −0.13 % | −0.03 % | met |
+| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.83 mA | | | met |
+| Whole circuit at 1 MHz, worst \|I_Z + I_X\| (func) | ≤ 50 µA | 33.7 µA | 46.6 µA | 43.1 µA | met |
+| Whole circuit at 1 MHz, worst \|V_X − V_Y\| (func) | ≤ 15 mV | 3.2 mV | 3.3 mV | 6.7 mV | met |
+| Verilog-A model against transistors (model) | ±20 % | | | | not built |
+| Mode logic bench and flow (logic, flow) | 0 failures, slack ≥ 0 | | | | not built |
+| Fifth-order Butterworth F0, stretch (filter) | 1.5 MHz ± 3 % | | | | not built |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Offset without mismatch (offset) | ±4 mV | 0.5 to 1.7 mV | −0.5 to 0.8 mV | 4.0 to 4.7 mV | open |
+| Mo1 quiescent current (iq) | 0.523 mA ± 30 % | 0.523 mA | 0.317 mA | 0.594 mA | open |
+| I_Z + I_X with VTREF at 0 V, no mismatch (zcopy) | ±50 µA | −15.3 to −1.5 µA | −10.2 to 0.8 µA | −39.6 to −14.0 µA | met |
+| nfet-fold regulation loop margin (loop) | ≥ 45° | 75.1° | 37.0° | 74.8° | open |
+| pfet-fold regulation loop margin (loop) | ≥ 45° | 80.0° | 77.5° | 78.2° | met |
+
+The test switch on-resistance printed by tmgain is 26.6 Ω at tt, 44.2 Ω at ss_cold and 19.0 Ω at ff_hot (limit 50 Ω at ss_cold). Every open row is listed in `signoff/pending` with its reason, together with the parts that are not built yet.
 
 ## Tools
 
