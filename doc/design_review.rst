@@ -1,10 +1,10 @@
-Design review of the plan
-=========================
+Design review of the architecture
+=================================
 
-The plan was reviewed before any design work, by reading and hand analysis
+The architecture was reviewed before any design work, by reading and hand analysis
 against the kit's model files. The table keeps each finding with its failing
 case, its severity, what was done, and the run that covers it. A second
-reading of the plan later added cases R1 to R5.
+reading of the architecture later added cases R1 to R5.
 
 .. list-table::
    :header-rows: 1

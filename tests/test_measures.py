@@ -249,3 +249,32 @@ def test_gain_error_and_switch_resistance(tmp_path, ron_x, ron_z):
     assert figures["gain_test"] == pytest.approx(0.98 * 1.01, rel=1e-4)
     assert figures["gain_err_pct"] == pytest.approx(1.0, abs=0.01)
     assert figures["ron_ohm"] == pytest.approx(45, rel=1e-4)
+
+
+# iq: supply current and the output-stage device current at the end of the run
+
+IQ_STANDIN = """
+.model nsimple nmos level=1 vto=0.4 kp=200u
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
+Msky130_fd_pr__pfet_01v8_lvt d g s b nsimple w=10u l=1u
+.ends
+.subckt ccii_output VDD VSS
+Iset VDD dmo 0.5m
+Xmo1 dmo dmo VSS VSS sky130_fd_pr__pfet_01v8_lvt
+.ends
+.subckt ccii_core VDD VSS
+Xoutput VDD VSS ccii_output
+.ends
+.subckt alconvey VDD VSS
+Xcore VDD VSS ccii_core
+Rload VDD VSS 1k
+.ends
+Vdd VDD 0 pwl(0 0 0.5u 1.8)
+Xdut VDD 0 alconvey
+"""
+
+
+def test_supply_and_output_stage_current(tmp_path):
+    figures, log = run("iq", IQ_STANDIN, tmp_path)
+    assert figures["idd_ma"] == pytest.approx(1.8 + 0.5, rel=0.002), log
+    assert figures["iq_out_ma"] == pytest.approx(0.5, rel=0.002)

@@ -91,4 +91,4 @@ The project needs the sign-off command `signoff` (installed on the design machin
 
     signoff sim signoff/alconvey.toml zx --corner tt
 
-The locked limits are in `signoff/alconvey.limits.toml`, an unchanged copy that `signoff/alconvey.toml` includes. The benches are plain ngspice decks in `benches/`. The design review of the plan is in `doc/design_review.rst`, and the failures met while designing, with their causes and fixes, are in `doc/design_notes.rst`.
+The locked limits are in `signoff/alconvey.limits.toml`, an unchanged copy that `signoff/alconvey.toml` includes. The benches are plain ngspice decks in `benches/`. The design review of the architecture is in `doc/design_review.rst`, and the failures met while designing, with their causes and fixes, are in `doc/design_notes.rst`.
