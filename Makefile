@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice
 
-.PHONY: all netlist schematics tt test signoff check clean
+.PHONY: all netlist schematics tt test signoff check mismatch clean
 
 all: netlist
 
@@ -39,6 +39,12 @@ signoff: netlist
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
+
+# 300 mismatch samples of the statistical rows at tt, outside CI; the log is kept in doc/
+mismatch: netlist
+	@mkdir -p build
+	{ for bench in offset zcopy; do signoff sim signoff/alconvey.toml $$bench --corner tt --samples 300; done; } \
+	  2>&1 | tee build/mismatch_tt.log
 
 clean:
 	rm -rf build

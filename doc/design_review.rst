@@ -80,7 +80,8 @@ reading of the architecture later added cases R1 to R5.
      - Statistical rows had less margin than 30 samples resolve.
      - major
      - True sigma budgeted at (limit - systematic)/(3 x 1.26).
-     - rows offset and zcopy
+     - rows offset and zcopy; ``make mismatch`` (300 samples at tt, in the
+       recorded runs): offset sigma 1.63 mV, Z error sigma 17 uA
    * - R1
      - The loop margin falls when X sinks current, because Mo2 is then
        driven only through the A-to-B link.

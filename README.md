@@ -94,7 +94,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
     make tt       # netlists, then the whole-circuit bench at the typical corner, with its figures
     make check    # netlists, the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command that CI runs (`.ci/run`). A single bench at one corner, while designing:
+`make check` is the test command that CI runs (`.ci/run`). `make mismatch` runs the statistical rows at tt with 300 samples (8 minutes), and its results are kept in `doc/records.rst`. A single bench at one corner, while designing:
 
     signoff sim signoff/alconvey.toml zx --corner tt
 
