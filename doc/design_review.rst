@@ -100,12 +100,12 @@ reading of the architecture later added cases R1 to R5.
    * - R3
      - Mi's headroom is worst at I_X = +0.8 mA at ss_cold, Y = 1.1 V.
      - major
-     - Simulated there: V_A - V_S = 0.27 V, Mi stays saturated (0.146 V
-       against a V_dsat of 0.067 V) and its cascode Mic sits at the triode
-       edge (0.123 V against 0.137 V). The whole circuit still meets the
-       function rows at ss_cold. The cascode bias is to be revisited with
-       the corners.
-     - row function at ss_cold
+     - Simulated there (zcopy bench, no mismatch): Mi stays saturated, but
+       its cascode Mic is 31 mV short of its V_dsat (161 mV to spare at tt).
+       The whole circuit still meets the function rows at ss_cold. The case
+       is kept as a row of its own; the cascode bias is to be revisited
+       with the corners.
+     - project row cascode_headroom, row function at ss_cold
    * - R4
      - Z_X and bandwidth can be met on the schematic alone.
      - major

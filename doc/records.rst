@@ -34,6 +34,6 @@ mismatch samples (``signoff sim ... --samples 300``) on the schematics. Run of
      - missed
 
 The offset sigma is within the 2.9 mV budget. The Z error sigma is about
-twice its 9 uA budget, and the spread is the same at every I_X, so it comes
-from the balance of the follower's bias sources at X rather than from the Z
-mirrors.
+twice its 9 uA budget, and the spread is nearly the same at every I_X, so most
+of it comes from the balance of the follower's bias sources at X rather than
+from the Z mirrors.

@@ -141,6 +141,27 @@ Iz Z 0 -7u
 .ends
 """
 
+# the cascode probe of zcopy: a level-1 nfet with V_GS - V_T = 0.2 V and V_DS = 0.5 V
+CASCODE = """
+.model nsimple nmos level=1 vto=0.4 kp=200u
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
+Msky130_fd_pr__nfet_01v8_lvt d g s b nsimple w=10u l=1u
+.ends
+.subckt ccii_follower A
+Vdi Di 0 0.3
+Vg g 0 0.9
+Xmic A g Di 0 sky130_fd_pr__nfet_01v8_lvt
+.ends
+.subckt ccii_core
+Va A 0 0.8
+Xfollower A ccii_follower
+.ends
+.subckt standin
+Xcore ccii_core
+.ends
+Xdut standin
+"""
+
 
 def test_offset_sign(tmp_path):
     netlist = CONVEYOR + "Vsig Y 0 0.95\nXc Y X Z conveyor\nRzl Z 0 1k\n"
@@ -150,9 +171,10 @@ def test_offset_sign(tmp_path):
 
 @pytest.mark.parametrize("ix", [-0.8e-3, 0.8e-3])
 def test_zcopy_error_sign(tmp_path, ix):
-    netlist = CONVEYOR + f"Vsig Y 0 0.95\nXc Y X Z conveyor\nVix X xi 0\nIx xi 0 {ix}\nVz Z 0 0.9\n"
+    netlist = CONVEYOR + CASCODE + f"Vsig Y 0 0.95\nXc Y X Z conveyor\nVix X xi 0\nIx xi 0 {ix}\nVz Z 0 0.9\n"
     figures, log = run("zcopy", netlist, tmp_path)
     assert figures["ierr_ua"] == pytest.approx(7.0, abs=1e-3), log
+    assert figures["mic_margin_mv"] == pytest.approx(500 - 200, abs=1), log
 
 
 # func: known follower and copy errors at 1 MHz

@@ -73,7 +73,7 @@ Every figure below comes from the schematics (kit devices with junction areas an
 | Mode logic bench and flow (logic, flow) | 0 failures, slack ≥ 0 | | | | not built |
 | Fifth-order Butterworth F0, stretch (filter) | 1.5 MHz ± 3 % | | | | not built |
 
-The project's own rows, from the same run:
+The project's own rows, from the same run (the cascode headroom row from `signoff sim` runs of the zcopy bench at each corner, with the same netlists):
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -82,6 +82,7 @@ The project's own rows, from the same run:
 | I_Z + I_X with VTREF at 0 V, no mismatch (zcopy) | ±50 µA | −15.3 to −1.5 µA | −10.2 to 0.8 µA | −39.6 to −14.0 µA | met |
 | nfet-fold regulation loop margin (loop) | ≥ 45° | 75.1° | 37.0° | 74.8° | open |
 | pfet-fold regulation loop margin (loop) | ≥ 45° | 80.0° | 77.5° | 78.2° | met |
+| Mic cascode V_DS above V_dsat at Y = 1.1 V, I_X = +0.8 mA (zcopy) | ≥ 0 mV | 161 mV | −31.5 mV | 405 mV | open |
 
 The test switch on-resistance printed by tmgain is 26.6 Ω at tt, 44.2 Ω at ss_cold and 19.0 Ω at ff_hot (limit 50 Ω at ss_cold). Every open row is listed in `signoff/pending` with its reason, together with the parts that are not built yet.
 
