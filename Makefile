@@ -40,11 +40,13 @@ signoff: netlist
 
 check: test signoff
 
-# 300 mismatch samples of the statistical rows at tt, outside CI; the log is kept in doc/
+# 300 mismatch samples of the statistical rows at tt, outside CI; its figures are recorded in doc/records.rst
 mismatch: netlist
 	@mkdir -p build
-	{ for bench in offset zcopy; do signoff sim signoff/alconvey.toml $$bench --corner tt --samples 300; done; } \
-	  2>&1 | tee build/mismatch_tt.log
+	@set -e; for bench in offset zcopy; do \
+	  signoff sim signoff/alconvey.toml $$bench --corner tt --samples 300 >build/mismatch_$$bench.log 2>&1 \
+	    || { cat build/mismatch_$$bench.log; exit 1; }; \
+	  cat build/mismatch_$$bench.log; done
 
 clean:
 	rm -rf build
