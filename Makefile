@@ -3,17 +3,14 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
-NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice
+CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
+NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist schematics tt test signoff check mismatch clean
+.PHONY: all netlist tt test signoff check mismatch clean
 
 all: netlist
 
 netlist: $(NETLISTS)
-
-# ccii_bias.sch is typed out by its script; the tests check that the two agree
-schematics:
-	python3 cells/ccii_bias_sch.py
 
 # xschem needs a ~/.xschem folder, and parallel runs share undo files unless told not to
 build/cells/%.spice: cells/%.sch
@@ -21,6 +18,11 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
 	  --tcl 'set undo_type memory' -o $(@D) $< >$(@D)/$*.log 2>&1
 	@test -s $@ || { cat $(@D)/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# the drawn block's schematic: ccii_core with its three leaves, without their wire loads
+build/cells/ccii_core.spice: cells/ccii_core.spice $(CORE_LEAVES:%=build/cells/%.spice)
+	@mkdir -p $(@D)
+	cat $^ | grep -v '^Cw' >$@
 
 build/cells/ccii_mode.spice: cells/ccii_mode.spice
 	@mkdir -p $(@D)

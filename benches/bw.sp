@@ -1,5 +1,4 @@
 Alconvey bw: Y to X bandwidth into 3 pF and 1 kohm
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 
 * supplies and references

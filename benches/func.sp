@@ -1,5 +1,4 @@
 Alconvey func: whole circuit at 1 MHz, third cycle
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 
 * supplies and references

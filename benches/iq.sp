@@ -1,5 +1,4 @@
 Alconvey iq: quiescent supply current, normal mode, X open
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 
 * supplies and references

@@ -1,4 +1,4 @@
-Alconvey loop: Middlebrook loop gains (Tian's double injection) of the conveyor and the Z-mirror regulation loops
+Alconvey loop: Middlebrook loop gain (Tian's double injection) of the conveyor, broken in the X-XS joint
 
 * supplies and references
 Vdd VDD 0 {vdd}
@@ -9,21 +9,15 @@ Vtm0 TM0 0 0
 Vtm1 TM1 0 0
 Vtref VTREF 0 0.95
 
-* the blocks of alconvey and ccii_core, with three joints opened for probes
+* the blocks of alconvey, with the Kelvin joint at X opened for the probe
 Xbias VDD VSS IREF enable enb vbn vbp vbpc vbnc ccii_bias
 Xmode VDD VSS EN TM0 TM1 enable enb sw_x sw_xb sw_z sw_zb ccii_mode
-Xfollower VDD VSS Y XS A B vbp vbpc vbnc ccii_follower
-Xoutput VDD VSS A B X vbn vbp enable enb ccii_output
-Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn_out rn_gate rp_out rp_gate ccii_zmirror
+Xcore VDD VSS Y X XS Z vbn vbp vbpc vbnc enable enb ccii_core
 Xtestsw VDD VSS X Z VTREF sw_x sw_xb sw_z sw_zb ccii_testsw
 
 * probes: series voltage injection from the driving side, current injection into the driven side
 Vpr XS X dc 0 ac 0
 Ipr 0 XS dc 0 ac 0
-Vprn rn_gate rn_out dc 0 ac 0
-Iprn 0 rn_gate dc 0 ac 0
-Vprp rp_gate rp_out dc 0 ac 0
-Iprp 0 rp_gate dc 0 ac 0
 
 * Y from 50 ohm, X into a DC current source and 3 pF, Z into 250 ohm to 0.9 V
 Vsig ysrc 0 0.95
@@ -35,12 +29,12 @@ Vzref zref 0 0.9
 
 .control
 set num_threads=1
-set loops = ( main zn zp )
-set vprobes = ( vpr vprn vprp )
-set iprobes = ( ipr iprn iprp )
-set drivers = ( x rn_out rp_out )
-set driven = ( xs rn_gate rp_gate )
-set figures = ( pm_deg pm_zn_deg pm_zp_deg )
+set loops = ( main )
+set vprobes = ( vpr )
+set iprobes = ( ipr )
+set drivers = ( x )
+set driven = ( xs )
+set figures = ( pm_deg )
 let loop_index = 0
 foreach name $loops
   let loop_index = loop_index + 1

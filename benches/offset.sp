@@ -1,5 +1,4 @@
 Alconvey offset: V_X - V_Y at I_X = 0
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 
 * supplies and references

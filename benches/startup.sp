@@ -1,5 +1,4 @@
 Alconvey startup: supply ramp with EN high, then EN low and high again
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 
 * supply ramps in 1 us; EN follows the supply, drops at 6 us and returns at 8 us

@@ -1,5 +1,4 @@
 Alconvey tmgain: test-mode gain reading against the normal-mode current gain
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 
 * supplies and references

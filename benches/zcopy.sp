@@ -1,5 +1,4 @@
 Alconvey zcopy: I_Z + I_X in DC
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 .param vtref=0.95
 

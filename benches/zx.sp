@@ -1,5 +1,4 @@
 Alconvey zx: X impedance, AC current into X
-.include cells/ccii_core.spice
 .include cells/alconvey.spice
 
 * supplies and references

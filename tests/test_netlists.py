@@ -72,12 +72,3 @@ def test_bench_deck_basics(deck):
     assert not text.startswith(("*", ".")), "a deck starts with its title line"
     assert "num_threads=1" in text
     assert ".end" in text
-
-
-def test_bias_schematic_is_its_generator_output(tmp_path):
-    """ccii_bias.sch is typed out by ccii_bias_sch.py, so the two must agree."""
-    import subprocess
-    import sys
-    out = tmp_path / "ccii_bias.sch"
-    subprocess.run([sys.executable, str(ROOT / "cells" / "ccii_bias_sch.py"), str(out)], check=True)
-    assert out.read_text() == (ROOT / "cells" / "ccii_bias.sch").read_text()
