@@ -86,17 +86,20 @@ C {lab_pin.sym} 0 680 0 0 {name=l43 lab=A1}
 C {lab_pin.sym} -20 650 0 0 {name=l44 lab=VSS}
 T {nulling resistor, about 1/gmo} 20 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cc1 W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l45 lab=X}
-C {lab_pin.sym} 0 830 0 0 {name=l46 lab=A1}
+C {lab_pin.sym} 0 770 0 0 {name=l45 lab=A1}
+C {lab_pin.sym} 0 830 0 0 {name=l46 lab=X}
 T {about 1.2 pF Miller at A} 20 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 650 0 0 {name=Rz2 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 620 0 0 {name=l47 lab=B}
 C {lab_pin.sym} 400 680 0 0 {name=l48 lab=B1}
 C {lab_pin.sym} 380 650 0 0 {name=l49 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=Cc2 W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l50 lab=X}
-C {lab_pin.sym} 400 830 0 0 {name=l51 lab=B1}
-T {about 2.4 pF at B, sized for the sinking margin} 420 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=Cc2a W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=l50 lab=B1}
+C {lab_pin.sym} 400 830 0 0 {name=l51 lab=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 800 0 0 {name=Cc2b W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 520 770 0 0 {name=l50b lab=B1}
+C {lab_pin.sym} 520 830 0 0 {name=l51b lab=X}
+T {about 2.4 pF at B in two drawable units, sized for the sinking margin} 420 880 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 650 0 0 {name=Mca L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 620 0 0 {name=l52 lab=VDD}

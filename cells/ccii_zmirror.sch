@@ -59,8 +59,8 @@ C {lab_pin.sym} 820 -520 0 0 {name=lc6s lab=out_n}
 C {lab_pin.sym} 820 -550 0 0 {name=lc6b lab=VSS}
 T {matches Mc5, Z down to 0.7 V} 860 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=Cn W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 -180 0 0 {name=lcn0 lab=sense_p}
-C {lab_pin.sym} 400 -120 0 0 {name=lcn1 lab=rn_gate}
+C {lab_pin.sym} 400 -180 0 0 {name=lcn0 lab=rn_gate}
+C {lab_pin.sym} 400 -120 0 0 {name=lcn1 lab=sense_p}
 T {Miller pole splitting, the fold acts as a diode above the loop crossover} 440 -170 0 0 0.2 0.2 {}
 
 T {pfet fold, sources the Mm4 copy into Z} 1200 -660 0 0 0.3 0.3 {}
@@ -88,10 +88,13 @@ C {lab_pin.sym} 1580 -350 0 0 {name=lc3g lab=pc_bias}
 C {lab_pin.sym} 1620 -320 0 0 {name=lc3d lab=Z}
 C {lab_pin.sym} 1620 -350 0 0 {name=lc3b lab=VDD}
 T {matches Mc2, Z up to 1.1 V} 1660 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -150 0 0 {name=Cp W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 -180 0 0 {name=lcp0 lab=sense_n}
-C {lab_pin.sym} 1200 -120 0 0 {name=lcp1 lab=rp_gate}
-T {Miller pole splitting, larger than Cn for the 20 pF fold gates at 50 uA} 1240 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -150 0 0 {name=Cpa W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 -180 0 0 {name=lcp0 lab=rp_gate}
+C {lab_pin.sym} 1200 -120 0 0 {name=lcp1 lab=sense_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -150 0 0 {name=Cpb W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1320 -180 0 0 {name=lcp0b lab=rp_gate}
+C {lab_pin.sym} 1320 -120 0 0 {name=lcp1b lab=sense_n}
+T {Miller pole splitting in two drawable units, larger than Cn for the 20 pF fold gates at 50 uA} 1240 -220 0 0 0.2 0.2 {}
 
 T {regulation amplifier, holds sense_p at X} 0 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MRN1 L=2 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
