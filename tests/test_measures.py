@@ -40,7 +40,7 @@ def run(bench, netlist, tmp_path):
     return figures, result.stdout + result.stderr
 
 
-# loop: three independent loops, each T = k vy Z1 Zl / (R2 + Zl)
+# loop and zloop: independent loops, each T = k vy Z1 Zl / (R2 + Zl)
 
 def loop_stage(prefix, driver, driven, k, alpha):
     return f"""
@@ -59,16 +59,12 @@ def loop_netlist(stages):
 Vsig Y 0 0.95
 Ild ildn 0 0
 Rild ildn 0 1k
-Vpr XS X dc 0 ac 0
-Ipr 0 XS dc 0 ac 0
-Vprn rn_gate rn_out dc 0 ac 0
-Iprn 0 rn_gate dc 0 ac 0
-Vprp rp_gate rp_out dc 0 ac 0
-Iprp 0 rp_gate dc 0 ac 0
 """
-    names = {"m": ("X", "XS"), "n": ("rn_out", "rn_gate"), "p": ("rp_out", "rp_gate")}
+    names = {"m": ("X", "XS", "pr"), "n": ("rn_out", "rn_gate", "prn"), "p": ("rp_out", "rp_gate", "prp")}
     for prefix, (k, alpha) in stages.items():
-        text += loop_stage(prefix, *names[prefix], k, alpha)
+        driver, driven, probe = names[prefix]
+        text += f"V{probe} {driven} {driver} dc 0 ac 0\nI{probe} 0 {driven} dc 0 ac 0\n"
+        text += loop_stage(prefix, driver, driven, k, alpha)
     return text
 
 
@@ -91,21 +87,31 @@ def expected_margin(k, alpha):
     return worst
 
 
-def test_loop_margins_and_worst_case_in_both_orders(tmp_path):
-    figures, log = run("loop", loop_netlist({"m": (0.01, 0.5), "n": (0.01, -0.5), "p": (0.02, 0.3)}),
-                       tmp_path)
-    assert figures["pm_deg"] == pytest.approx(expected_margin(0.01, 0.5), abs=0.3), log
-    assert figures["pm_zn_deg"] == pytest.approx(expected_margin(0.01, -0.5), abs=0.3), log
-    assert figures["pm_zp_deg"] == pytest.approx(expected_margin(0.02, 0.3), abs=0.3), log
-    assert figures["pm_deg"] < 45 and figures["pm_zn_deg"] < 45
+@pytest.mark.parametrize("alpha", [0.5, -0.5])
+def test_loop_margin_takes_the_worst_case_in_both_orders(tmp_path, alpha):
+    figures, log = run("loop", loop_netlist({"m": (0.01, alpha)}), tmp_path)
+    assert figures["pm_deg"] == pytest.approx(expected_margin(0.01, alpha), abs=0.3), log
+    assert figures["pm_deg"] < 45
 
 
 def test_loop_without_crossover_gives_no_figure(tmp_path):
-    figures, log = run("loop", loop_netlist({"m": (0.01, 0.5), "n": (1e-8, 0.0), "p": (0.01, 0.5)}),
-                       tmp_path)
+    figures, log = run("loop", loop_netlist({"m": (1e-8, 0.0)}), tmp_path)
+    assert "pm_deg" not in figures
+    assert "only 0 of 6" in log
+
+
+def test_regulation_loop_margins_are_kept_apart(tmp_path):
+    figures, log = run("zloop", loop_netlist({"n": (0.01, -0.5), "p": (0.02, 0.3)}), tmp_path)
+    assert figures["pm_zn_deg"] == pytest.approx(expected_margin(0.01, -0.5), abs=0.3), log
+    assert figures["pm_zp_deg"] == pytest.approx(expected_margin(0.02, 0.3), abs=0.3), log
+    assert abs(figures["pm_zn_deg"] - figures["pm_zp_deg"]) > 5
+
+
+def test_regulation_loop_without_crossover_gives_no_figure(tmp_path):
+    figures, log = run("zloop", loop_netlist({"n": (1e-8, 0.0), "p": (0.01, 0.5)}), tmp_path)
     assert "pm_zn_deg" not in figures
     assert "only 0 of 6" in log
-    assert "pm_deg" in figures and "pm_zp_deg" in figures
+    assert "pm_zp_deg" in figures
 
 
 # bw: a first-order low-pass of 100 MHz
