@@ -5,9 +5,12 @@ Alconvey bw: Y to X bandwidth into 3 pF and 1 kohm
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Iref VDD IREF 20u
-Ven EN 0 {vdd}
-Vtm0 TM0 0 0
-Vtm1 TM1 0 0
+Ven ensrc 0 dc {vdd} pulse(0 {vdd} 0 2n 2n 1 2)
+Ren ensrc EN 1k
+Vtm0 tm0src 0 0
+Rtm0 tm0src TM0 1k
+Vtm1 tm1src 0 0
+Rtm1 tm1src TM1 1k
 Vtref VTREF 0 0.95
 
 * AC at Y from 50 ohm, X into 3 pF and 1 kohm to 0.95 V

@@ -6,8 +6,10 @@ Vdd VDD 0 pwl(0 0 0.5u {vdd})
 Vss VSS 0 0
 Iref VDD IREF pwl(0 0 0.5u 20u)
 Ren EN VDD 1k
-Vtm0 TM0 0 0
-Vtm1 TM1 0 0
+Vtm0 tm0src 0 0
+Rtm0 tm0src TM0 1k
+Vtm1 tm1src 0 0
+Rtm1 tm1src TM1 1k
 Vtref VTREF 0 0.95
 
 * Y at 0.95 V from 50 ohm, X open, Z into 250 ohm to 0.9 V

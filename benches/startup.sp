@@ -7,8 +7,10 @@ Vss VSS 0 0
 Iref VDD IREF pwl(0 0 1u 20u)
 Ven ensrc 0 pwl(0 0 1u {vdd} 6u {vdd} 6.005u 0 8u 0 8.005u {vdd})
 Ren ensrc EN 1k
-Vtm0 TM0 0 0
-Vtm1 TM1 0 0
+Vtm0 tm0src 0 0
+Rtm0 tm0src TM0 1k
+Vtm1 tm1src 0 0
+Rtm1 tm1src TM1 1k
 Vtref VTREF 0 0.95
 
 * Y at 0.95 V from 50 ohm, X into 187 ohm to 0.95 V and 3 pF, Z into 250 ohm to 0.9 V

@@ -6,8 +6,15 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Iref1 VDD IREF1 20u
 Iref2 VDD IREF2 20u
-Ven EN 0 {vdd}
-Vlow TMLOW 0 0
+Ven ensrc 0 dc {vdd} pulse(0 {vdd} 0 2n 2n 1 2)
+Ren ensrc EN 1k
+* mode pins from tester drivers through 1 kohm
+Vlow tmlowsrc 0 0
+Rlow0 tmlowsrc TM0N 1k
+Rlow1 tmlowsrc TM1N 1k
+Vhigh tmhighsrc 0 dc {vdd} pulse(0 {vdd} 0 2n 2n 1 2)
+Rhigh0 tmhighsrc TM0T 1k
+Rhigh1 tmhighsrc TM1T 1k
 Vtref VTREF 0 0.95
 
 * normal mode, external 500 ohm loads to 0.95 V
@@ -17,12 +24,12 @@ Vix1 X1 xl1 0
 Rxl1 xl1 VTREF 500
 Viz1 Z1 zl1 0
 Rzl1 zl1 VTREF 500
-Xnormal VDD VSS Y1 X1 Z1 IREF1 EN TMLOW TMLOW VTREF alconvey
+Xnormal VDD VSS Y1 X1 Z1 IREF1 EN TM0N TM1N VTREF alconvey
 
 * gain-test mode 11, X and Z loaded only by the on-chip loads
 Vsig2 ysrc2 0 0.85
 Rsig2 ysrc2 Y2 50
-Xtest VDD VSS Y2 X2 Z2 IREF2 EN VDD VDD VTREF alconvey
+Xtest VDD VSS Y2 X2 Z2 IREF2 EN TM0T TM1T VTREF alconvey
 
 * switch alone, closed, with 0.4 mA through it in each direction
 Ion_x VTREF sx_pin 0.4m
