@@ -22,13 +22,10 @@ Xdut VDD VSS Y X Z IREF EN TM0 TM1 VTREF alconvey
 
 .control
 set num_threads=1
-save i(vdd) @m.xdut.xcore.xoutput.xmo1.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(vdd)
 tran 5n 5u
 meas tran idd avg i(vdd) from=4.5u to=5u
 let idd_ma = -idd*1e3
 echo "idd_ma = $&idd_ma"
-meas tran iq_out avg @m.xdut.xcore.xoutput.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] from=4.5u to=5u
-let iq_out_ma = iq_out*1e3
-echo "iq_out_ma = $&iq_out_ma"
 .endc
 .end

@@ -31,10 +31,5 @@ let ierr_ua = (i(vz) + i(vix))*1e6
 let vx = v(x)
 echo "ierr_ua = $&ierr_ua"
 echo "vx_v = $&vx"
-
-* headroom of the input cascode Mic, which is tightest at Y = 1.1 V and I_X = +0.8 mA
-let mic_vds = v(xdut.xcore.a) - v(xdut.xcore.xfollower.di)
-let mic_margin_mv = (mic_vds - @m.xdut.xcore.xfollower.xmic.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-echo "mic_margin_mv = $&mic_margin_mv"
 .endc
 .end

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by cells/ccii_bias_sch.py from its device table: edit the script, not this file} -200 -260 0 0 0.4 0.4 {}
+T {Alconvey bias generator: plain mirrors from IREF} -200 -260 0 0 0.4 0.4 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=IREF}

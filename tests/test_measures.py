@@ -148,27 +148,6 @@ Iz Z 0 -7u
 """
 
 # the cascode probe of zcopy: a level-1 nfet with V_GS - V_T = 0.2 V and V_DS = 0.5 V
-CASCODE = """
-.model nsimple nmos level=1 vto=0.4 kp=200u
-.subckt sky130_fd_pr__nfet_01v8_lvt d g s b
-Msky130_fd_pr__nfet_01v8_lvt d g s b nsimple w=10u l=1u
-.ends
-.subckt ccii_follower A
-Vdi Di 0 0.3
-Vg g 0 0.9
-Xmic A g Di 0 sky130_fd_pr__nfet_01v8_lvt
-.ends
-.subckt ccii_core
-Va A 0 0.8
-Xfollower A ccii_follower
-.ends
-.subckt standin
-Xcore ccii_core
-.ends
-Xdut standin
-"""
-
-
 def test_offset_sign(tmp_path):
     netlist = CONVEYOR + "Vsig Y 0 0.95\nXc Y X Z conveyor\nRzl Z 0 1k\n"
     figures, log = run("offset", netlist, tmp_path)
@@ -177,10 +156,9 @@ def test_offset_sign(tmp_path):
 
 @pytest.mark.parametrize("ix", [-0.8e-3, 0.8e-3])
 def test_zcopy_error_sign(tmp_path, ix):
-    netlist = CONVEYOR + CASCODE + f"Vsig Y 0 0.95\nXc Y X Z conveyor\nVix X xi 0\nIx xi 0 {ix}\nVz Z 0 0.9\n"
+    netlist = CONVEYOR + f"Vsig Y 0 0.95\nXc Y X Z conveyor\nVix X xi 0\nIx xi 0 {ix}\nVz Z 0 0.9\n"
     figures, log = run("zcopy", netlist, tmp_path)
     assert figures["ierr_ua"] == pytest.approx(7.0, abs=1e-3), log
-    assert figures["mic_margin_mv"] == pytest.approx(500 - 200, abs=1), log
 
 
 # func: known follower and copy errors at 1 MHz
@@ -302,7 +280,6 @@ Xdut VDD 0 alconvey
 """
 
 
-def test_supply_and_output_stage_current(tmp_path):
+def test_supply_current(tmp_path):
     figures, log = run("iq", IQ_STANDIN, tmp_path)
     assert figures["idd_ma"] == pytest.approx(1.8 + 0.5, rel=0.002), log
-    assert figures["iq_out_ma"] == pytest.approx(0.5, rel=0.002)

@@ -23,7 +23,7 @@ This is the first cut: every block is transistors from the kit, simulated as sch
   X, Z ---[ ccii_testsw: 500 ohm res_high_po, switch to VTREF ]--- VTREF
 ```
 
-`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written except `ccii_bias.sch`, which `cells/ccii_bias_sch.py` types out from its device table (a test checks that the two agree). The mode decoder `ccii_mode` is a hand-written SPICE netlist of sky130_fd_sc_hd cells.
+`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written. The mode decoder `ccii_mode` is a hand-written SPICE netlist of sky130_fd_sc_hd cells.
 
 ## How it works
 
