@@ -15,18 +15,18 @@ C {opin.sym} -200 240 0 0 {name=p7 lab=vbp}
 C {opin.sym} -200 280 0 0 {name=p8 lab=vbpc}
 C {opin.sym} -200 320 0 0 {name=p9 lab=vbnc}
 T {reference} -40 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=4 W=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref_cascode}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=IREF}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {IREF diode, L=4 lifts V_GS so its cascode fits} 150 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M2 L=0.5 W=40 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+T {IREF diode, regular V_T under an LVT cascode, so the cascode fits} 150 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=M2 L=0.5 W=80 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 20 130 0 0 {name=l5 lab=IREF}
 C {lab_pin.sym} -20 160 0 1 {name=l6 lab=IREF}
 C {lab_pin.sym} 20 190 0 0 {name=l7 lab=iref_cascode}
 C {lab_pin.sym} 20 160 0 0 {name=l8 lab=VSS}
-T {wide and short, leaves about 0.17 V of V_DS below} 150 150 0 0 0.2 0.2 {}
+T {wide and short, in weak inversion, leaves V_DS for the diode below} 150 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M3 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 20 290 0 0 {name=l9 lab=IREF}
 C {lab_pin.sym} -20 320 0 1 {name=l10 lab=enb}
@@ -34,13 +34,13 @@ C {lab_pin.sym} 20 350 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 320 0 0 {name=l12 lab=VSS}
 T {minimum switch, sinks IREF while off} 150 310 0 0 0.2 0.2 {}
 T {vbp rail} 460 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M4 L=4 W=15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 L=4 W=15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 520 -30 0 0 {name=l13 lab=vbp_sink}
 C {lab_pin.sym} 480 0 0 1 {name=l14 lab=IREF}
 C {lab_pin.sym} 520 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 520 0 0 0 {name=l16 lab=VSS}
 T {30 uA for vbp, slews and settles 30 pF} 650 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 160 0 0 {name=M5 L=0.5 W=60 nf=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 160 0 0 {name=M5 L=0.5 W=120 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 520 130 0 0 {name=l17 lab=vbp}
 C {lab_pin.sym} 480 160 0 1 {name=l18 lab=IREF}
 C {lab_pin.sym} 520 190 0 0 {name=l19 lab=vbp_sink}
@@ -158,13 +158,13 @@ C {lab_pin.sym} 2020 510 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 2020 480 0 0 {name=l92 lab=VSS}
 T {minimum switch, boost gate to VSS while off} 2150 470 0 0 0.2 0.2 {}
 T {vbpc rail} 2460 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M24 L=4 W=15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=M24 L=4 W=15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2520 -30 0 0 {name=l93 lab=vbpc_sink}
 C {lab_pin.sym} 2480 0 0 1 {name=l94 lab=IREF}
 C {lab_pin.sym} 2520 30 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 2520 0 0 0 {name=l96 lab=VSS}
 T {30 uA charges the 5 pF of vbpc} 2650 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 160 0 0 {name=M25 L=0.5 W=60 nf=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 160 0 0 {name=M25 L=0.5 W=120 nf=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X mult=1}
 C {lab_pin.sym} 2520 130 0 0 {name=l97 lab=vbpc}
 C {lab_pin.sym} 2480 160 0 1 {name=l98 lab=IREF}
 C {lab_pin.sym} 2520 190 0 0 {name=l99 lab=vbpc_sink}

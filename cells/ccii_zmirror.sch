@@ -34,25 +34,25 @@ C {lab_pin.sym} 20 -350 0 0 {name=lm4b lab=VSS}
 T {exact copy of Mo2} 60 -370 0 0 0.2 0.2 {}
 
 T {nfet fold, sinks the Mm1 copy from Z} 400 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -550 0 0 {name=Mc5 L=0.5 W=400 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -550 0 0 {name=Mc5 L=0.5 W=600 nf=30 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -580 0 0 {name=lc5d lab=sense_p}
 C {lab_pin.sym} 380 -550 0 0 {name=lc5g lab=vbnc}
 C {lab_pin.sym} 420 -520 0 0 {name=lc5s lab=fold_n}
 C {lab_pin.sym} 420 -550 0 0 {name=lc5b lab=VSS}
-T {vbnc density at 0.85 mA} 460 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=Mm5 L=1 W=200 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {vbnc density at 1.3 mA, keeps Mm5 saturated at ff_hot} 460 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=Mm5 L=1 W=240 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -380 0 0 {name=lm5d lab=fold_n}
 C {lab_pin.sym} 380 -350 0 0 {name=lm5g lab=rn_gate}
 C {lab_pin.sym} 420 -320 0 0 {name=lm5s lab=VSS}
 C {lab_pin.sym} 420 -350 0 0 {name=lm5b lab=VSS}
-T {3 uA sigma pair at 0.85 mA} 460 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -350 0 0 {name=Mm6 L=1 W=200 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3 uA sigma pair, V_dsat below fold_n at 1.3 mA} 460 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -350 0 0 {name=Mm6 L=1 W=240 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -380 0 0 {name=lm6d lab=out_n}
 C {lab_pin.sym} 780 -350 0 0 {name=lm6g lab=rn_gate}
 C {lab_pin.sym} 820 -320 0 0 {name=lm6s lab=VSS}
 C {lab_pin.sym} 820 -350 0 0 {name=lm6b lab=VSS}
 T {matches Mm5} 860 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -550 0 0 {name=Mc6 L=0.5 W=400 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -550 0 0 {name=Mc6 L=0.5 W=600 nf=30 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -580 0 0 {name=lc6d lab=Z}
 C {lab_pin.sym} 780 -550 0 0 {name=lc6g lab=vbnc}
 C {lab_pin.sym} 820 -520 0 0 {name=lc6s lab=out_n}
