@@ -6,7 +6,7 @@ LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist tt test signoff check mismatch clean
+.PHONY: all netlist tt test signoff check mismatch crossings clean
 
 all: netlist
 
@@ -42,13 +42,28 @@ signoff: netlist
 
 check: test signoff
 
-# 300 mismatch samples of the statistical rows at tt, outside CI; its figures are recorded in doc/records.rst
+# 300 mismatch samples of the statistical rows at every CI corner, outside CI; figures go in doc/records.rst
+MISMATCH_CORNERS := tt ss_cold ff_hot
+
 mismatch: netlist
 	@mkdir -p build
-	@set -e; for bench in offset zcopy; do \
-	  signoff sim signoff/alconvey.toml $$bench --corner tt --samples 300 >build/mismatch_$$bench.log 2>&1 \
-	    || { cat build/mismatch_$$bench.log; exit 1; }; \
-	  cat build/mismatch_$$bench.log; done
+	@set -e; for corner in $(MISMATCH_CORNERS); do for bench in offset zcopy; do \
+	  log=build/mismatch_$${bench}_$$corner.log; \
+	  signoff sim signoff/alconvey.toml $$bench --corner $$corner --samples 300 --out build/mismatch >$$log 2>&1 \
+	    || { cat $$log; exit 1; }; \
+	  grep '^row' $$log; done; done
+
+# the whole circuit's short benches at the crossings of the ranges, outside CI; figures go in doc/records.rst
+CROSSING_CORNERS := ss_hot_low ff_hot_low tt_passives_high tt_passives_low
+CROSSING_BENCHES := zx bw loop offset zcopy startup
+
+crossings: netlist
+	@mkdir -p build
+	@set -e; for corner in $(CROSSING_CORNERS); do \
+	  log=build/crossings_$$corner.log; \
+	  signoff sim crossings/alconvey_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings >$$log 2>&1 \
+	    || { cat $$log; exit 1; }; \
+	  grep '^row' $$log; done
 
 clean:
 	rm -rf build
