@@ -90,6 +90,15 @@ Fold cascodes at the triode edge
    to about 30 kohm (-8 to +15 uA of error at -0.8 mA). A local cascode bias
    (MB1 to MB3) gives them 0.34 V, and the error is -2 to +5 uA.
 
+Fold mirror in triode at ff_hot
+   With X sourcing 0.8 mA, the Z copy Mm1 carries about 1.3 mA, and at ff_hot
+   the nfet fold Mm5/Mm6 (200/1 um) kept 0.21 V of V_DS against a V_dsat of
+   0.243 V, because its cascodes Mc5/Mc6 were sized for 0.85 mA. The Z
+   output conductance rose to 26 uS. The cascodes went to 600/0.5 um and the
+   fold to 240/1 um, which leaves 11 mV in hand there (operating-point bench,
+   schematic). The extra capacitance at sense_p and at the fold gates cost
+   the nfet regulation loop about 7 deg at ss_cold.
+
 Regulation loop margin
    Growing Mm2 and Mm3 to 800/1.5 um for matching dropped the pfet loop's
    margin to 52 deg at +0.8 mA. Its Miller capacitor was raised from 1.8 to
@@ -125,3 +134,12 @@ IREF cascode headroom
    The first IREF cascode left only 0.08 V on an L = 2 um diode, since the
    LVT threshold at L = 0.5 um is too close. The IREF diode and its copies
    moved to L = 4 um.
+
+IREF mirrors in triode
+   The IREF diode M1 and its copies M4 and M24 share their gate with the
+   cascodes above them, so each sits at V_GS(M1) - V_GS(M2). With LVT devices
+   on both levels that was 51 to 65 mV short of V_dsat at every corner. The
+   lower devices are now regular-V_T nfet_01v8 (same size), whose higher
+   threshold opens the gap, and the cascodes are twice as wide, which puts
+   them in weak inversion. The smallest margin of the three is now 42 mV
+   (ff_hot).
