@@ -15,6 +15,8 @@ SKIPPED_CELLS = {"ccii_testsw", "ccii_mode"}
 EXCEPTIONS = {
     ("ccii_output", "xmca"): "power-down clamp, off in normal operation",
     ("ccii_output", "xmcb"): "power-down clamp, off in normal operation",
+    ("ccii_zmirror", "xmzp"): "power-down clamp, off in normal operation",
+    ("ccii_zmirror", "xmzn"): "power-down clamp, off in normal operation",
     ("ccii_zmirror", "xmb1"): "triode on purpose, sets the drain voltage of Mm2 and Mm3",
     ("ccii_bias", "xm3"): "power-down switch",
     ("ccii_bias", "xm8"): "power-down switch",

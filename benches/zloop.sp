@@ -17,7 +17,7 @@ Xbias VDD VSS IREF enable enb vbn vbp vbpc vbnc ccii_bias
 Xmode VDD VSS EN TM0 TM1 enable enb sw_x sw_xb sw_z sw_zb ccii_mode
 Xfollower VDD VSS Y X A B vbp vbpc vbnc ccii_follower
 Xoutput VDD VSS A B X vbn vbp enable enb ccii_output
-Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn_out rn_gate rp_out rp_gate ccii_zmirror
+Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn_out rn_gate rp_out rp_gate enable enb ccii_zmirror
 Xtestsw VDD VSS X Z VTREF sw_x sw_xb sw_z sw_zb ccii_testsw
 
 * probes: series voltage injection from the driving side, current injection into the driven side

@@ -5,5 +5,5 @@
 .subckt ccii_core VDD VSS Y X XS Z vbn vbp vbpc vbnc en enb
 Xfollower VDD VSS Y XS A B vbp vbpc vbnc ccii_follower
 Xoutput VDD VSS A B X vbn vbp en enb ccii_output
-Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn rn rp rp ccii_zmirror
+Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn rn rp rp en enb ccii_zmirror
 .ends ccii_core

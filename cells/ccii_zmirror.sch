@@ -18,6 +18,8 @@ C {opin.sym} -400 -200 0 0 {name=p11 lab=rn_out}
 C {ipin.sym} -400 -160 0 0 {name=p12 lab=rn_gate}
 C {opin.sym} -400 -120 0 0 {name=p13 lab=rp_out}
 C {ipin.sym} -400 -80 0 0 {name=p14 lab=rp_gate}
+C {ipin.sym} -400 -40 0 0 {name=p15 lab=en}
+C {ipin.sym} -400 0 0 0 {name=p16 lab=enb}
 
 T {sense copies} 0 -660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -550 0 0 {name=Mm1 L=1 W=288 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -246,3 +248,16 @@ C {lab_pin.sym} 1900 -20 0 0 {name=lw4m lab=VSS}
 C {capa.sym} 2000 -50 0 0 {name=Cw5 value=5f m=1}
 C {lab_pin.sym} 2000 -80 0 0 {name=lw5p lab=rp_gate}
 C {lab_pin.sym} 2000 -20 0 0 {name=lw5m lab=VSS}
+T {power-down clamps} 1700 560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 650 0 0 {name=Mzp L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 620 0 0 {name=lzp0 lab=VDD}
+C {lab_pin.sym} 1780 650 0 0 {name=lzp1 lab=en}
+C {lab_pin.sym} 1820 680 0 0 {name=lzp2 lab=rp_gate}
+C {lab_pin.sym} 1820 650 0 0 {name=lzp3 lab=VDD}
+T {pfet fold off while disabled, so it starts from VDD} 1860 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 850 0 0 {name=Mzn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1820 820 0 0 {name=lzn0 lab=rn_gate}
+C {lab_pin.sym} 1780 850 0 0 {name=lzn1 lab=enb}
+C {lab_pin.sym} 1820 880 0 0 {name=lzn2 lab=VSS}
+C {lab_pin.sym} 1820 850 0 0 {name=lzn3 lab=VSS}
+T {nfet fold off while disabled} 1860 840 0 0 0.2 0.2 {}

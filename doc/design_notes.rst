@@ -99,6 +99,15 @@ Fold mirror in triode at ff_hot
    schematic). The extra capacitance at sense_p and at the fold gates cost
    the nfet regulation loop about 7 deg at ss_cold.
 
+Z error after enable
+   Once the benches drove EN through a real edge with the supply already up,
+   the whole circuit at ff_hot still had 1.84 mA of Z error 2 us after
+   enable. While disabled, the pfet fold gate rp_gate floated near 0 V, so
+   Mm3 came up fully on, and the 10 uA regulation amplifier needed about
+   2.5 us to slew the 20 pF of fold gates up to 1.45 V. Power-down clamps now
+   hold rp_gate at VDD and rn_gate at VSS, so both folds start off and Z
+   floats while disabled. The error at 2 us is 42.6 uA (func, ff_hot).
+
 Regulation loop margin
    Growing Mm2 and Mm3 to 800/1.5 um for matching dropped the pfet loop's
    margin to 52 deg at +0.8 mA. Its Miller capacitor was raised from 1.8 to
