@@ -6,7 +6,7 @@ LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist tt test signoff check mismatch clean
+.PHONY: all netlist layout tt test signoff check mismatch clean
 
 all: netlist
 
@@ -27,6 +27,17 @@ build/cells/ccii_core.spice: cells/ccii_core.spice $(CORE_LEAVES:%=build/cells/%
 build/cells/ccii_mode.spice: cells/ccii_mode.spice
 	@mkdir -p $(@D)
 	cp $< $@
+
+# ccii_core drawn in Magic from one Tcl script, written flat as GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/ccii_core.gds
+
+build/gds/ccii_core.gds: layout/ccii_core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout.log 2>&1
+	@grep -q "WIRE conflicts: 0" build/layout.log || { grep WIRE build/layout.log; exit 1; }
+	@test -s $@
 
 tt: netlist
 	signoff sim signoff/alconvey.toml func --corner tt

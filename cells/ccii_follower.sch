@@ -111,7 +111,7 @@ C {lab_pin.sym} 580 1200 0 0 {name=l61 lab=vbt}
 C {lab_pin.sym} 620 1230 0 0 {name=l62 lab=VSS}
 C {lab_pin.sym} 620 1200 0 0 {name=l63 lab=VSS}
 T {B sink, I_ab = 15 units, same rail as Mb2} 640 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=Mb3c L=0.5 W=75 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=Mb3c L=0.5 W=75 nf=10 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 970 0 0 {name=l74 lab=B}
 C {lab_pin.sym} 580 1000 0 0 {name=l75 lab=vbnc}
 C {lab_pin.sym} 620 1030 0 0 {name=l76 lab=Bc}

@@ -1,0 +1,999 @@
+# ccii_core layout: follower, output stage and Z mirrors
+
+# Device sizes as in the schematics: type, total W, L, fingers
+array set size {
+    Mb1a  {pfet_01v8_lvt 800  2    80}
+    Mb1b  {pfet_01v8_lvt 800  2    80}
+    Mb7a  {pfet_01v8_lvt 650  2    65}
+    Mb7b  {pfet_01v8_lvt 650  2    65}
+    Mb1c  {pfet_01v8_lvt 800  0.5  80}
+    Mb7c  {pfet_01v8_lvt 650  0.5  65}
+    Mbc   {pfet_01v8_lvt 40   2    4}
+    Mbr   {pfet_01v8_lvt 80   2    8}
+    Mbrc  {pfet_01v8_lvt 40   0.5  4}
+    Mi    {nfet_01v8_lvt 320  0.35 32}
+    Mf    {nfet_01v8_lvt 320  0.35 32}
+    Mic   {nfet_01v8_lvt 80   0.5  8}
+    Mfc   {nfet_01v8_lvt 80   0.5  8}
+    Mcr   {nfet_01v8_lvt 2.5  0.5  1}
+    Mir   {nfet_01v8_lvt 20   0.35 2}
+    Mb2a  {nfet_01v8_lvt 660  2    66}
+    Mb2b  {nfet_01v8_lvt 660  2    66}
+    Mb3   {nfet_01v8_lvt 150  2    15}
+    Mb2r  {nfet_01v8_lvt 40   2    4}
+    Mb3c  {nfet_01v8_lvt 75   0.5  10}
+    Rq    {res_high_po_0p35 0.35 7}
+    Mo1   {pfet_01v8_lvt 288  1    16}
+    Mm1   {pfet_01v8_lvt 288  1    16}
+    Mo2   {nfet_01v8_lvt 108  0.8  9}
+    Mm4   {nfet_01v8_lvt 108  0.8  9}
+    Mn    {nfet_01v8_lvt 20   0.5  2}
+    Mp    {pfet_01v8_lvt 20   0.5  2}
+    Msn   {pfet_01v8_lvt 20   2    2}
+    Mnr   {nfet_01v8_lvt 2    0.5  1}
+    Mo2r  {nfet_01v8_lvt 2.7  0.8  1}
+    Mo1r  {pfet_01v8_lvt 7.2  1    1}
+    Mpr   {pfet_01v8_lvt 4    0.5  1}
+    Msp   {nfet_01v8_lvt 10   2    1}
+    Mca   {pfet_01v8_lvt 2    0.35 1}
+    Mcb   {nfet_01v8_lvt 2    0.15 1}
+    Rz1   {res_high_po_1p41 1.41 8}
+    Rz2   {res_high_po_1p41 1.41 8}
+    Cc1   {cap_mim_m3_1 24 24}
+    Cc2a  {cap_mim_m3_1 24 24}
+    Cc2b  {cap_mim_m3_1 24 24}
+    Mc5   {nfet_01v8_lvt 400  0.5  20}
+    Mc6   {nfet_01v8_lvt 400  0.5  20}
+    Mm5   {nfet_01v8     200  1    10}
+    Mm6   {nfet_01v8     200  1    10}
+    Mc2   {pfet_01v8_lvt 1000 0.5  25}
+    Mc3   {pfet_01v8_lvt 1000 0.5  25}
+    Mm2   {pfet_01v8_lvt 800  1.5  20}
+    Mm3   {pfet_01v8_lvt 800  1.5  20}
+    Cn    {cap_mim_m3_1 30 30}
+    Cpa   {cap_mim_m3_1 29.7 29.7}
+    Cpb   {cap_mim_m3_1 29.7 29.7}
+    MRN1  {nfet_01v8_lvt 10   2    1}
+    MRN2  {nfet_01v8_lvt 20   1    2}
+    MRN3  {nfet_01v8_lvt 20   1    2}
+    MRN4  {pfet_01v8_lvt 10   1    1}
+    MRN5  {pfet_01v8_lvt 10   1    1}
+    MRN6  {pfet_01v8_lvt 10   1    1}
+    MRN7  {nfet_01v8_lvt 5    1    1}
+    MRN8  {pfet_01v8_lvt 10   1    1}
+    MRN9  {nfet_01v8_lvt 5    1    1}
+    MRP1  {nfet_01v8_lvt 10   2    1}
+    MRP2  {nfet_01v8_lvt 20   1    2}
+    MRP3  {nfet_01v8_lvt 20   1    2}
+    MRP4  {pfet_01v8_lvt 10   1    1}
+    MRP5  {pfet_01v8_lvt 10   1    1}
+    MRP6  {pfet_01v8_lvt 10   1    1}
+    MRP7  {nfet_01v8_lvt 5    1    1}
+    MRP8  {pfet_01v8_lvt 10   1    1}
+    MRP9  {nfet_01v8_lvt 5    1    1}
+    MB1   {pfet_01v8_lvt 4    2    1}
+    MB2   {pfet_01v8_lvt 10   0.5  1}
+    MB3   {nfet_01v8_lvt 10   2    1}
+}
+
+# rows of the big arrays
+set rows(PA) 5
+set rows(TAIL) 4
+
+# Floorplan: bands of devices (bottom, height) and routing channels between them
+set chan(C0) {1 10}
+set band(B1) {12 46}
+set chan(CA) {58 26}
+set band(B2) {84 32}
+set chan(CB) {116 26}
+set band(B3) {142 32}
+set chan(CC) {174 22}
+set band(B4) {196 58}
+set chan(CD) {255 10}
+set gap 3.8
+
+proc fw {name} { global size; lassign $size($name) type w l nf; expr {double($w) / $nf} }
+proc ln {name} { global size; lindex $size($name) 2 }
+proc nfing {name} { global size; lindex $size($name) 3 }
+proc dtype {name} { global size; lindex $size($name) 0 }
+
+# Geometry helpers
+proc r5 {v} { expr {round($v * 200.0) / 200.0} }
+
+set wires {}
+proc rect {layer x1 y1 x2 y2 {net ""}} {
+    global wires
+    set xa [r5 [expr {min($x1, $x2)}]]
+    set xb [r5 [expr {max($x1, $x2)}]]
+    set ya [r5 [expr {min($y1, $y2)}]]
+    set yb [r5 [expr {max($y1, $y2)}]]
+    box values [expr {round($xa * 200)}] [expr {round($ya * 200)}] [expr {round($xb * 200)}] [expr {round($yb * 200)}]
+    paint $layer
+    if {$net ne ""} { lappend wires [list $layer $xa $ya $xb $yb $net] }
+}
+proc hbar {layer y x1 x2 h {net ""}} { rect $layer $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}] $net }
+proc vbar {layer x y1 y2 w {net ""}} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 $net }
+proc cbox {layer x y w h {net ""}} { rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}] $net }
+
+# via1 on a vertical stripe (h tall), on a horizontal gate pad
+proc via1v {x y h net} {
+    cbox via1 $x $y 0.26 $h
+    cbox metal1 $x $y 0.26 [expr {$h + 0.12}]
+}
+proc via1h {x y net} {
+    cbox via1 $x $y 0.26 0.26
+    cbox metal1 $x $y 0.38 0.26
+}
+# stack from metal2 up to metal3 or metal4
+proc via2at {x y net} {
+    cbox metal2 $x $y 0.52 0.52 $net
+    cbox via2 $x $y 0.4 0.4
+    cbox metal3 $x $y 0.52 0.52 $net
+}
+proc via3at {x y net} {
+    cbox metal3 $x $y 0.52 0.52 $net
+    cbox via3 $x $y 0.4 0.4
+    cbox metal4 $x $y 0.52 0.52 $net
+}
+proc via4at {x y net} {
+    cbox metal4 $x $y 1.6 1.6 $net
+    cbox via4 $x $y 1.18 1.18
+    cbox metal5 $x $y 1.6 1.6 $net
+}
+
+# Devices from the kit's generators, placed by lower-left corner
+array set dev {}
+array set cellcache {}
+proc gen {key args} {
+    global cellcache
+    if {![info exists cellcache($key)]} {
+        set cellcache($key) [magic::gencell_makecell {*}$args]
+    }
+    return $cellcache($key)
+}
+
+# nfets stand on the bottom of their band, pfets hang from its top
+proc mos {name type fw l nf m xl band {dry 0}} {
+    global dev
+    set p [expr {$l + 0.29}]
+    if {[string match nfet* $type]} {
+        set go 0.275; set gy 1.09; set ro 0.67
+    } else {
+        set go 0.32; set gy 1.18; set ro 0.715
+    }
+    set hx [expr {$nf * $p / 2.0 + 0.835}]
+    set hy [expr {($m - 1) * ($fw + $gy) / 2.0 + $fw / 2.0 + $ro + 0.38}]
+    lassign $band b0 bh
+    if {[string match nfet* $type]} {
+        set yb $b0
+    } else {
+        set yb [expr {$b0 + $bh - 2 * $hy}]
+    }
+    set cx [expr {round(($xl + $hx) * 100) / 100.0}]
+    set cy [expr {round(($yb + $hy) * 100) / 100.0}]
+    if {!$dry} {
+        set cell [gen "$type $fw $l $nf $m" sky130::sky130_fd_pr__$type w $fw l $l nf $nf m $m \
+            guard 1 topc 1 botc 1 full_metal 1 viagr 100 viagl 100 viagt 100 viagb 100]
+        getcell $cell child 0 0 parent ${cx}um ${cy}um
+    }
+    array set dev [list $name,type $type $name,fw $fw $name,l $l $name,nf $nf $name,m $m \
+        $name,p $p $name,go $go $name,dy [expr {$fw + $gy}] $name,ro $ro $name,cx $cx $name,cy $cy \
+        $name,xl [expr {$cx - $hx}] $name,xr [expr {$cx + $hx}] \
+        $name,yb [expr {$cy - $hy}] $name,yt [expr {$cy + $hy}]]
+    return [expr {$cx + $hx}]
+}
+proc D {name key} { global dev; return $dev($name,$key) }
+proc sx {name k} { expr {[D $name cx] + ($k - [D $name nf] / 2.0) * [D $name p]} }
+proc fx {name i} { expr {[D $name cx] + ($i + 0.5 - [D $name nf] / 2.0) * [D $name p]} }
+proc ry {name j} { expr {[D $name cy] + ($j - ([D $name m] - 1) / 2.0) * [D $name dy]} }
+proc pady {name j side} {
+    set off [expr {[D $name fw] / 2.0 + [D $name go]}]
+    if {$side eq "top"} { expr {[ry $name $j] + $off} } else { expr {[ry $name $j] - $off} }
+}
+# inner edge of the guard ring's metal
+proc ringx {name side} {
+    set off [expr {[D $name nf] * [D $name p] / 2.0 + 0.455}]
+    if {$side eq "left"} { expr {[D $name cx] - $off} } else { expr {[D $name cx] + $off} }
+}
+proc ringy {name side} {
+    set m [D $name m]
+    set off [expr {[D $name fw] / 2.0 + [D $name ro]}]
+    if {$side eq "top"} { expr {[ry $name [expr {$m - 1}]] + $off} } else { expr {[ry $name 0] - $off} }
+}
+
+# Source and drain bars: one metal2 bar a net in each row, via1 on each of its stripes.
+# slots lists the nets bottom to top; stripes gives the net of every stripe.
+proc slot_y {name j net} {
+    global dev
+    set slots $dev($name,slots)
+    set n [llength $slots]
+    set pitch [expr {[D $name fw] / $n}]
+    set i [lsearch $slots $net]
+    expr {[ry $name $j] - [D $name fw] / 2.0 + $pitch * ($i + 0.5)}
+}
+proc bar_h {name} {
+    global dev
+    set pitch [expr {[D $name fw] / [llength $dev($name,slots)]}]
+    expr {min($pitch - 0.3, 2.5)}
+}
+proc sdrow {name j stripes} {
+    global dev
+    set h [bar_h $name]
+    foreach net $dev($name,slots) {
+        set xs {}
+        set k 0
+        foreach s $stripes {
+            if {$s eq $net} { lappend xs [sx $name $k] }
+            incr k
+        }
+        if {$xs eq ""} continue
+        set y [slot_y $name $j $net]
+        foreach x $xs { via1v $x $y [expr {$h - 0.12}] $net }
+        set x1 [expr {[sx $name 0] - 0.19}]
+        set x2 [expr {[sx $name [D $name nf]] + 0.19}]
+        hbar metal2 $y $x1 $x2 $h $net
+        set dev($name,bar,$j,$net) [list $y $x1 $x2]
+    }
+}
+# extend a bar sideways to x
+proc barto {name j net x} {
+    global dev
+    lassign $dev($name,bar,$j,$net) y x1 x2
+    hbar metal2 $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] [bar_h $name] $net
+}
+
+# Gate straps on metal1 over the pads of fingers first..last
+proc gstrap {name j side first last} {
+    set hl [expr {([D $name l] - 0.04) / 2.0}]
+    set y [pady $name $j $side]
+    hbar metal1 $y [expr {[fx $name $first] - $hl}] [expr {[fx $name $last] + $hl}] 0.23
+}
+# gate pad of finger i up to a metal2 pad
+proc gtap {name j side i net} {
+    set x [fx $name $i]
+    set y [pady $name $j $side]
+    via1h $x $y $net
+    cbox metal2 $x $y 0.52 0.52 $net
+    if {[info exists ::env(LAYOUT_DEBUG)]} { puts "GTAP $name $x $y" }
+    return [list $x $y]
+}
+# dummy fingers a..b at a row end: gate pads strapped to the guard ring on that side
+proc dummy {name j a b} {
+    set hl [expr {([D $name l] - 0.04) / 2.0}]
+    foreach side {top bottom} {
+        set y [pady $name $j $side]
+        if {$a == 0} {
+            hbar metal1 $y [ringx $name left] [expr {[fx $name $b] + $hl}] 0.23
+        } else {
+            hbar metal1 $y [expr {[fx $name $a] - $hl}] [ringx $name right] 0.23
+        }
+    }
+}
+# dummy finger at a row end with its gate on its outer stripe
+proc dummy_to_stripe {name j i} {
+    set k [expr {$i == 0 ? 0 : $i + 1}]
+    set x [sx $name $k]
+    set hl [expr {([D $name l] - 0.04) / 2.0}]
+    set top [expr {[ry $name $j] + [D $name fw] / 2.0}]
+    foreach side {top bottom} {
+        set y [pady $name $j $side]
+        set edge [expr {$side eq "top" ? $top - 0.3 : $top - [D $name fw] + 0.3}]
+        vbar metal1 $x $edge [expr {$y + ($side eq "top" ? 0.115 : -0.115)}] 0.23
+        if {$i == 0} {
+            hbar metal1 $y [expr {$x - 0.115}] [expr {[fx $name $i] + $hl}] 0.23
+        } else {
+            hbar metal1 $y [expr {[fx $name $i] - $hl}] [expr {$x + 0.115}] 0.23
+        }
+    }
+}
+
+# Routing channels: metal4 tracks, one a net, allocated bottom up
+array set track {}
+array set tnext {}
+array set tspan {}
+proc tracky {ch net {w 0}} {
+    global track tnext chan
+    if {![info exists track($ch,$net)]} {
+        if {$w == 0} { set w [expr {$net in {VDD VSS} ? 1.5 : 0.52}] }
+        lassign $chan($ch) y0 h
+        if {![info exists tnext($ch)]} { set tnext($ch) [expr {$y0 + 0.5}] }
+        set y [expr {$tnext($ch) + $w / 2.0}]
+        set tnext($ch) [expr {$tnext($ch) + $w + 0.48}]
+        if {$tnext($ch) > $y0 + $h} { error "channel $ch is full at net $net" }
+        set track($ch,$net) [list $y $w]
+    }
+    lindex $track($ch,$net) 0
+}
+proc tspan {ch net x} {
+    global tspan
+    if {[info exists tspan($ch,$net)]} {
+        lassign $tspan($ch,$net) a b
+        set tspan($ch,$net) [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        set tspan($ch,$net) [list $x $x]
+    }
+}
+# metal3 riser from a metal2 point up or down to the net's track in a channel
+proc riser {net x y ch} {
+    set ty [tracky $ch $net]
+    via2at $x $y $net
+    vbar metal3 $x $y $ty 0.52 $net
+    via3at $x $ty $net
+    tspan $ch $net $x
+}
+# metal3 link between the net's tracks in two channels
+proc link {net x ch1 ch2} {
+    set y1 [tracky $ch1 $net]
+    set y2 [tracky $ch2 $net]
+    via3at $x $y1 $net
+    vbar metal3 $x $y1 $y2 0.52 $net
+    via3at $x $y2 $net
+    tspan $ch1 $net $x
+    tspan $ch2 $net $x
+}
+# Links wait until every trunk is drawn, then take the first free lane in their gap
+set pending_links {}
+proc link_later {net x1 x2 ch1 ch2} {
+    global pending_links
+    lappend pending_links [list $net $x1 $x2 $ch1 $ch2]
+}
+proc lane_free {x y1 y2} {
+    global wires
+    foreach w $wires {
+        lassign $w layer ax1 ay1 ax2 ay2 net
+        if {$layer ne "metal3"} continue
+        if {$ax1 >= $x + 0.26 + 0.3 || $ax2 <= $x - 0.26 - 0.3} continue
+        if {$ay1 >= $y2 + 0.6 || $ay2 <= $y1 - 0.6} continue
+        return 0
+    }
+    return 1
+}
+proc draw_links {} {
+    global pending_links
+    foreach l $pending_links {
+        lassign $l net x1 x2 ch1 ch2
+        set y1 [tracky $ch1 $net]
+        set y2 [tracky $ch2 $net]
+        set done 0
+        for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.1}]} {
+            if {[lane_free $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]} {
+                link $net $x $ch1 $ch2
+                set done 1
+                break
+            }
+        }
+        if {!$done} { puts "WIRE no lane for $net between $x1 and $x2" }
+    }
+}
+proc draw_tracks {} {
+    global track tspan
+    foreach key [array names tspan] {
+        lassign $tspan($key) a b
+        lassign $track($key) y w
+        hbar metal4 $y [expr {$a - 0.26}] [expr {$b + 0.26}] $w [lindex [split $key ,] 1]
+    }
+}
+
+# Small device: bars out to risers beside it, gate strap on the side of its channel
+# nets: {stripe nets} gate; dirs: channel of every net
+proc small {name xl band stripes gate dirs} {
+    global dev size
+    set yb [lindex $band 0]
+    set type [dtype $name]
+    set nf [nfing $name]
+    set fw [fw $name]
+    set nets {}
+    foreach s $stripes { if {[lsearch $nets $s] < 0} { lappend nets $s } }
+    set dev($name,slots) $nets
+    array set dir $dirs
+    set gch $dir($gate)
+    set side [expr {[chan_above $gch $yb] ? "top" : "bottom"}]
+    # slide right until the risers find free lanes
+    while 1 {
+        mos $name $type $fw [ln $name] $nf 1 $xl $band 1
+        set xa [expr {[D $name xl] - 0.9}]
+        set xb [expr {[D $name xr] + 0.9}]
+        set xg [expr {[D $name xl] - 1.9}]
+        set lanes [list $xa [slot_y $name 0 [lindex $nets 0]] $dir([lindex $nets 0]) \
+                       $xg [pady $name 0 $side] $gch]
+        if {[llength $nets] > 1} {
+            lappend lanes $xb [slot_y $name 0 [lindex $nets 1]] $dir([lindex $nets 1])
+        }
+        if {[lanes_free $lanes]} break
+        set xl [expr {$xl + 0.5}]
+    }
+    mos $name $type $fw [ln $name] $nf 1 $xl $band
+    sdrow $name 0 $stripes
+    gstrap $name 0 top 0 [expr {$nf - 1}]
+    gstrap $name 0 bottom 0 [expr {$nf - 1}]
+    set n0 [lindex $nets 0]
+    barto $name 0 $n0 $xa
+    riser $n0 $xa [lindex $dev($name,bar,0,$n0) 0] $dir($n0)
+    if {[llength $nets] > 1} {
+        set n1 [lindex $nets 1]
+        barto $name 0 $n1 $xb
+        riser $n1 $xb [lindex $dev($name,bar,0,$n1) 0] $dir($n1)
+    }
+    set y [pady $name 0 $side]
+    lassign [gtap $name 0 $side 0 $gate] x
+    hbar metal2 $y $xg $x 0.52 $gate
+    riser $gate $xg $y $gch
+    return [expr {[D $name xr] + $::gap}]
+}
+# x y channel triples: is metal3 free from y to the channel's track?
+proc lanes_free {lanes} {
+    global chan
+    foreach {x y ch} $lanes {
+        lassign $chan($ch) c0 ch_h
+        set ty [expr {$c0 > $y ? $c0 + $ch_h : $c0}]
+        if {![lane_free $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]]} { return 0 }
+    }
+    return 1
+}
+proc chan_above {ch y} {
+    global chan
+    expr {[lindex $chan($ch) 0] > $y}
+}
+
+# Interleave unit counts over n places: the largest net fills, the others are spread evenly
+proc spread {counts} {
+    set total 0
+    set major ""
+    set most 0
+    foreach {net n} $counts {
+        incr total $n
+        if {$n > $most} { set most $n; set major $net }
+    }
+    set out [lrepeat $total $major]
+    foreach {net n} $counts {
+        if {$net eq $major} continue
+        for {set i 0} {$i < $n} {incr i} {
+            set k [expr {int(($i + 0.5) * $total / $n)}]
+            while {[lindex $out $k] ne $major} { set k [expr {($k + 1) % $total}] }
+            lset out $k $net
+        }
+    }
+    return $out
+}
+
+# Rows of a common array: source stripes between drain stripes, a dummy finger at each end.
+# units holds one drain net a stripe (two fingers); half is a net with one more finger,
+# which takes the place of the first row's left dummy.
+proc array_rows {m units source {half ""}} {
+    set n [llength $units]
+    set q [expr {int(ceil(($n + ($half ne "" ? 0.5 : 0)) / double($m)))}]
+    set rows {}
+    set u 0
+    for {set j 0} {$j < $m} {incr j} {
+        set st [list [expr {$j == 0 && $half ne "" ? $half : $source}] $source]
+        for {set i 0} {$i < $q} {incr i} {
+            if {$u < $n} {
+                lappend st [lindex $units $u] $source
+                incr u
+            } else {
+                lappend st $source $source
+            }
+        }
+        lappend st $source
+        lappend rows $st
+    }
+    return [list [expr {2 * $q + 2}] $rows]
+}
+# first and last finger whose stripes differ
+proc used {stripes} {
+    set first -1
+    set last -1
+    for {set i 0} {$i < [llength $stripes] - 1} {incr i} {
+        if {[lindex $stripes $i] ne [lindex $stripes [expr {$i + 1}]]} {
+            if {$first < 0} { set first $i }
+            set last $i
+        }
+    }
+    list $first $last
+}
+
+# Place and wire every row of an array, gate strapped on both sides of each row
+proc array_dev {name type fw l nf m xl band slots rows gate} {
+    global dev
+    mos $name $type $fw $l $nf $m $xl $band
+    set dev($name,slots) $slots
+    for {set j 0} {$j < $m} {incr j} {
+        set st [lindex $rows $j]
+        sdrow $name $j $st
+        lassign [used $st] first last
+        gstrap $name $j top $first $last
+        gstrap $name $j bottom $first $last
+        if {$first > 0} { dummy $name $j 0 [expr {$first - 1}] }
+        if {$last < $nf - 1} { dummy $name $j [expr {$last + 1}] [expr {$nf - 1}] }
+    }
+}
+# Plain multi-finger device, all fingers used
+proc plain_dev {name type fw l nf m xl band slots rows gate} {
+    global dev
+    mos $name $type $fw $l $nf $m $xl $band
+    set dev($name,slots) $slots
+    for {set j 0} {$j < $m} {incr j} {
+        sdrow $name $j [lindex $rows $j]
+        gstrap $name $j top 0 [expr {$nf - 1}]
+        gstrap $name $j bottom 0 [expr {$nf - 1}]
+    }
+}
+
+# Trunk over an array: metal3 at x through every row's bar of the net, on to a channel
+proc trunk {name net x ch} {
+    global dev
+    set ys {}
+    for {set j 0} {$j < [D $name m]} {incr j} {
+        if {![info exists dev($name,bar,$j,$net)]} continue
+        set y [lindex $dev($name,bar,$j,$net) 0]
+        via2at $x $y $net
+        lappend ys $y
+    }
+    set ty [tracky $ch $net]
+    lappend ys $ty
+    vbar metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.52 $net
+    via3at $x $ty $net
+    tspan $ch $net $x
+}
+# Gate trunk: taps finger i on one side of every row
+proc gtrunk {name net i side ch} {
+    set ys {}
+    for {set j 0} {$j < [D $name m]} {incr j} {
+        lassign [gtap $name $j $side $i $net] x y
+        via2at $x $y $net
+        lappend ys $y
+    }
+    set ty [tracky $ch $net]
+    lappend ys $ty
+    vbar metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.52 $net
+    via3at $x $ty $net
+    tspan $ch $net $x
+}
+# n drain stripes each for a and b, in ABBA order
+proc abba {n a b} {
+    set out {}
+    for {set i 0} {$i < 2 * $n} {incr i} { lappend out [expr {$i % 4 == 0 || $i % 4 == 3 ? $a : $b}] }
+    return $out
+}
+proc alternate {nf even odd} {
+    set st {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend st [expr {$k % 2 ? $odd : $even}] }
+    return $st
+}
+
+# Guard ring tie: via on the ring's top or bottom metal at x, riser to a channel
+proc ringtie {name side x net ch} {
+    set y [expr {$side eq "top" ? [ringy $name top] + 0.115 : [ringy $name bottom] - 0.115}]
+    cbox via1 $x $y 0.26 0.26
+    cbox metal1 $x $y 0.38 0.26
+    riser $net $x $y $ch
+}
+# Band rail on metal1 along the rings' outer edges, tied to a track at x
+proc rail {band side x1 x2} {
+    lassign $band b0 bh
+    set y [expr {$side eq "bottom" ? $b0 + 0.15 : $b0 + $bh - 0.15}]
+    hbar metal1 $y $x1 $x2 0.6
+    return $y
+}
+proc rail_y {band side} {
+    lassign $band b0 bh
+    expr {$side eq "bottom" ? $b0 + 0.15 : $b0 + $bh - 0.15}
+}
+proc railtie {y x net ch} {
+    while {![lanes_free [list $x $y $ch]]} { set x [expr {$x + 0.1}] }
+    cbox via1 $x $y 0.26 0.26
+    cbox metal1 $x $y 0.38 0.38
+    riser $net $x $y $ch
+}
+
+# High-resistance poly, vertical: bottom terminal out to the left, top one to the right
+proc resistor {name xl band bot top dirs} {
+    global dev size
+    array set dir $dirs
+    lassign $size($name) type w l
+    set cell [gen "$type $w $l" sky130::sky130_fd_pr__$type w $w l $l guard 1]
+    set hx [expr {$w / 2.0 + 0.83}]
+    set hy [expr {$l / 2.0 + 2.91}]
+    set t [expr {$l / 2.0 + 1.0}]
+    while 1 {
+        set cx [expr {round(($xl + $hx) * 100) / 100.0}]
+        set cy [expr {round(([lindex $band 0] + $hy) * 100) / 100.0}]
+        set xa [expr {$xl - 0.9}]
+        set xb [expr {$cx + $hx + 0.9}]
+        if {[lanes_free [list $xa [expr {$cy - $t}] $dir($bot) $xb [expr {$cy + $t}] $dir($top)]]} break
+        set xl [expr {$xl + 0.5}]
+    }
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    foreach {net y x} [list $bot [expr {$cy - $t}] $xa $top [expr {$cy + $t}] $xb] {
+        via1v $cx $y 0.6 $net
+        hbar metal2 $y $cx $x 0.52 $net
+        riser $net $x $y $dir($net)
+    }
+    return [expr {$cx + $hx + $::gap}]
+}
+
+# MIM capacitor: both plates rise or fall to one channel.
+# The top plate leaves through a metal4 tongue, the bottom one through metal3 on its right margin.
+proc mim {name xl band top bot ch} {
+    global size
+    lassign $size($name) type s
+    set cell [gen "$type $s" sky130::sky130_fd_pr__$type w $s l $s]
+    set hx [expr {$s / 2.0 + 0.93}]
+    set cy [expr {round(([lindex $band 0] + [lindex $band 1] / 2.0) * 100) / 100.0}]
+    set up [chan_above $ch $cy]
+    set sgn [expr {$up ? 1 : -1}]
+    while 1 {
+        set cx [expr {round(($xl + $hx) * 100) / 100.0}]
+        set lanes [list [expr {$cx - 0.73}] [expr {$cy + $sgn * $s / 2.0}] $ch \
+                        [expr {$cx + $s / 2.0 + 0.1}] [expr {$cy + $sgn * $s / 2.0}] $ch]
+        if {[lanes_free $lanes]} break
+        set xl [expr {$xl + 0.5}]
+    }
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    set sgn [expr {$up ? 1 : -1}]
+    set xt [expr {$cx - 0.73}]
+    set edge [expr {$cy + $sgn * ($s / 2.0 - 0.3)}]
+    set yt [expr {$cy + $sgn * ($s / 2.0 + 1.2)}]
+    vbar metal4 $xt $edge $yt 1.0 $top
+    via3at $xt $yt $top
+    set ty [tracky $ch $top]
+    vbar metal3 $xt $yt $ty 0.52 $top
+    via3at $xt $ty $top
+    tspan $ch $top $xt
+    set xb [expr {$cx + $s / 2.0 + 0.1}]
+    set yb [expr {$cy + $sgn * ($s / 2.0)}]
+    set ty [tracky $ch $bot]
+    vbar metal3 $xb $yb $ty 0.52 $bot
+    via3at $xb $ty $bot
+    tspan $ch $bot $xb
+    return [expr {$cx + $hx + $::gap}]
+}
+
+# ---------------------------------------------------------------------------
+
+drc off
+snap internal
+cellname rename (UNNAMED) ccii_core_draw
+load ccii_core_draw
+
+proc pairs {args} {
+    set n 0
+    foreach d $args { incr n [nfing $d] }
+    return $n
+}
+
+# Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror
+
+set x 6
+set nb1 [expr {[pairs Mb2a Mb2b] / 2}]
+set nb3 [pairs Mb3]
+set nbr [expr {[pairs Mb2r] / 2}]
+set units [spread [list S $nb1 Bc [expr {$nb3 / 2}] Sr $nbr]]
+lassign [array_rows $rows(TAIL) $units VSS [expr {$nb3 % 2 ? "Bc" : ""}]] nf tailrows
+array_dev TAIL [dtype Mb2a] [fw Mb2a] [ln Mb2a] $nf $rows(TAIL) $x $band(B1) {VSS S Bc Sr} $tailrows vbt
+foreach k {3 11 19 27 35} { trunk TAIL VSS [sx TAIL $k] C0 }
+foreach k {6 30} { trunk TAIL S [sx TAIL $k] CA }
+foreach k {14} { trunk TAIL Bc [sx TAIL $k] CA }
+foreach k {22} { trunk TAIL Sr [sx TAIL $k] CA }
+gtrunk TAIL vbt 17 top CA
+set x [expr {[D TAIL xr] + $gap}]
+set link1 [list [expr {$x - $gap + 1.0}]]
+link VSS [expr {$x - 1.0}] C0 CA
+
+# Mi and Mf: two rows, ABBA over BAAB, dummies at the ends
+set q [expr {[nfing Mi] / 2}]
+set pat0 {}
+set pat1 {}
+for {set i 0} {$i < $q} {incr i} {
+    set a [expr {($i % 4 == 0 || $i % 4 == 3) ? "Di" : "Df"}]
+    lappend pat0 $a
+    lappend pat1 [expr {$a eq "Di" ? "Df" : "Di"}]
+}
+lassign [array_rows 1 $pat0 S] nf r0
+lassign [array_rows 1 $pat1 S] nf r1
+set mifrows [list [lindex $r0 0] [lindex $r1 0]]
+mos MIF [dtype Mi] [fw Mi] [ln Mi] $nf 2 $x $band(B1)
+set dev(MIF,slots) {S Di Df}
+foreach j {0 1} { sdrow MIF $j [lindex $mifrows $j] ; dummy_to_stripe MIF $j 0 ; dummy_to_stripe MIF $j [expr {$nf - 1}] }
+# gates: Y on the outer pads, XS on the pads between the rows
+foreach j {0 1} outer {bottom top} inner {top bottom} {
+    set pat [expr {$j ? $pat1 : $pat0}]
+    for {set i 1} {$i < $nf - 1} {incr i} {
+        set net [expr {[lindex $pat [expr {($i - 1) / 2}]] eq "Di" ? "Y" : "XS"}]
+        set side [expr {$net eq "Y" ? $outer : $inner}]
+        via1h [fx MIF $i] [pady MIF $j $side] $net
+    }
+    foreach net {Y XS} side [list $outer $inner] {
+        hbar metal2 [pady MIF $j $side] [expr {[fx MIF 1] - 0.25}] [expr {[fx MIF [expr {$nf - 2}]] + 0.25}] 0.52 $net
+    }
+}
+hbar metal2 [expr {([pady MIF 0 top] + [pady MIF 1 bottom]) / 2}] [expr {[fx MIF 1] - 0.25}] [expr {[fx MIF [expr {$nf - 2}]] + 0.25}] 0.6 XS
+foreach k {5 29} { trunk MIF S [sx MIF $k] CA }
+foreach k {9} { trunk MIF Di [sx MIF $k] CA }
+foreach k {25} { trunk MIF Df [sx MIF $k] CA }
+set yy [list [pady MIF 0 bottom] [pady MIF 1 top]]
+foreach k {13} {
+    set xk [sx MIF $k]
+    foreach y $yy { via2at $xk $y Y }
+    vbar metal3 $xk [lindex $yy 0] [tracky CA Y] 0.52 Y
+    via3at $xk [tracky CA Y] Y
+    tspan CA Y $xk
+}
+foreach k {21} {
+    set xk [sx MIF $k]
+    set y [expr {([pady MIF 0 top] + [pady MIF 1 bottom]) / 2}]
+    via2at $xk $y XS
+    vbar metal3 $xk $y [tracky CA XS] 0.52 XS
+    via3at $xk [tracky CA XS] XS
+    tspan CA XS $xk
+}
+set x [expr {[D MIF xr] + $gap}]
+lappend link1 [expr {$x - 1.2}]
+
+# Mo2 and its Z copy Mm4: odd finger counts, so each keeps one end finger
+set q [nfing Mo2]
+set st [list X VSS]
+for {set i 0} {$i < $q - 1} {incr i} {
+    lappend st [expr {($i % 4 == 0 || $i % 4 == 3) ? "sense_n" : "X"}] VSS
+}
+lappend st sense_n
+set nf [expr {[llength $st] - 1}]
+plain_dev MO2 [dtype Mo2] [fw Mo2] [ln Mo2] $nf 1 $x $band(B1) {VSS X sense_n} [list $st] B
+foreach k {1 9 17} { trunk MO2 VSS [sx MO2 $k] C0 }
+foreach k {5 13} { trunk MO2 X [sx MO2 $k] CA }
+foreach k {3 15} { trunk MO2 sense_n [sx MO2 $k] CA }
+gtrunk MO2 B 10 top CA
+set x [expr {[D MO2 xr] + $gap}]
+lappend link1 [expr {$x - 1.2}]
+
+plain_dev Mc5 [dtype Mc5] [fw Mc5] [ln Mc5] [nfing Mc5] 1 $x $band(B1) {fold_n sense_p} \
+    [list [alternate [nfing Mc5] fold_n sense_p]] vbnc
+foreach k {4 16} { trunk Mc5 fold_n [sx Mc5 $k] CA }
+foreach k {7 13} { trunk Mc5 sense_p [sx Mc5 $k] CA }
+gtrunk Mc5 vbnc 10 top CA
+set x [expr {[D Mc5 xr] + $gap}]
+
+set pat [abba [expr {[nfing Mm5] / 2}] fold_n out_n]
+lassign [array_rows 1 $pat VSS] nf r
+array_dev MM56 [dtype Mm5] [fw Mm5] [ln Mm5] $nf 1 $x $band(B1) {VSS fold_n out_n} $r rn
+foreach k {3 11 19} { trunk MM56 VSS [sx MM56 $k] C0 }
+foreach k {6} { trunk MM56 fold_n [sx MM56 $k] CA }
+foreach k {16} { trunk MM56 out_n [sx MM56 $k] CA }
+gtrunk MM56 rn 8 top CA
+set x [expr {[D MM56 xr] + $gap}]
+lappend link1 [expr {$x - 1.2}]
+
+plain_dev Mc6 [dtype Mc6] [fw Mc6] [ln Mc6] [nfing Mc6] 1 $x $band(B1) {out_n Z} \
+    [list [alternate [nfing Mc6] out_n Z]] vbnc
+foreach k {4 16} { trunk Mc6 out_n [sx Mc6 $k] CA }
+foreach k {7 13} { trunk Mc6 Z [sx Mc6 $k] CA }
+gtrunk Mc6 vbnc 10 top CA
+set xend1 [expr {[D Mc6 xr] + 2}]
+set y [rail $band(B1) bottom 4 $xend1]
+foreach xl $link1 { railtie $y $xl VSS C0 }
+
+# Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror
+
+set b $band(B4)
+set x 6
+set units [spread [list P1 [expr {[pairs Mb1a Mb1b] / 2}] P7 [expr {[pairs Mb7a Mb7b] / 2}]]]
+lassign [array_rows $rows(PA) $units VDD] nf parows
+array_dev PA [dtype Mb1a] [fw Mb1a] [ln Mb1a] $nf $rows(PA) $x $b {VDD P1 P7} $parows vbp
+foreach k {3 15 27 39 51} { trunk PA VDD [sx PA $k] CD }
+foreach k {8 32 54} { trunk PA P1 [sx PA $k] CC }
+foreach k {20 44} { trunk PA P7 [sx PA $k] CC }
+gtrunk PA vbp 12 bottom CC
+gtrunk PA vbp 47 bottom CC
+set x [expr {[D PA xr] + $gap}]
+set link4 [list [expr {$x - $gap + 1.0}]]
+link VDD [expr {$x - 1.0}] CC CD
+
+set pat [abba [expr {[nfing Mo1] / 2}] X sense_p]
+lassign [array_rows 1 $pat VDD] nf r
+array_dev MO1 [dtype Mo1] [fw Mo1] [ln Mo1] $nf 1 $x $b {VDD X sense_p} $r A
+foreach k {3 15 31} { trunk MO1 VDD [sx MO1 $k] CD }
+foreach k {6 22} { trunk MO1 X [sx MO1 $k] CC }
+foreach k {10 26} { trunk MO1 sense_p [sx MO1 $k] CC }
+gtrunk MO1 A 17 bottom CC
+set x [expr {[D MO1 xr] + $gap}]
+lappend link4 [expr {$x - 1.0}]
+
+plain_dev Mc2 [dtype Mc2] [fw Mc2] [ln Mc2] [nfing Mc2] 1 $x $b {fold_p sense_n} \
+    [list [alternate [nfing Mc2] fold_p sense_n]] pc_bias
+foreach k {4 16} { trunk Mc2 fold_p [sx Mc2 $k] CC }
+foreach k {7 21} { trunk Mc2 sense_n [sx Mc2 $k] CC }
+gtrunk Mc2 pc_bias 11 bottom CC
+set x [expr {[D Mc2 xr] + $gap}]
+
+set pat [abba [expr {[nfing Mm2] / 2}] fold_p out_p]
+lassign [array_rows 1 $pat VDD] nf r
+array_dev MM23 [dtype Mm2] [fw Mm2] [ln Mm2] $nf 1 $x $b {VDD fold_p out_p} $r rp
+foreach k {3 11 19 27 35 41} { trunk MM23 VDD [sx MM23 $k] CD }
+foreach k {6 30} { trunk MM23 fold_p [sx MM23 $k] CC }
+foreach k {16 24} { trunk MM23 out_p [sx MM23 $k] CC }
+gtrunk MM23 rp 8 bottom CC
+gtrunk MM23 rp 33 bottom CC
+set x [expr {[D MM23 xr] + $gap}]
+lappend link4 [expr {$x - 1.0}]
+
+plain_dev Mc3 [dtype Mc3] [fw Mc3] [ln Mc3] [nfing Mc3] 1 $x $b {out_p Z} \
+    [list [alternate [nfing Mc3] out_p Z]] pc_bias
+foreach k {4 16} { trunk Mc3 out_p [sx Mc3 $k] CC }
+foreach k {7 21} { trunk Mc3 Z [sx Mc3 $k] CC }
+gtrunk Mc3 pc_bias 11 bottom CC
+set xend4 [expr {[D Mc3 xr] + 2}]
+set y [rail $band(B4) top 4 $xend4]
+foreach xl $link4 { railtie $y $xl VDD CD }
+
+# Band 2: small nfets, Mic/Mfc, resistors, Miller capacitors
+
+proc split_cascode {name} {
+    global size
+    lassign $size($name) type w l nf
+    set size(${name}1) [list $type [expr {$w / 2.0}] $l [expr {$nf / 2}]]
+    set size(${name}2) $size(${name}1)
+}
+proc cascode_stripes {name source drain} { alternate [nfing ${name}1] $source $drain }
+split_cascode Mic
+split_cascode Mfc
+
+set b $band(B2)
+set x 6
+set x [small Mb3c $x $b [alternate [nfing Mb3c] Bc B] vbnc {Bc CA B CB vbnc CA}]
+set x [small Mir $x $b {Sr vbt Sr} Y {Sr CA vbt CA Y CA}]
+set x [small Mcr $x $b {Q vcg} vcg {Q CB vcg CB}]
+set x [resistor Rq $x $b S Q {S CA Q CB}]
+set x [expr {max($x, [D MIF xl] - 2)}]
+foreach name {Mic1 Mfc1 Mfc2 Mic2} {
+    set base [string range $name 0 2]
+    set d [expr {$base eq "Mic" ? "Di" : "Df"}]
+    set a [expr {$base eq "Mic" ? "A" : "XS"}]
+    set x [small $name $x $b [cascode_stripes $base $d $a] vcg [list $d CA $a CB vcg CB]]
+}
+set x [small Mn $x $b {B A B} vabn {B CB A CB vabn CB}]
+set x [small Mcb $x $b {VSS B} enb {VSS CA B CB enb CA}]
+set x [resistor Rz2 $x $b B B1 {B CB B1 CB}]
+set x [resistor Rz1 $x $b A A1 {A CB A1 CB}]
+set x [small Mnr $x $b {N1 vabn} vabn {N1 CA vabn CB}]
+set x [small Mo2r $x $b {VSS N1} N1 {VSS CA N1 CA}]
+set x [small Msp $x $b {VSS vabp} vbn {VSS CA vabp CB vbn CA}]
+set x [small MB3 $x $b {VSS pc_bias} vbn {VSS CA pc_bias CB vbn CA}]
+
+set y2 [rail_y $band(B2) bottom]
+railtie $y2 [expr {$x - 1.0}] VSS CA
+foreach net {X sense_p sense_n Z B XS vbt rn} {
+    link_later $net $x [expr {$x + 14}] CA CB
+}
+set x [expr {$x + 16}]
+
+foreach side {N P} {
+    set r r[string tolower $side]
+    set fb [expr {$side eq "N" ? "sense_p" : "sense_n"}]
+    set x [small MR${side}1 $x $b [list VSS ${r}_tail] vbn [list VSS CA ${r}_tail CA vbn CA]]
+    set x [small MR${side}2 $x $b [list ${r}_tail ${r}_ref ${r}_tail] X [list ${r}_tail CA ${r}_ref CB X CB]]
+    set x [small MR${side}3 $x $b [list ${r}_tail ${r}_sense ${r}_tail] $fb [list ${r}_tail CA ${r}_sense CB $fb CB]]
+    set x [small MR${side}7 $x $b [list VSS ${r}_fold] ${r}_fold [list VSS CA ${r}_fold CB]]
+    set x [small MR${side}9 $x $b [list VSS $r] ${r}_fold [list VSS CA $r CB ${r}_fold CB]]
+}
+set x [expr {$x + 2}]
+set xr2 $x
+set x [mim Cc1 $x $b A1 X CB]
+set x [mim Cc2a $x $b B1 X CB]
+set x [mim Cc2b $x $b B1 X CB]
+rail $band(B2) bottom 4 $xr2
+
+# Band 3: cascodes of Mb1 and Mb7, small pfets, regulation capacitors
+
+set b $band(B3)
+set x 6
+set nf [expr {[nfing Mb1c] / 2}]
+set st [alternate $nf P1 A]
+plain_dev PC1 [dtype Mb1c] [fw Mb1c] [ln Mb1c] $nf 2 $x $b {P1 A} [list $st $st] vbpc
+foreach k {4 36} { trunk PC1 P1 [sx PC1 $k] CC }
+foreach k {9 31} { trunk PC1 A [sx PC1 $k] CB }
+gtrunk PC1 vbpc 20 top CC
+set x [expr {[D PC1 xr] + $gap}]
+railtie [rail_y $band(B3) top] [expr {$x - 1.9}] VDD CC
+
+set nf [nfing Mb7c]
+plain_dev PC7 [dtype Mb7c] [fw Mb7c] [ln Mb7c] $nf 1 $x $b {P7 XS} [list [alternate $nf P7 XS]] vbpc
+foreach k {4 32 60} { trunk PC7 P7 [sx PC7 $k] CC }
+foreach k {9 41 55} { trunk PC7 XS [sx PC7 $k] CB }
+gtrunk PC7 vbpc 20 top CC
+set x [expr {[D PC7 xr] + $gap}]
+
+set x [small Mbc $x $b [alternate [nfing Mbc] VDD vcg] vbp {VDD CC vcg CB vbp CC}]
+set x [small Mbr $x $b [alternate [nfing Mbr] VDD Pr] vbp {VDD CC Pr CC vbp CC}]
+set x [small Mbrc $x $b [alternate [nfing Mbrc] Pr vbt] vbpc {Pr CC vbt CB vbpc CC}]
+set x [small Mca $x $b {VDD A} en {VDD CC A CB en CC}]
+set low [list [lindex $b 0] [expr {[lindex $b 1] - 1.5}]]
+set x [small Mp $x $low {A B A} vabp {A CB B CB vabp CB}]
+ringtie Mp top [fx Mp 0] A CC
+set x [small Mpr $x $low {P1o vabp} vabp {P1o CC vabp CB}]
+ringtie Mpr top [fx Mpr 0] P1o CC
+set x [small Mo1r $x $b {VDD P1o} P1o {VDD CC P1o CC}]
+set x [small Msn $x $b {VDD vabn VDD} vbp {VDD CC vabn CB vbp CC}]
+set x [small MB1 $x $b {VDD pc_source} pc_bias {VDD CC pc_source CC pc_bias CC}]
+set x [small MB2 $x $b {pc_source pc_bias} pc_bias {pc_source CC pc_bias CC}]
+
+set y3 [rail_y $band(B3) top]
+railtie $y3 [expr {$x - 1.0}] VDD CC
+foreach net {X sense_p sense_n Z A rp pc_bias} {
+    link_later $net $x [expr {$x + 14}] CB CC
+}
+set x [expr {$x + 16}]
+
+foreach side {N P} {
+    set r r[string tolower $side]
+    set x [small MR${side}4 $x $b [list VDD ${r}_ref] ${r}_ref [list VDD CC ${r}_ref CB]]
+    set x [small MR${side}5 $x $b [list VDD ${r}_sense] ${r}_sense [list VDD CC ${r}_sense CB]]
+    set x [small MR${side}6 $x $b [list VDD ${r}_fold] ${r}_ref [list VDD CC ${r}_fold CB ${r}_ref CB]]
+    set x [small MR${side}8 $x $b [list VDD $r] ${r}_sense [list VDD CC $r CB ${r}_sense CB]]
+}
+set x [expr {$x + 2}]
+set xr3 $x
+set x [mim Cn $x $b rn sense_p CB]
+set x [mim Cpa $x $b rp sense_n CB]
+set x [mim Cpb $x $b rp sense_n CB]
+rail $band(B3) top 4 [expr {[D Mca xr] + 1.5}]
+rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
+
+# Tracks, ports
+
+draw_links
+draw_tracks
+
+# Contact cuts over the generated cells came out incomplete from the hierarchical
+# GDS writer, so the cell is written flat.
+flatten ccii_core
+load ccii_core
+set ports {VDD CD VSS C0 Y CA X CB XS CB Z CA vbn CA vbp CC vbpc CC vbnc CA en CC enb CA}
+set i 0
+foreach {net ch} $ports {
+    lassign $track($ch,$net) y w
+    lassign $tspan($ch,$net) a b
+    hbar metal4 $y 1 $a $w $net
+    box values 200 [expr {round(($y - $w / 2.0) * 200)}] 400 [expr {round(($y + $w / 2.0) * 200)}]
+    label $net c metal4
+    port make [incr i]
+}
+
+# Own check of the routing drawn here: wires of different nets must not touch or crowd
+proc check_wires {} {
+    global wires
+    array set space {metal2 0.14 metal3 0.3 metal4 0.3 metal5 1.6}
+    set bad 0
+    foreach layer [array names space] {
+        set list {}
+        foreach w $wires { if {[lindex $w 0] eq $layer} { lappend list [lrange $w 1 end] } }
+        set list [lsort -real -index 0 $list]
+        set n [llength $list]
+        set s $space($layer)
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $list $i] ax1 ay1 ax2 ay2 anet
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $list $j] bx1 by1 bx2 by2 bnet
+                if {$bx1 >= $ax2 + $s - 0.001} break
+                if {$anet eq $bnet} continue
+                if {$by1 >= $ay2 + $s - 0.001 || $ay1 >= $by2 + $s - 0.001} continue
+                if {$bx2 <= $ax1 - $s + 0.001} continue
+                puts "WIRE $layer $anet ($ax1 $ay1 $ax2 $ay2) against $bnet ($bx1 $by1 $bx2 $by2)"
+                incr bad
+            }
+        }
+    }
+    puts "WIRE conflicts: $bad"
+}
+check_wires
+
+select top cell
+puts "CELL bbox (um): [lmap v [box values] {expr {$v / 200.0}}]"
+file mkdir build/gds
+gds write build/gds/ccii_core.gds
+if {[info exists env(LAYOUT_DRC)]} {
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "DRC count: [drc listall count total]"
+}
+quit -noprompt
