@@ -64,25 +64,25 @@ C {lab_pin.sym} 400 -120 0 0 {name=lcn1 lab=sense_p}
 T {Miller pole splitting, the fold acts as a diode above the loop crossover} 440 -170 0 0 0.2 0.2 {}
 
 T {pfet fold, sources the Mm4 copy into Z} 1200 -660 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -350 0 0 {name=Mc2 L=0.5 W=1000 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -350 0 0 {name=Mc2 L=0.5 W=1000 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -380 0 0 {name=lc2s lab=fold_p}
 C {lab_pin.sym} 1180 -350 0 0 {name=lc2g lab=pc_bias}
 C {lab_pin.sym} 1220 -320 0 0 {name=lc2d lab=sense_n}
 C {lab_pin.sym} 1220 -350 0 0 {name=lc2b lab=VDD}
 T {MB2 density at 0.85 mA} 1260 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -550 0 0 {name=Mm2 L=1.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -550 0 0 {name=Mm2 L=1.5 W=800 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 0 {name=lm2s lab=VDD}
 C {lab_pin.sym} 1180 -550 0 0 {name=lm2g lab=rp_gate}
 C {lab_pin.sym} 1220 -520 0 0 {name=lm2d lab=fold_p}
 C {lab_pin.sym} 1220 -550 0 0 {name=lm2b lab=VDD}
 T {3 uA sigma pair at 0.85 mA} 1260 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -550 0 0 {name=Mm3 L=1.5 W=800 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -550 0 0 {name=Mm3 L=1.5 W=800 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -580 0 0 {name=lm3s lab=VDD}
 C {lab_pin.sym} 1580 -550 0 0 {name=lm3g lab=rp_gate}
 C {lab_pin.sym} 1620 -520 0 0 {name=lm3d lab=out_p}
 C {lab_pin.sym} 1620 -550 0 0 {name=lm3b lab=VDD}
 T {matches Mm2} 1660 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -350 0 0 {name=Mc3 L=0.5 W=1000 nf=25 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -350 0 0 {name=Mc3 L=0.5 W=1000 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -380 0 0 {name=lc3s lab=out_p}
 C {lab_pin.sym} 1580 -350 0 0 {name=lc3g lab=pc_bias}
 C {lab_pin.sym} 1620 -320 0 0 {name=lc3d lab=Z}

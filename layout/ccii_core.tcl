@@ -46,10 +46,10 @@ array set size {
     Mc6   {nfet_01v8_lvt 400  0.5  20}
     Mm5   {nfet_01v8     200  1    10}
     Mm6   {nfet_01v8     200  1    10}
-    Mc2   {pfet_01v8_lvt 1000 0.5  25}
-    Mc3   {pfet_01v8_lvt 1000 0.5  25}
-    Mm2   {pfet_01v8_lvt 800  1.5  20}
-    Mm3   {pfet_01v8_lvt 800  1.5  20}
+    Mc2   {pfet_01v8_lvt 1000 0.5  50}
+    Mc3   {pfet_01v8_lvt 1000 0.5  50}
+    Mm2   {pfet_01v8_lvt 800  1.5  40}
+    Mm3   {pfet_01v8_lvt 800  1.5  40}
     Cn    {cap_mim_m3_1 30 30}
     Cpa   {cap_mim_m3_1 29.7 29.7}
     Cpb   {cap_mim_m3_1 29.7 29.7}
@@ -86,10 +86,10 @@ set band(B1) {12 46}
 set chan(CA) {58 26}
 set band(B2) {84 32}
 set chan(CB) {116 26}
-set band(B3) {142 32}
-set chan(CC) {174 22}
-set band(B4) {196 58}
-set chan(CD) {255 10}
+set band(B3) {142 36}
+set chan(CC) {178 22}
+set band(B4) {200 58}
+set chan(CD) {259 10}
 set gap 3.8
 
 proc fw {name} { global size; lassign $size($name) type w l nf; expr {double($w) / $nf} }
@@ -144,10 +144,15 @@ proc via4at {x y net} {
 # Devices from the kit's generators, placed by lower-left corner
 array set dev {}
 array set cellcache {}
+# The generators name a cell by a short hash of its parameters, and a second device
+# whose hash collides gets the first one's cell. Each new cell is renamed at once.
 proc gen {key args} {
     global cellcache
     if {![info exists cellcache($key)]} {
-        set cellcache($key) [magic::gencell_makecell {*}$args]
+        set made [magic::gencell_makecell {*}$args]
+        set name ccii_dev_[array size cellcache]
+        cellname rename $made $name
+        set cellcache($key) $name
     }
     return $cellcache($key)
 }
@@ -173,7 +178,7 @@ proc mos {name type fw l nf m xl band {dry 0}} {
     set cy [expr {round(($yb + $hy) * 100) / 100.0}]
     if {!$dry} {
         set cell [gen "$type $fw $l $nf $m" sky130::sky130_fd_pr__$type w $fw l $l nf $nf m $m \
-            guard 1 topc 1 botc 1 full_metal 1 viagr 100 viagl 100 viagt 100 viagb 100]
+            guard 1 topc 1 botc 1 full_metal 1 viagr 100 viagl 100 viagt 60 viagb 60]
         getcell $cell child 0 0 parent ${cx}um ${cy}um
     }
     array set dev [list $name,type $type $name,fw $fw $name,l $l $name,nf $nf $name,m $m \
@@ -244,7 +249,7 @@ proc barto {name j net x} {
 
 # Gate straps on metal1 over the pads of fingers first..last
 proc gstrap {name j side first last} {
-    set hl [expr {([D $name l] - 0.04) / 2.0}]
+    set hl [expr {max(([D $name l] - 0.04) / 2.0, 0.2)}]
     set y [pady $name $j $side]
     hbar metal1 $y [expr {[fx $name $first] - $hl}] [expr {[fx $name $last] + $hl}] 0.23
 }
@@ -519,15 +524,17 @@ proc plain_dev {name type fw l nf m xl band slots rows gate} {
     }
 }
 
-# Trunk over an array: metal3 at x through every row's bar of the net, on to a channel
-proc trunk {name net x ch} {
+# Trunk over an array's blocks: metal3 at x through every row's bar of the net, on to a channel
+proc trunk {names net x ch} {
     global dev
     set ys {}
-    for {set j 0} {$j < [D $name m]} {incr j} {
-        if {![info exists dev($name,bar,$j,$net)]} continue
-        set y [lindex $dev($name,bar,$j,$net) 0]
-        via2at $x $y $net
-        lappend ys $y
+    foreach name $names {
+        for {set j 0} {$j < [D $name m]} {incr j} {
+            if {![info exists dev($name,bar,$j,$net)]} continue
+            set y [lindex $dev($name,bar,$j,$net) 0]
+            via2at $x $y $net
+            lappend ys $y
+        }
     }
     set ty [tracky $ch $net]
     lappend ys $ty
@@ -536,12 +543,14 @@ proc trunk {name net x ch} {
     tspan $ch $net $x
 }
 # Gate trunk: taps finger i on one side of every row
-proc gtrunk {name net i side ch} {
+proc gtrunk {names net i side ch} {
     set ys {}
-    for {set j 0} {$j < [D $name m]} {incr j} {
-        lassign [gtap $name $j $side $i $net] x y
-        via2at $x $y $net
-        lappend ys $y
+    foreach name $names {
+        for {set j 0} {$j < [D $name m]} {incr j} {
+            lassign [gtap $name $j $side $i $net] x y
+            via2at $x $y $net
+            lappend ys $y
+        }
     }
     set ty [tracky $ch $net]
     lappend ys $ty
@@ -549,6 +558,40 @@ proc gtrunk {name net i side ch} {
     via3at $x $ty $net
     tspan $ch $net $x
 }
+
+# Rows split into blocks of at most per rows, each block a cell of its own. Latch-up rules
+# want every diffusion within 15 um of a tap. Neighbouring guard rings stay 0.27 um apart
+# (shared ring segments put their contacts too close) and are joined by a metal1 bridge.
+proc blocks {base kind type fw l nf per xl band slots rows gate} {
+    set names {}
+    set n [llength $rows]
+    set b $band
+    set i 0
+    for {set j 0} {$j < $n} {incr j $per} {
+        set part [lrange $rows $j [expr {min($j + $per, $n) - 1}]]
+        set name $base$i
+        ${kind}_dev $name $type $fw $l $nf [llength $part] $xl $b $slots $part $gate
+        if {$i > 0} {
+            set prev [lindex $names end]
+            set cx [D $name cx]
+            if {[string match nfet* $type]} {
+                rect metal1 [expr {$cx - 0.5}] [expr {[D $prev yt] - 0.3}] [expr {$cx + 0.5}] [expr {[D $name yb] + 0.3}]
+            } else {
+                rect metal1 [expr {$cx - 0.5}] [expr {[D $name yt] - 0.3}] [expr {$cx + 0.5}] [expr {[D $prev yb] + 0.3}]
+            }
+        }
+        lappend names $name
+        lassign $band b0 bh
+        if {[string match nfet* $type]} {
+            set b [list [expr {[D $name yt] - 0.08}] $bh]
+        } else {
+            set b [list $b0 [expr {[D $name yb] + 0.08 - $b0}]]
+        }
+        incr i
+    }
+    return $names
+}
+
 # n drain stripes each for a and b, in ABBA order
 proc abba {n a b} {
     set out {}
@@ -605,8 +648,8 @@ proc resistor {name xl band bot top dirs} {
     }
     getcell $cell child 0 0 parent ${cx}um ${cy}um
     foreach {net y x} [list $bot [expr {$cy - $t}] $xa $top [expr {$cy + $t}] $xb] {
-        via1v $cx $y 0.6 $net
-        hbar metal2 $y $cx $x 0.52 $net
+        via1v $cx $y 0.3 $net
+        hbar metal2 $y [expr {$cx + ($x < $cx ? 0.25 : -0.25)}] $x 0.52 $net
         riser $net $x $y $dir($net)
     }
     return [expr {$cx + $hx + $::gap}]
@@ -633,7 +676,7 @@ proc mim {name xl band top bot ch} {
     set sgn [expr {$up ? 1 : -1}]
     set xt [expr {$cx - 0.73}]
     set edge [expr {$cy + $sgn * ($s / 2.0 - 0.3)}]
-    set yt [expr {$cy + $sgn * ($s / 2.0 + 1.2)}]
+    set yt [expr {$cy + $sgn * ($s / 2.0 + 2.0)}]
     vbar metal4 $xt $edge $yt 1.0 $top
     via3at $xt $yt $top
     set ty [tracky $ch $top]
@@ -653,8 +696,8 @@ proc mim {name xl band top bot ch} {
 
 drc off
 snap internal
-cellname rename (UNNAMED) ccii_core_draw
-load ccii_core_draw
+cellname rename (UNNAMED) ccii_core
+load ccii_core
 
 proc pairs {args} {
     set n 0
@@ -670,13 +713,13 @@ set nb3 [pairs Mb3]
 set nbr [expr {[pairs Mb2r] / 2}]
 set units [spread [list S $nb1 Bc [expr {$nb3 / 2}] Sr $nbr]]
 lassign [array_rows $rows(TAIL) $units VSS [expr {$nb3 % 2 ? "Bc" : ""}]] nf tailrows
-array_dev TAIL [dtype Mb2a] [fw Mb2a] [ln Mb2a] $nf $rows(TAIL) $x $band(B1) {VSS S Bc Sr} $tailrows vbt
-foreach k {3 11 19 27 35} { trunk TAIL VSS [sx TAIL $k] C0 }
-foreach k {6 30} { trunk TAIL S [sx TAIL $k] CA }
-foreach k {14} { trunk TAIL Bc [sx TAIL $k] CA }
-foreach k {22} { trunk TAIL Sr [sx TAIL $k] CA }
-gtrunk TAIL vbt 17 top CA
-set x [expr {[D TAIL xr] + $gap}]
+set tail [blocks TAIL array [dtype Mb2a] [fw Mb2a] [ln Mb2a] $nf 2 $x $band(B1) {VSS S Bc Sr} $tailrows vbt]
+foreach k {3 11 19 27 35} { trunk $tail VSS [sx TAIL0 $k] C0 }
+foreach k {6 30} { trunk $tail S [sx TAIL0 $k] CA }
+foreach k {14} { trunk $tail Bc [sx TAIL0 $k] CA }
+foreach k {22} { trunk $tail Sr [sx TAIL0 $k] CA }
+gtrunk $tail vbt 17 top CA
+set x [expr {[D TAIL0 xr] + $gap}]
 set link1 [list [expr {$x - $gap + 1.0}]]
 link VSS [expr {$x - 1.0}] C0 CA
 
@@ -698,6 +741,9 @@ foreach j {0 1} { sdrow MIF $j [lindex $mifrows $j] ; dummy_to_stripe MIF $j 0 ;
 # gates: Y on the outer pads, XS on the pads between the rows
 foreach j {0 1} outer {bottom top} inner {top bottom} {
     set pat [expr {$j ? $pat1 : $pat0}]
+    for {set i 1} {$i < $nf - 1} {incr i} {
+        foreach side {top bottom} { cbox metal1 [fx MIF $i] [pady MIF $j $side] 0.38 0.26 }
+    }
     for {set i 1} {$i < $nf - 1} {incr i} {
         set net [expr {[lindex $pat [expr {($i - 1) / 2}]] eq "Di" ? "Y" : "XS"}]
         set side [expr {$net eq "Y" ? $outer : $inner}]
@@ -778,13 +824,13 @@ set b $band(B4)
 set x 6
 set units [spread [list P1 [expr {[pairs Mb1a Mb1b] / 2}] P7 [expr {[pairs Mb7a Mb7b] / 2}]]]
 lassign [array_rows $rows(PA) $units VDD] nf parows
-array_dev PA [dtype Mb1a] [fw Mb1a] [ln Mb1a] $nf $rows(PA) $x $b {VDD P1 P7} $parows vbp
-foreach k {3 15 27 39 51} { trunk PA VDD [sx PA $k] CD }
-foreach k {8 32 54} { trunk PA P1 [sx PA $k] CC }
-foreach k {20 44} { trunk PA P7 [sx PA $k] CC }
-gtrunk PA vbp 12 bottom CC
-gtrunk PA vbp 47 bottom CC
-set x [expr {[D PA xr] + $gap}]
+set pa [blocks PA array [dtype Mb1a] [fw Mb1a] [ln Mb1a] $nf 2 $x $b {VDD P1 P7} $parows vbp]
+foreach k {3 15 27 39 51} { trunk $pa VDD [sx PA0 $k] CD }
+foreach k {8 32 54} { trunk $pa P1 [sx PA0 $k] CC }
+foreach k {20 44} { trunk $pa P7 [sx PA0 $k] CC }
+gtrunk $pa vbp 12 bottom CC
+gtrunk $pa vbp 47 bottom CC
+set x [expr {[D PA0 xr] + $gap}]
 set link4 [list [expr {$x - $gap + 1.0}]]
 link VDD [expr {$x - 1.0}] CC CD
 
@@ -798,30 +844,32 @@ gtrunk MO1 A 17 bottom CC
 set x [expr {[D MO1 xr] + $gap}]
 lappend link4 [expr {$x - 1.0}]
 
-plain_dev Mc2 [dtype Mc2] [fw Mc2] [ln Mc2] [nfing Mc2] 1 $x $b {fold_p sense_n} \
-    [list [alternate [nfing Mc2] fold_p sense_n]] pc_bias
-foreach k {4 16} { trunk Mc2 fold_p [sx Mc2 $k] CC }
-foreach k {7 21} { trunk Mc2 sense_n [sx Mc2 $k] CC }
-gtrunk Mc2 pc_bias 11 bottom CC
-set x [expr {[D Mc2 xr] + $gap}]
+set nf [expr {[nfing Mc2] / 2}]
+set st [alternate $nf fold_p sense_n]
+set mc2 [blocks MC2_ plain [dtype Mc2] [fw Mc2] [ln Mc2] $nf 1 $x $b {fold_p sense_n} [list $st $st] pc_bias]
+foreach k {4 16} { trunk $mc2 fold_p [sx MC2_0 $k] CC }
+foreach k {7 21} { trunk $mc2 sense_n [sx MC2_0 $k] CC }
+gtrunk $mc2 pc_bias 11 bottom CC
+set x [expr {[D MC2_0 xr] + $gap}]
 
 set pat [abba [expr {[nfing Mm2] / 2}] fold_p out_p]
-lassign [array_rows 1 $pat VDD] nf r
-array_dev MM23 [dtype Mm2] [fw Mm2] [ln Mm2] $nf 1 $x $b {VDD fold_p out_p} $r rp
-foreach k {3 11 19 27 35 41} { trunk MM23 VDD [sx MM23 $k] CD }
-foreach k {6 30} { trunk MM23 fold_p [sx MM23 $k] CC }
-foreach k {16 24} { trunk MM23 out_p [sx MM23 $k] CC }
-gtrunk MM23 rp 8 bottom CC
-gtrunk MM23 rp 33 bottom CC
-set x [expr {[D MM23 xr] + $gap}]
+lassign [array_rows 2 $pat VDD] nf r
+set mm23 [blocks MM23_ array [dtype Mm2] [fw Mm2] [ln Mm2] $nf 1 $x $b {VDD fold_p out_p} $r rp]
+foreach k {3 11 19 27 35 41} { trunk $mm23 VDD [sx MM23_0 $k] CD }
+foreach k {6 30} { trunk $mm23 fold_p [sx MM23_0 $k] CC }
+foreach k {16 24} { trunk $mm23 out_p [sx MM23_0 $k] CC }
+gtrunk $mm23 rp 8 bottom CC
+gtrunk $mm23 rp 33 bottom CC
+set x [expr {[D MM23_0 xr] + $gap}]
 lappend link4 [expr {$x - 1.0}]
 
-plain_dev Mc3 [dtype Mc3] [fw Mc3] [ln Mc3] [nfing Mc3] 1 $x $b {out_p Z} \
-    [list [alternate [nfing Mc3] out_p Z]] pc_bias
-foreach k {4 16} { trunk Mc3 out_p [sx Mc3 $k] CC }
-foreach k {7 21} { trunk Mc3 Z [sx Mc3 $k] CC }
-gtrunk Mc3 pc_bias 11 bottom CC
-set xend4 [expr {[D Mc3 xr] + 2}]
+set nf [expr {[nfing Mc3] / 2}]
+set st [alternate $nf out_p Z]
+set mc3 [blocks MC3_ plain [dtype Mc3] [fw Mc3] [ln Mc3] $nf 1 $x $b {out_p Z} [list $st $st] pc_bias]
+foreach k {4 16} { trunk $mc3 out_p [sx MC3_0 $k] CC }
+foreach k {7 21} { trunk $mc3 Z [sx MC3_0 $k] CC }
+gtrunk $mc3 pc_bias 11 bottom CC
+set xend4 [expr {[D MC3_0 xr] + 2}]
 set y [rail $band(B4) top 4 $xend4]
 foreach xl $link4 { railtie $y $xl VDD CD }
 
@@ -943,10 +991,6 @@ rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
 draw_links
 draw_tracks
 
-# Contact cuts over the generated cells came out incomplete from the hierarchical
-# GDS writer, so the cell is written flat.
-flatten ccii_core
-load ccii_core
 set ports {VDD CD VSS C0 Y CA X CB XS CB Z CA vbn CA vbp CC vbpc CC vbnc CA en CC enb CA}
 set i 0
 foreach {net ch} $ports {
