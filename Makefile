@@ -6,7 +6,7 @@ LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist layout tt test signoff check mismatch clean
+.PHONY: all netlist layout picture tt test signoff check mismatch clean
 
 all: netlist
 
@@ -38,6 +38,14 @@ build/gds/ccii_core.gds: layout/ccii_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout.log 2>&1
 	@grep -q "WIRE conflicts: 0" build/layout.log || { grep WIRE build/layout.log; exit 1; }
 	@test -s $@
+
+# picture of the drawn core for the documents, from KLayout's Python module
+PYTHON_EXE ?= python3
+
+picture: doc/ccii_core_layout.png
+
+doc/ccii_core_layout.png: build/gds/ccii_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py
 
 tt: netlist
 	signoff sim signoff/alconvey.toml func --corner tt

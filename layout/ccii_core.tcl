@@ -83,13 +83,13 @@ set rows(TAIL) 4
 # Floorplan: bands of devices (bottom, height) and routing channels between them
 set chan(C0) {1 10}
 set band(B1) {12 46}
-set chan(CA) {58 26}
-set band(B2) {84 32}
-set chan(CB) {116 26}
-set band(B3) {142 36}
-set chan(CC) {178 22}
-set band(B4) {200 58}
-set chan(CD) {259 10}
+set chan(CA) {58 28}
+set band(B2) {86 32}
+set chan(CB) {118 28}
+set band(B3) {146 36}
+set chan(CC) {182 24}
+set band(B4) {206 58}
+set chan(CD) {265 10}
 set gap 3.8
 
 proc fw {name} { global size; lassign $size($name) type w l nf; expr {double($w) / $nf} }
@@ -259,7 +259,6 @@ proc gtap {name j side i net} {
     set y [pady $name $j $side]
     via1h $x $y $net
     cbox metal2 $x $y 0.52 0.52 $net
-    if {[info exists ::env(LAYOUT_DEBUG)]} { puts "GTAP $name $x $y" }
     return [list $x $y]
 }
 # dummy fingers a..b at a row end: gate pads strapped to the guard ring on that side
@@ -296,10 +295,18 @@ proc dummy_to_stripe {name j i} {
 array set track {}
 array set tnext {}
 array set tspan {}
-proc tracky {ch net {w 0}} {
+# Supply and X, Z currents get wide tracks, trunks and links
+proc wide {net} { expr {$net in {VDD VSS X Z} ? 1.0 : 0.52} }
+proc track_w {ch net} {
+    if {$ch in {C0 CD}} { return 6.0 }
+    if {$net in {VDD VSS}} { return 2.0 }
+    if {$net in {X Z}} { return 1.5 }
+    return 0.52
+}
+proc tracky {ch net} {
     global track tnext chan
     if {![info exists track($ch,$net)]} {
-        if {$w == 0} { set w [expr {$net in {VDD VSS} ? 1.5 : 0.52}] }
+        set w [track_w $ch $net]
         lassign $chan($ch) y0 h
         if {![info exists tnext($ch)]} { set tnext($ch) [expr {$y0 + 0.5}] }
         set y [expr {$tnext($ch) + $w / 2.0}]
@@ -331,7 +338,7 @@ proc link {net x ch1 ch2} {
     set y1 [tracky $ch1 $net]
     set y2 [tracky $ch2 $net]
     via3at $x $y1 $net
-    vbar metal3 $x $y1 $y2 0.52 $net
+    vbar metal3 $x $y1 $y2 [wide $net] $net
     via3at $x $y2 $net
     tspan $ch1 $net $x
     tspan $ch2 $net $x
@@ -342,12 +349,12 @@ proc link_later {net x1 x2 ch1 ch2} {
     global pending_links
     lappend pending_links [list $net $x1 $x2 $ch1 $ch2]
 }
-proc lane_free {x y1 y2} {
+proc lane_free {x y1 y2 {hw 0.26}} {
     global wires
     foreach w $wires {
         lassign $w layer ax1 ay1 ax2 ay2 net
         if {$layer ne "metal3"} continue
-        if {$ax1 >= $x + 0.26 + 0.3 || $ax2 <= $x - 0.26 - 0.3} continue
+        if {$ax1 >= $x + $hw + 0.3 || $ax2 <= $x - $hw - 0.3} continue
         if {$ay1 >= $y2 + 0.6 || $ay2 <= $y1 - 0.6} continue
         return 0
     }
@@ -361,7 +368,7 @@ proc draw_links {} {
         set y2 [tracky $ch2 $net]
         set done 0
         for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.1}]} {
-            if {[lane_free $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]} {
+            if {[lane_free $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] [expr {[wide $net] / 2.0}]]} {
                 link $net $x $ch1 $ch2
                 set done 1
                 break
@@ -538,7 +545,7 @@ proc trunk {names net x ch} {
     }
     set ty [tracky $ch $net]
     lappend ys $ty
-    vbar metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.52 $net
+    vbar metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [wide $net] $net
     via3at $x $ty $net
     tspan $ch $net $x
 }
