@@ -92,10 +92,10 @@ set band(B4) {206 58}
 set chan(CD) {265 10}
 set gap 3.8
 
-proc fw {name} { global size; lassign $size($name) type w l nf; expr {double($w) / $nf} }
-proc ln {name} { global size; lindex $size($name) 2 }
-proc nfing {name} { global size; lindex $size($name) 3 }
-proc dtype {name} { global size; lindex $size($name) 0 }
+proc finger_w {name} { global size; lassign $size($name) type w l nf; expr {double($w) / $nf} }
+proc gate_l {name} { global size; lindex $size($name) 2 }
+proc fingers {name} { global size; lindex $size($name) 3 }
+proc model {name} { global size; lindex $size($name) 0 }
 
 # Geometry helpers
 proc r5 {v} { expr {round($v * 200.0) / 200.0} }
@@ -134,11 +134,6 @@ proc via3at {x y net} {
     cbox metal3 $x $y 0.52 0.52 $net
     cbox via3 $x $y 0.4 0.4
     cbox metal4 $x $y 0.52 0.52 $net
-}
-proc via4at {x y net} {
-    cbox metal4 $x $y 1.6 1.6 $net
-    cbox via4 $x $y 1.18 1.18
-    cbox metal5 $x $y 1.6 1.6 $net
 }
 
 # Devices from the kit's generators, placed by lower-left corner
@@ -188,6 +183,8 @@ proc mos {name type fw l nf m xl band {dry 0}} {
     return [expr {$cx + $hx}]
 }
 proc D {name key} { global dev; return $dev($name,$key) }
+# stripe nearest to a fraction of the row
+proc at {name f} { sx $name [expr {int(round($f * [D $name nf]))}] }
 proc sx {name k} { expr {[D $name cx] + ($k - [D $name nf] / 2.0) * [D $name p]} }
 proc fx {name i} { expr {[D $name cx] + ($i + 0.5 - [D $name nf] / 2.0) * [D $name p]} }
 proc ry {name j} { expr {[D $name cy] + ($j - ([D $name m] - 1) / 2.0) * [D $name dy]} }
@@ -386,23 +383,23 @@ proc draw_tracks {} {
     }
 }
 
-# Small device: bars out to risers beside it, gate strap on the side of its channel
-# nets: {stripe nets} gate; dirs: channel of every net
-proc small {name xl band stripes gate dirs} {
+# Small device: source and drain out to risers beside it, the gate strapped on the side
+# of its channel. dirs names the channel of every net.
+proc small {name xl band source drain gate dirs} {
     global dev size
     set yb [lindex $band 0]
-    set type [dtype $name]
-    set nf [nfing $name]
-    set fw [fw $name]
-    set nets {}
-    foreach s $stripes { if {[lsearch $nets $s] < 0} { lappend nets $s } }
+    set type [model $name]
+    set nf [fingers $name]
+    set fw [finger_w $name]
+    set stripes [alternate $nf $source $drain]
+    set nets [list $source $drain]
     set dev($name,slots) $nets
     array set dir $dirs
     set gch $dir($gate)
     set side [expr {[chan_above $gch $yb] ? "top" : "bottom"}]
     # slide right until the risers find free lanes
     while 1 {
-        mos $name $type $fw [ln $name] $nf 1 $xl $band 1
+        mos $name $type $fw [gate_l $name] $nf 1 $xl $band 1
         set xa [expr {[D $name xl] - 0.9}]
         set xb [expr {[D $name xr] + 0.9}]
         set xg [expr {[D $name xl] - 1.9}]
@@ -414,7 +411,7 @@ proc small {name xl band stripes gate dirs} {
         if {[lanes_free $lanes]} break
         set xl [expr {$xl + 0.5}]
     }
-    mos $name $type $fw [ln $name] $nf 1 $xl $band
+    mos $name $type $fw [gate_l $name] $nf 1 $xl $band
     sdrow $name 0 $stripes
     gstrap $name 0 top 0 [expr {$nf - 1}]
     gstrap $name 0 bottom 0 [expr {$nf - 1}]
@@ -477,17 +474,17 @@ proc array_rows {m units source {half ""}} {
     set rows {}
     set u 0
     for {set j 0} {$j < $m} {incr j} {
-        set st [list [expr {$j == 0 && $half ne "" ? $half : $source}] $source]
+        set stripes [list [expr {$j == 0 && $half ne "" ? $half : $source}] $source]
         for {set i 0} {$i < $q} {incr i} {
             if {$u < $n} {
-                lappend st [lindex $units $u] $source
+                lappend stripes [lindex $units $u] $source
                 incr u
             } else {
-                lappend st $source $source
+                lappend stripes $source $source
             }
         }
-        lappend st $source
-        lappend rows $st
+        lappend stripes $source
+        lappend rows $stripes
     }
     return [list [expr {2 * $q + 2}] $rows]
 }
@@ -510,9 +507,9 @@ proc array_dev {name type fw l nf m xl band slots rows gate} {
     mos $name $type $fw $l $nf $m $xl $band
     set dev($name,slots) $slots
     for {set j 0} {$j < $m} {incr j} {
-        set st [lindex $rows $j]
-        sdrow $name $j $st
-        lassign [used $st] first last
+        set stripes [lindex $rows $j]
+        sdrow $name $j $stripes
+        lassign [used $stripes] first last
         gstrap $name $j top $first $last
         gstrap $name $j bottom $first $last
         if {$first > 0} { dummy $name $j 0 [expr {$first - 1}] }
@@ -543,6 +540,7 @@ proc trunk {names net x ch} {
             lappend ys $y
         }
     }
+    if {$ys eq ""} return
     set ty [tracky $ch $net]
     lappend ys $ty
     vbar metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] [wide $net] $net
@@ -606,9 +604,9 @@ proc abba {n a b} {
     return $out
 }
 proc alternate {nf even odd} {
-    set st {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend st [expr {$k % 2 ? $odd : $even}] }
-    return $st
+    set stripes {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend stripes [expr {$k % 2 ? $odd : $even}] }
+    return $stripes
 }
 
 # Guard ring tie: via on the ring's top or bottom metal at x, riser to a channel
@@ -620,8 +618,7 @@ proc ringtie {name side x net ch} {
 }
 # Band rail on metal1 along the rings' outer edges, tied to a track at x
 proc rail {band side x1 x2} {
-    lassign $band b0 bh
-    set y [expr {$side eq "bottom" ? $b0 + 0.15 : $b0 + $bh - 0.15}]
+    set y [rail_y $band $side]
     hbar metal1 $y $x1 $x2 0.6
     return $y
 }
@@ -634,6 +631,18 @@ proc railtie {y x net ch} {
     cbox via1 $x $y 0.26 0.26
     cbox metal1 $x $y 0.38 0.38
     riser $net $x $y $ch
+}
+
+# Tap strip across the cell: p+ on the substrate, or n+ in an n-well of its own
+proc strip {kind y x1 x2} {
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.5}] [expr {$y - 0.75}] [expr {$x2 + 0.5}] [expr {$y + 0.75}]
+    }
+    rect ${kind}sd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect ${kind}sc [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect li $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
 # High-resistance poly, vertical: bottom terminal out to the left, top one to the right
@@ -708,51 +717,45 @@ load ccii_core
 
 proc pairs {args} {
     set n 0
-    foreach d $args { incr n [nfing $d] }
+    foreach d $args { if {[info exists ::size($d)]} { incr n [fingers $d] } }
     return $n
 }
 
 # Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror
 
+# Mb2 with the B sink Mb3 and the replica Mb2r: one drain stripe is two fingers, and an
+# odd Mb3 finger takes the first row's left dummy
 set x 6
-set nb1 [expr {[pairs Mb2a Mb2b] / 2}]
-set nb3 [pairs Mb3]
-set nbr [expr {[pairs Mb2r] / 2}]
-set units [spread [list S $nb1 Bc [expr {$nb3 / 2}] Sr $nbr]]
-lassign [array_rows $rows(TAIL) $units VSS [expr {$nb3 % 2 ? "Bc" : ""}]] nf tailrows
-set tail [blocks TAIL array [dtype Mb2a] [fw Mb2a] [ln Mb2a] $nf 2 $x $band(B1) {VSS S Bc Sr} $tailrows vbt]
-foreach k {3 11 19 27 35} { trunk $tail VSS [sx TAIL0 $k] C0 }
-foreach k {6 30} { trunk $tail S [sx TAIL0 $k] CA }
-foreach k {14} { trunk $tail Bc [sx TAIL0 $k] CA }
-foreach k {22} { trunk $tail Sr [sx TAIL0 $k] CA }
-gtrunk $tail vbt 17 top CA
+set counts [list S [expr {[pairs Mb2a Mb2b] / 2}] Bc [expr {[pairs Mb3] / 2}] Sr [expr {[pairs Mb2r] / 2}]]
+set units [spread $counts]
+lassign [array_rows $rows(TAIL) $units VSS [expr {[pairs Mb3] % 2 ? "Bc" : ""}]] nf tailrows
+set tail [blocks TAIL array [model Mb2a] [finger_w Mb2a] [gate_l Mb2a] $nf 2 $x $band(B1) {VSS S Bc Sr} $tailrows vbt]
+foreach f {0.08 0.28 0.48 0.68 0.88} { trunk $tail VSS [at TAIL0 $f] C0 }
+foreach f {0.15 0.75} { trunk $tail S [at TAIL0 $f] CA }
+trunk $tail Bc [at TAIL0 0.35] CA
+trunk $tail Sr [at TAIL0 0.55] CA
+gtrunk $tail vbt [expr {[D TAIL0 nf] * 2 / 5}] top CA
 set x [expr {[D TAIL0 xr] + $gap}]
-set link1 [list [expr {$x - $gap + 1.0}]]
+set ties1 [list [expr {$x - $gap + 1.0}]]
 link VSS [expr {$x - 1.0}] C0 CA
 
 # Mi and Mf: two rows, ABBA over BAAB, dummies at the ends
-set q [expr {[nfing Mi] / 2}]
-set pat0 {}
-set pat1 {}
-for {set i 0} {$i < $q} {incr i} {
-    set a [expr {($i % 4 == 0 || $i % 4 == 3) ? "Di" : "Df"}]
-    lappend pat0 $a
-    lappend pat1 [expr {$a eq "Di" ? "Df" : "Di"}]
-}
-lassign [array_rows 1 $pat0 S] nf r0
-lassign [array_rows 1 $pat1 S] nf r1
-set mifrows [list [lindex $r0 0] [lindex $r1 0]]
-mos MIF [dtype Mi] [fw Mi] [ln Mi] $nf 2 $x $band(B1)
+set pattern0 [abba [expr {[fingers Mi] / 4}] Di Df]
+set pattern1 [abba [expr {[fingers Mi] / 4}] Df Di]
+lassign [array_rows 1 $pattern0 S] nf rows0
+lassign [array_rows 1 $pattern1 S] nf rows1
+set mifrows [concat $rows0 $rows1]
+mos MIF [model Mi] [finger_w Mi] [gate_l Mi] $nf 2 $x $band(B1)
 set dev(MIF,slots) {S Di Df}
 foreach j {0 1} { sdrow MIF $j [lindex $mifrows $j] ; dummy_to_stripe MIF $j 0 ; dummy_to_stripe MIF $j [expr {$nf - 1}] }
 # gates: Y on the outer pads, XS on the pads between the rows
 foreach j {0 1} outer {bottom top} inner {top bottom} {
-    set pat [expr {$j ? $pat1 : $pat0}]
+    set pattern [expr {$j ? $pattern1 : $pattern0}]
     for {set i 1} {$i < $nf - 1} {incr i} {
         foreach side {top bottom} { cbox metal1 [fx MIF $i] [pady MIF $j $side] 0.38 0.26 }
     }
     for {set i 1} {$i < $nf - 1} {incr i} {
-        set net [expr {[lindex $pat [expr {($i - 1) / 2}]] eq "Di" ? "Y" : "XS"}]
+        set net [expr {[lindex $pattern [expr {($i - 1) / 2}]] eq "Di" ? "Y" : "XS"}]
         set side [expr {$net eq "Y" ? $outer : $inner}]
         via1h [fx MIF $i] [pady MIF $j $side] $net
     }
@@ -764,121 +767,114 @@ hbar metal2 [expr {([pady MIF 0 top] + [pady MIF 1 bottom]) / 2}] [expr {[fx MIF
 foreach k {5 29} { trunk MIF S [sx MIF $k] CA }
 foreach k {9} { trunk MIF Di [sx MIF $k] CA }
 foreach k {25} { trunk MIF Df [sx MIF $k] CA }
-set yy [list [pady MIF 0 bottom] [pady MIF 1 top]]
-foreach k {13} {
-    set xk [sx MIF $k]
-    foreach y $yy { via2at $xk $y Y }
-    vbar metal3 $xk [lindex $yy 0] [tracky CA Y] 0.52 Y
-    via3at $xk [tracky CA Y] Y
-    tspan CA Y $xk
-}
-foreach k {21} {
-    set xk [sx MIF $k]
-    set y [expr {([pady MIF 0 top] + [pady MIF 1 bottom]) / 2}]
-    via2at $xk $y XS
-    vbar metal3 $xk $y [tracky CA XS] 0.52 XS
-    via3at $xk [tracky CA XS] XS
-    tspan CA XS $xk
-}
+set xk [sx MIF 13]
+foreach y [list [pady MIF 0 bottom] [pady MIF 1 top]] { via2at $xk $y Y }
+vbar metal3 $xk [pady MIF 0 bottom] [tracky CA Y] 0.52 Y
+via3at $xk [tracky CA Y] Y
+tspan CA Y $xk
+set xk [sx MIF 21]
+set y [expr {([pady MIF 0 top] + [pady MIF 1 bottom]) / 2}]
+via2at $xk $y XS
+vbar metal3 $xk $y [tracky CA XS] 0.52 XS
+via3at $xk [tracky CA XS] XS
+tspan CA XS $xk
 set x [expr {[D MIF xr] + $gap}]
-lappend link1 [expr {$x - 1.2}]
+lappend ties1 [expr {$x - 1.2}]
 
-# Mo2 and its Z copy Mm4: odd finger counts, so each keeps one end finger
-set q [nfing Mo2]
-set st [list X VSS]
-for {set i 0} {$i < $q - 1} {incr i} {
-    lappend st [expr {($i % 4 == 0 || $i % 4 == 3) ? "sense_n" : "X"}] VSS
-}
-lappend st sense_n
-set nf [expr {[llength $st] - 1}]
-plain_dev MO2 [dtype Mo2] [fw Mo2] [ln Mo2] $nf 1 $x $band(B1) {VSS X sense_n} [list $st] B
+# Mo2 and its Z copy Mm4: odd finger counts, so each keeps one end finger and there are
+# no dummies (they would hang on X and sense_n)
+set stripes [list X VSS]
+foreach net [abba [expr {[fingers Mo2] / 2}] sense_n X] { lappend stripes $net VSS }
+lappend stripes sense_n
+set nf [expr {[llength $stripes] - 1}]
+plain_dev MO2 [model Mo2] [finger_w Mo2] [gate_l Mo2] $nf 1 $x $band(B1) {VSS X sense_n} [list $stripes] B
 foreach k {1 9 17} { trunk MO2 VSS [sx MO2 $k] C0 }
 foreach k {5 13} { trunk MO2 X [sx MO2 $k] CA }
 foreach k {3 15} { trunk MO2 sense_n [sx MO2 $k] CA }
 gtrunk MO2 B 10 top CA
 set x [expr {[D MO2 xr] + $gap}]
-lappend link1 [expr {$x - 1.2}]
+lappend ties1 [expr {$x - 1.2}]
 
-plain_dev Mc5 [dtype Mc5] [fw Mc5] [ln Mc5] [nfing Mc5] 1 $x $band(B1) {fold_n sense_p} \
-    [list [alternate [nfing Mc5] fold_n sense_p]] vbnc
+plain_dev Mc5 [model Mc5] [finger_w Mc5] [gate_l Mc5] [fingers Mc5] 1 $x $band(B1) {fold_n sense_p} \
+    [list [alternate [fingers Mc5] fold_n sense_p]] vbnc
 foreach k {4 16} { trunk Mc5 fold_n [sx Mc5 $k] CA }
 foreach k {7 13} { trunk Mc5 sense_p [sx Mc5 $k] CA }
 gtrunk Mc5 vbnc 10 top CA
 set x [expr {[D Mc5 xr] + $gap}]
 
-set pat [abba [expr {[nfing Mm5] / 2}] fold_n out_n]
-lassign [array_rows 1 $pat VSS] nf r
-array_dev MM56 [dtype Mm5] [fw Mm5] [ln Mm5] $nf 1 $x $band(B1) {VSS fold_n out_n} $r rn
+set pattern [abba [expr {[fingers Mm5] / 2}] fold_n out_n]
+lassign [array_rows 1 $pattern VSS] nf mmrows
+array_dev MM56 [model Mm5] [finger_w Mm5] [gate_l Mm5] $nf 1 $x $band(B1) {VSS fold_n out_n} $mmrows rn
 foreach k {3 11 19} { trunk MM56 VSS [sx MM56 $k] C0 }
 foreach k {6} { trunk MM56 fold_n [sx MM56 $k] CA }
 foreach k {16} { trunk MM56 out_n [sx MM56 $k] CA }
 gtrunk MM56 rn 8 top CA
 set x [expr {[D MM56 xr] + $gap}]
-lappend link1 [expr {$x - 1.2}]
+lappend ties1 [expr {$x - 1.2}]
 
-plain_dev Mc6 [dtype Mc6] [fw Mc6] [ln Mc6] [nfing Mc6] 1 $x $band(B1) {out_n Z} \
-    [list [alternate [nfing Mc6] out_n Z]] vbnc
+plain_dev Mc6 [model Mc6] [finger_w Mc6] [gate_l Mc6] [fingers Mc6] 1 $x $band(B1) {out_n Z} \
+    [list [alternate [fingers Mc6] out_n Z]] vbnc
 foreach k {4 16} { trunk Mc6 out_n [sx Mc6 $k] CA }
 foreach k {7 13} { trunk Mc6 Z [sx Mc6 $k] CA }
 gtrunk Mc6 vbnc 10 top CA
 set xend1 [expr {[D Mc6 xr] + 2}]
 set y [rail $band(B1) bottom 4 $xend1]
-foreach xl $link1 { railtie $y $xl VSS C0 }
+foreach xt $ties1 { railtie $y $xt VSS C0 }
 
 # Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror
 
-set b $band(B4)
+set current $band(B4)
 set x 6
 set units [spread [list P1 [expr {[pairs Mb1a Mb1b] / 2}] P7 [expr {[pairs Mb7a Mb7b] / 2}]]]
 lassign [array_rows $rows(PA) $units VDD] nf parows
-set pa [blocks PA array [dtype Mb1a] [fw Mb1a] [ln Mb1a] $nf 2 $x $b {VDD P1 P7} $parows vbp]
-foreach k {3 15 27 39 51} { trunk $pa VDD [sx PA0 $k] CD }
-foreach k {8 32 54} { trunk $pa P1 [sx PA0 $k] CC }
-foreach k {20 44} { trunk $pa P7 [sx PA0 $k] CC }
-gtrunk $pa vbp 12 bottom CC
-gtrunk $pa vbp 47 bottom CC
+set pa [blocks PA array [model Mb1a] [finger_w Mb1a] [gate_l Mb1a] $nf 2 $x $current {VDD P1 P7} $parows vbp]
+foreach f {0.05 0.25 0.45 0.65 0.85} { trunk $pa VDD [at PA0 $f] CD }
+foreach f {0.13 0.53 0.9} { trunk $pa P1 [at PA0 $f] CC }
+foreach f {0.33 0.73} { trunk $pa P7 [at PA0 $f] CC }
+gtrunk $pa vbp [expr {[D PA0 nf] / 5}] bottom CC
+gtrunk $pa vbp [expr {[D PA0 nf] * 4 / 5 - 1}] bottom CC
 set x [expr {[D PA0 xr] + $gap}]
-set link4 [list [expr {$x - $gap + 1.0}]]
+set ties4 [list [expr {$x - $gap + 1.0}]]
 link VDD [expr {$x - 1.0}] CC CD
 
-set pat [abba [expr {[nfing Mo1] / 2}] X sense_p]
-lassign [array_rows 1 $pat VDD] nf r
-array_dev MO1 [dtype Mo1] [fw Mo1] [ln Mo1] $nf 1 $x $b {VDD X sense_p} $r A
+set pattern [abba [expr {[fingers Mo1] / 2}] X sense_p]
+lassign [array_rows 1 $pattern VDD] nf morows
+array_dev MO1 [model Mo1] [finger_w Mo1] [gate_l Mo1] $nf 1 $x $current {VDD X sense_p} $morows A
 foreach k {3 15 31} { trunk MO1 VDD [sx MO1 $k] CD }
 foreach k {6 22} { trunk MO1 X [sx MO1 $k] CC }
 foreach k {10 26} { trunk MO1 sense_p [sx MO1 $k] CC }
 gtrunk MO1 A 17 bottom CC
 set x [expr {[D MO1 xr] + $gap}]
-lappend link4 [expr {$x - 1.0}]
+lappend ties4 [expr {$x - 1.0}]
 
-set nf [expr {[nfing Mc2] / 2}]
-set st [alternate $nf fold_p sense_n]
-set mc2 [blocks MC2_ plain [dtype Mc2] [fw Mc2] [ln Mc2] $nf 1 $x $b {fold_p sense_n} [list $st $st] pc_bias]
+set nf [expr {[fingers Mc2] / 2}]
+set stripes [alternate $nf fold_p sense_n]
+set mc2 [blocks MC2_ plain [model Mc2] [finger_w Mc2] [gate_l Mc2] $nf 1 $x $current {fold_p sense_n} [list $stripes $stripes] pc_bias]
 foreach k {4 16} { trunk $mc2 fold_p [sx MC2_0 $k] CC }
 foreach k {7 21} { trunk $mc2 sense_n [sx MC2_0 $k] CC }
 gtrunk $mc2 pc_bias 11 bottom CC
 set x [expr {[D MC2_0 xr] + $gap}]
 
-set pat [abba [expr {[nfing Mm2] / 2}] fold_p out_p]
-lassign [array_rows 2 $pat VDD] nf r
-set mm23 [blocks MM23_ array [dtype Mm2] [fw Mm2] [ln Mm2] $nf 1 $x $b {VDD fold_p out_p} $r rp]
+set pattern [abba [expr {[fingers Mm2] / 2}] fold_p out_p]
+lassign [array_rows 2 $pattern VDD] nf mmrows
+set mm23 [blocks MM23_ array [model Mm2] [finger_w Mm2] [gate_l Mm2] $nf 1 $x $current {VDD fold_p out_p} $mmrows rp]
 foreach k {3 11 19 27 35 41} { trunk $mm23 VDD [sx MM23_0 $k] CD }
 foreach k {6 30} { trunk $mm23 fold_p [sx MM23_0 $k] CC }
 foreach k {16 24} { trunk $mm23 out_p [sx MM23_0 $k] CC }
 gtrunk $mm23 rp 8 bottom CC
 gtrunk $mm23 rp 33 bottom CC
 set x [expr {[D MM23_0 xr] + $gap}]
-lappend link4 [expr {$x - 1.0}]
+lappend ties4 [expr {$x - 1.0}]
 
-set nf [expr {[nfing Mc3] / 2}]
-set st [alternate $nf out_p Z]
-set mc3 [blocks MC3_ plain [dtype Mc3] [fw Mc3] [ln Mc3] $nf 1 $x $b {out_p Z} [list $st $st] pc_bias]
+set nf [expr {[fingers Mc3] / 2}]
+set stripes [alternate $nf out_p Z]
+set mc3 [blocks MC3_ plain [model Mc3] [finger_w Mc3] [gate_l Mc3] $nf 1 $x $current {out_p Z} [list $stripes $stripes] pc_bias]
 foreach k {4 16} { trunk $mc3 out_p [sx MC3_0 $k] CC }
 foreach k {7 21} { trunk $mc3 Z [sx MC3_0 $k] CC }
 gtrunk $mc3 pc_bias 11 bottom CC
 set xend4 [expr {[D MC3_0 xr] + 2}]
 set y [rail $band(B4) top 4 $xend4]
-foreach xl $link4 { railtie $y $xl VDD CD }
+foreach xt $ties4 { railtie $y $xt VDD CD }
 
 # Band 2: small nfets, Mic/Mfc, resistors, Miller capacitors
 
@@ -888,31 +884,30 @@ proc split_cascode {name} {
     set size(${name}1) [list $type [expr {$w / 2.0}] $l [expr {$nf / 2}]]
     set size(${name}2) $size(${name}1)
 }
-proc cascode_stripes {name source drain} { alternate [nfing ${name}1] $source $drain }
 split_cascode Mic
 split_cascode Mfc
 
-set b $band(B2)
+set current $band(B2)
 set x 6
-set x [small Mb3c $x $b [alternate [nfing Mb3c] Bc B] vbnc {Bc CA B CB vbnc CA}]
-set x [small Mir $x $b {Sr vbt Sr} Y {Sr CA vbt CA Y CA}]
-set x [small Mcr $x $b {Q vcg} vcg {Q CB vcg CB}]
-set x [resistor Rq $x $b S Q {S CA Q CB}]
+set x [small Mb3c $x $current Bc B vbnc {Bc CA B CB vbnc CA}]
+set x [small Mir $x $current Sr vbt Y {Sr CA vbt CA Y CA}]
+set x [small Mcr $x $current Q vcg vcg {Q CB vcg CB}]
+set x [resistor Rq $x $current S Q {S CA Q CB}]
 set x [expr {max($x, [D MIF xl] - 2)}]
 foreach name {Mic1 Mfc1 Mfc2 Mic2} {
-    set base [string range $name 0 2]
-    set d [expr {$base eq "Mic" ? "Di" : "Df"}]
-    set a [expr {$base eq "Mic" ? "A" : "XS"}]
-    set x [small $name $x $b [cascode_stripes $base $d $a] vcg [list $d CA $a CB vcg CB]]
+    set input [string match Mic* $name]
+    set source [expr {$input ? "Di" : "Df"}]
+    set drain [expr {$input ? "A" : "XS"}]
+    set x [small $name $x $current $source $drain vcg [list $source CA $drain CB vcg CB]]
 }
-set x [small Mn $x $b {B A B} vabn {B CB A CB vabn CB}]
-set x [small Mcb $x $b {VSS B} enb {VSS CA B CB enb CA}]
-set x [resistor Rz2 $x $b B B1 {B CB B1 CB}]
-set x [resistor Rz1 $x $b A A1 {A CB A1 CB}]
-set x [small Mnr $x $b {N1 vabn} vabn {N1 CA vabn CB}]
-set x [small Mo2r $x $b {VSS N1} N1 {VSS CA N1 CA}]
-set x [small Msp $x $b {VSS vabp} vbn {VSS CA vabp CB vbn CA}]
-set x [small MB3 $x $b {VSS pc_bias} vbn {VSS CA pc_bias CB vbn CA}]
+set x [small Mn $x $current B A vabn {B CB A CB vabn CB}]
+set x [small Mcb $x $current VSS B enb {VSS CA B CB enb CA}]
+set x [resistor Rz2 $x $current B B1 {B CB B1 CB}]
+set x [resistor Rz1 $x $current A A1 {A CB A1 CB}]
+set x [small Mnr $x $current N1 vabn vabn {N1 CA vabn CB}]
+set x [small Mo2r $x $current VSS N1 N1 {VSS CA N1 CA}]
+set x [small Msp $x $current VSS vabp vbn {VSS CA vabp CB vbn CA}]
+set x [small MB3 $x $current VSS pc_bias vbn {VSS CA pc_bias CB vbn CA}]
 
 set y2 [rail_y $band(B2) bottom]
 railtie $y2 [expr {$x - 1.0}] VSS CA
@@ -922,54 +917,54 @@ foreach net {X sense_p sense_n Z B XS vbt rn} {
 set x [expr {$x + 16}]
 
 foreach side {N P} {
-    set r r[string tolower $side]
-    set fb [expr {$side eq "N" ? "sense_p" : "sense_n"}]
-    set x [small MR${side}1 $x $b [list VSS ${r}_tail] vbn [list VSS CA ${r}_tail CA vbn CA]]
-    set x [small MR${side}2 $x $b [list ${r}_tail ${r}_ref ${r}_tail] X [list ${r}_tail CA ${r}_ref CB X CB]]
-    set x [small MR${side}3 $x $b [list ${r}_tail ${r}_sense ${r}_tail] $fb [list ${r}_tail CA ${r}_sense CB $fb CB]]
-    set x [small MR${side}7 $x $b [list VSS ${r}_fold] ${r}_fold [list VSS CA ${r}_fold CB]]
-    set x [small MR${side}9 $x $b [list VSS $r] ${r}_fold [list VSS CA $r CB ${r}_fold CB]]
+    set loop r[string tolower $side]
+    set sense [expr {$side eq "N" ? "sense_p" : "sense_n"}]
+    set x [small MR${side}1 $x $current VSS ${loop}_tail vbn [list VSS CA ${loop}_tail CA vbn CA]]
+    set x [small MR${side}2 $x $current ${loop}_tail ${loop}_ref X [list ${loop}_tail CA ${loop}_ref CB X CB]]
+    set x [small MR${side}3 $x $current ${loop}_tail ${loop}_sense $sense [list ${loop}_tail CA ${loop}_sense CB $sense CB]]
+    set x [small MR${side}7 $x $current VSS ${loop}_fold ${loop}_fold [list VSS CA ${loop}_fold CB]]
+    set x [small MR${side}9 $x $current VSS $loop ${loop}_fold [list VSS CA $loop CB ${loop}_fold CB]]
 }
 set x [expr {$x + 2}]
 set xr2 $x
-set x [mim Cc1 $x $b A1 X CB]
-set x [mim Cc2a $x $b B1 X CB]
-set x [mim Cc2b $x $b B1 X CB]
-rail $band(B2) bottom 4 $xr2
+set x [mim Cc1 $x $current A1 X CB]
+set x [mim Cc2a $x $current B1 X CB]
+set x [mim Cc2b $x $current B1 X CB]
+rail $band(B2) bottom 2 $xr2
 
 # Band 3: cascodes of Mb1 and Mb7, small pfets, regulation capacitors
 
-set b $band(B3)
+set current $band(B3)
 set x 6
-set nf [expr {[nfing Mb1c] / 2}]
-set st [alternate $nf P1 A]
-plain_dev PC1 [dtype Mb1c] [fw Mb1c] [ln Mb1c] $nf 2 $x $b {P1 A} [list $st $st] vbpc
+set nf [expr {[fingers Mb1c] / 2}]
+set stripes [alternate $nf P1 A]
+plain_dev PC1 [model Mb1c] [finger_w Mb1c] [gate_l Mb1c] $nf 2 $x $current {P1 A} [list $stripes $stripes] vbpc
 foreach k {4 36} { trunk PC1 P1 [sx PC1 $k] CC }
 foreach k {9 31} { trunk PC1 A [sx PC1 $k] CB }
 gtrunk PC1 vbpc 20 top CC
 set x [expr {[D PC1 xr] + $gap}]
 railtie [rail_y $band(B3) top] [expr {$x - 1.9}] VDD CC
 
-set nf [nfing Mb7c]
-plain_dev PC7 [dtype Mb7c] [fw Mb7c] [ln Mb7c] $nf 1 $x $b {P7 XS} [list [alternate $nf P7 XS]] vbpc
+set nf [fingers Mb7c]
+plain_dev PC7 [model Mb7c] [finger_w Mb7c] [gate_l Mb7c] $nf 1 $x $current {P7 XS} [list [alternate $nf P7 XS]] vbpc
 foreach k {4 32 60} { trunk PC7 P7 [sx PC7 $k] CC }
 foreach k {9 41 55} { trunk PC7 XS [sx PC7 $k] CB }
 gtrunk PC7 vbpc 20 top CC
 set x [expr {[D PC7 xr] + $gap}]
 
-set x [small Mbc $x $b [alternate [nfing Mbc] VDD vcg] vbp {VDD CC vcg CB vbp CC}]
-set x [small Mbr $x $b [alternate [nfing Mbr] VDD Pr] vbp {VDD CC Pr CC vbp CC}]
-set x [small Mbrc $x $b [alternate [nfing Mbrc] Pr vbt] vbpc {Pr CC vbt CB vbpc CC}]
-set x [small Mca $x $b {VDD A} en {VDD CC A CB en CC}]
-set low [list [lindex $b 0] [expr {[lindex $b 1] - 1.5}]]
-set x [small Mp $x $low {A B A} vabp {A CB B CB vabp CB}]
+set x [small Mbc $x $current VDD vcg vbp {VDD CC vcg CB vbp CC}]
+set x [small Mbr $x $current VDD Pr vbp {VDD CC Pr CC vbp CC}]
+set x [small Mbrc $x $current Pr vbt vbpc {Pr CC vbt CB vbpc CC}]
+set x [small Mca $x $current VDD A en {VDD CC A CB en CC}]
+set low [list [lindex $current 0] [expr {[lindex $current 1] - 1.5}]]
+set x [small Mp $x $low A B vabp {A CB B CB vabp CB}]
 ringtie Mp top [fx Mp 0] A CC
-set x [small Mpr $x $low {P1o vabp} vabp {P1o CC vabp CB}]
+set x [small Mpr $x $low P1o vabp vabp {P1o CC vabp CB}]
 ringtie Mpr top [fx Mpr 0] P1o CC
-set x [small Mo1r $x $b {VDD P1o} P1o {VDD CC P1o CC}]
-set x [small Msn $x $b {VDD vabn VDD} vbp {VDD CC vabn CB vbp CC}]
-set x [small MB1 $x $b {VDD pc_source} pc_bias {VDD CC pc_source CC pc_bias CC}]
-set x [small MB2 $x $b {pc_source pc_bias} pc_bias {pc_source CC pc_bias CC}]
+set x [small Mo1r $x $current VDD P1o P1o {VDD CC P1o CC}]
+set x [small Msn $x $current VDD vabn vbp {VDD CC vabn CB vbp CC}]
+set x [small MB1 $x $current VDD pc_source pc_bias {VDD CC pc_source CC pc_bias CC}]
+set x [small MB2 $x $current pc_source pc_bias pc_bias {pc_source CC pc_bias CC}]
 
 set y3 [rail_y $band(B3) top]
 railtie $y3 [expr {$x - 1.0}] VDD CC
@@ -979,19 +974,29 @@ foreach net {X sense_p sense_n Z A rp pc_bias} {
 set x [expr {$x + 16}]
 
 foreach side {N P} {
-    set r r[string tolower $side]
-    set x [small MR${side}4 $x $b [list VDD ${r}_ref] ${r}_ref [list VDD CC ${r}_ref CB]]
-    set x [small MR${side}5 $x $b [list VDD ${r}_sense] ${r}_sense [list VDD CC ${r}_sense CB]]
-    set x [small MR${side}6 $x $b [list VDD ${r}_fold] ${r}_ref [list VDD CC ${r}_fold CB ${r}_ref CB]]
-    set x [small MR${side}8 $x $b [list VDD $r] ${r}_sense [list VDD CC $r CB ${r}_sense CB]]
+    set loop r[string tolower $side]
+    set x [small MR${side}4 $x $current VDD ${loop}_ref ${loop}_ref [list VDD CC ${loop}_ref CB]]
+    set x [small MR${side}5 $x $current VDD ${loop}_sense ${loop}_sense [list VDD CC ${loop}_sense CB]]
+    set x [small MR${side}6 $x $current VDD ${loop}_fold ${loop}_ref [list VDD CC ${loop}_fold CB ${loop}_ref CB]]
+    set x [small MR${side}8 $x $current VDD $loop ${loop}_sense [list VDD CC $loop CB ${loop}_sense CB]]
 }
 set x [expr {$x + 2}]
 set xr3 $x
-set x [mim Cn $x $b rn sense_p CB]
-set x [mim Cpa $x $b rp sense_n CB]
-set x [mim Cpb $x $b rp sense_n CB]
-rail $band(B3) top 4 [expr {[D Mca xr] + 1.5}]
+set x [mim Cn $x $current rn sense_p CB]
+set x [mim Cpa $x $current rp sense_n CB]
+set x [mim Cpb $x $current rp sense_n CB]
+rail $band(B3) top 2 [expr {[D Mca xr] + 1.5}]
 rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
+
+# Guard strips between the nfet and pfet halves, tied down the left edge to the band rails
+
+set xend [expr {max($xend1, $xend4, $x) - 2}]
+set yp [expr {[lindex $chan(CB) 0] + 0.5}]
+set yn [expr {[lindex $chan(CB) 0] + [lindex $chan(CB) 1] - 0.8}]
+strip p $yp 2 $xend
+strip n $yn 2 $xend
+rect metal1 2 [rail_y $band(B2) bottom] 2.6 $yp
+rect metal1 2 $yn 2.6 [rail_y $band(B3) top]
 
 # Tracks, ports
 
