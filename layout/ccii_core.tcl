@@ -213,15 +213,17 @@ proc slot_y {name j net} {
     set i [lsearch $slots $net]
     expr {[ry $name $j] - [D $name fw] / 2.0 + $pitch * ($i + 0.5)}
 }
-proc bar_h {name} {
+# Signal bars stay narrow: a bar crosses every stripe of its row, and on A and B that
+# overlap is part of the capacitance that sets Z_X.
+proc bar_h {name net} {
     global dev
     set pitch [expr {[D $name fw] / [llength $dev($name,slots)]}]
-    expr {min($pitch - 0.3, 2.5)}
+    expr {min($pitch - 0.3, [wide $net] > 0.6 ? 2.5 : 1.0)}
 }
 proc sdrow {name j stripes} {
     global dev
-    set h [bar_h $name]
     foreach net $dev($name,slots) {
+        set h [bar_h $name $net]
         set xs {}
         set k 0
         foreach s $stripes {
@@ -241,7 +243,7 @@ proc sdrow {name j stripes} {
 proc barto {name j net x} {
     global dev
     lassign $dev($name,bar,$j,$net) y x1 x2
-    hbar metal2 $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] [bar_h $name] $net
+    hbar metal2 $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] [bar_h $name $net] $net
 }
 
 # Gate straps on metal1 over the pads of fingers first..last
