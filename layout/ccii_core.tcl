@@ -360,20 +360,23 @@ proc lane_free {x y1 y2 {hw 0.26}} {
     return 1
 }
 proc draw_links {} {
-    global pending_links
+    global pending_links wires
+    set right 0
+    foreach w $wires { set right [expr {max($right, [lindex $w 3])}] }
     foreach l $pending_links {
         lassign $l net x1 x2 ch1 ch2
         set y1 [tracky $ch1 $net]
         set y2 [tracky $ch2 $net]
-        set done 0
-        for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.1}]} {
-            if {[lane_free $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] [expr {[wide $net] / 2.0}]]} {
-                link $net $x $ch1 $ch2
-                set done 1
-                break
+        set hw [expr {[wide $net] / 2.0}]
+        # the gap first, then past the right end of everything drawn
+        set x ""
+        foreach {a b} [list $x1 $x2 [expr {$right + 1.0}] [expr {$right + 30.0}]] {
+            for {set t $a} {$t <= $b} {set t [expr {$t + 0.1}]} {
+                if {[lane_free $t [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $hw]} { set x $t; break }
             }
+            if {$x ne ""} break
         }
-        if {!$done} { puts "WIRE no lane for $net between $x1 and $x2" }
+        link $net $x $ch1 $ch2
     }
 }
 proc draw_tracks {} {
