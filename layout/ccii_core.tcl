@@ -96,6 +96,12 @@ proc finger_w {name} { global size; lassign $size($name) type w l nf; expr {doub
 proc gate_l {name} { global size; lindex $size($name) 2 }
 proc fingers {name} { global size; lindex $size($name) 3 }
 proc model {name} { global size; lindex $size($name) 0 }
+# fingers of the devices listed, those not in the table counting none
+proc pairs {args} {
+    set n 0
+    foreach d $args { if {[info exists ::size($d)]} { incr n [fingers $d] } }
+    return $n
+}
 
 # Geometry helpers
 proc r5 {v} { expr {round($v * 200.0) / 200.0} }
@@ -272,7 +278,8 @@ proc dummy {name j a b} {
         }
     }
 }
-# dummy finger at a row end with its gate on its outer stripe
+# Dummy finger at a row end with its gate on its outer stripe. It shares the source
+# diffusion, and only a dummy with gate, source and drain on one net is dropped by LVS.
 proc dummy_to_stripe {name j i} {
     set k [expr {$i == 0 ? 0 : $i + 1}]
     set x [sx $name $k]
@@ -713,18 +720,12 @@ proc mim {name xl band top bot ch} {
     return [expr {$cx + $hx + $::gap}]
 }
 
-# ---------------------------------------------------------------------------
+# Cell
 
 drc off
 snap internal
 cellname rename (UNNAMED) ccii_core
 load ccii_core
-
-proc pairs {args} {
-    set n 0
-    foreach d $args { if {[info exists ::size($d)]} { incr n [fingers $d] } }
-    return $n
-}
 
 # Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror
 
