@@ -6,7 +6,7 @@ LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist tt test signoff check mismatch crossings clean
+.PHONY: all netlist layout picture tt test signoff check mismatch crossings clean
 
 all: netlist
 
@@ -28,6 +28,24 @@ build/cells/ccii_mode.spice: cells/ccii_mode.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
+# ccii_core drawn in Magic from one Tcl script, written flat as GDS
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/ccii_core.gds
+
+build/gds/ccii_core.gds: layout/ccii_core.tcl
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout.log; echo "Magic wrote no GDS"; exit 1; }
+
+# picture of the drawn core for the documents, from KLayout's Python module
+PYTHON_EXE ?= python3
+
+picture: doc/ccii_core_layout.png
+
+doc/ccii_core_layout.png: build/gds/ccii_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py
+
 tt: netlist
 	signoff sim signoff/alconvey.toml func --corner tt
 
@@ -37,7 +55,7 @@ test: netlist
 # every configuration in signoff/, one after the other
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist
+signoff: netlist layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
