@@ -58,6 +58,58 @@ Bias ratio mismatch reaches Z
    sees the damping of the Mf diode and the gm into A doubles. The diode
    follower is kept for now, and the zcopy row with mismatch is open.
 
+Class-AB bias stacks at ss cold
+   The Monticelli stacks (two diodes and a source per side) needed 1.57 of
+   1.62 V on the pfet side at ss_cold. Its source fell into triode, vabp
+   sat at 49 mV, and Mo1 idled at 0.317 mA against 0.523 mA at tt. When X
+   sank 0.8 mA, Mo1 was nearly off, the main loop kept 40 deg and the
+   nfet-fold regulation loop 37 deg. Each pair gate now comes from a
+   replica loop. The replica (Mo1r with Mpr, Mo2r with Mnr) stacks one
+   V_GS and one saturated device, its current is compared with an 11 uA
+   reference in diode mirrors, and twice the difference flows through a
+   200 kohm resistor that sets the gate. A resistor pulls vabp down
+   because vabp must reach about 20 mV at ss_cold, where no current sink
+   stays saturated. Mo1 now idles at 0.49 mA at tt, 0.42 mA at ss_cold
+   and 0.53 mA at ff_hot.
+
+Replica loop with two high-impedance nodes
+   The first replica loop took its error at Mpr's drain (gain about 85)
+   and drove the resistor through a common-source stage, which gave a
+   second high-impedance node. About 9 pF would have been needed at the
+   error node, and with 0.85 pF the main loop's margin fell to 20 deg at
+   tt. The error is now taken in diode mirrors, so the gate node is the
+   loop's only high-impedance node. Its 1.9 pF MOS capacitor sets the
+   dominant pole and holds the gate at AC ground. An AC break at the Mpr
+   and Mnr gates gives 70 to 90 deg at tt, ss_cold and ff_hot.
+
+Size of Mp against the two loops
+   Mp sets how much of the link current reaches B at high frequency and
+   how far Mo1 falls while X sinks. At 88/0.5 um, Mo1 kept 0.1 mA, but the
+   main loop crossed at 240 MHz and kept 33 deg at ss_cold. At 20/1 um the
+   main loop had 54 deg, but Mo1 fell to 3 uA and the nfet-fold
+   regulation loop of the Z mirror to -76 deg, since Mm1 copies Mo1. At
+   44/0.5 um Mo1 keeps about 90 uA at ss_cold and the fold loop 75 deg.
+
+Nulling resistor at B
+   With Mp at 44/0.5 um and the 1.8 kohm Rz2, the main loop kept 36 to
+   38 deg at ss_cold while X sinks 0.8 mA. At 0.45 kohm the worst case is
+   66 to 72 deg over the three corners. A single 1.2 pF Cc2 unit instead
+   lowered Z_X by only 4% at tt and left 50.5 deg, so both units stay.
+
+Gate capacitor tied to A
+   Tying the replica loop's capacitor between vabp and A, so that Mp's
+   gate follows A at high frequency, cut the A-to-B link there. While X
+   sank current the main loop then crossed at 43 MHz with 1 to 25 deg.
+
+Pair headroom at ss cold
+   At ss_cold, V_SG(Mo1) + V_GS(Mo2) is 1.53 V at 0.42 mA, so A - B is
+   90 mV at I_X = 0 and both pair devices sit about 10 mV short of
+   saturation. With I_X = +0.8 mA, A - B is 40 mV and Mn is 100 mV short,
+   and with I_X = -0.8 mA Mp is 40 mV short. Mn at 80/0.5 um with Mp at
+   60/0.5 um gained only 10 to 20 mV. Saturation at I_X = 0 needs about
+   0.3 mA at ss_cold, which is outside the 30% window around tt, so these
+   stay as exceptions noted beside the devices.
+
 Test path
 ---------
 

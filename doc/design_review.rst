@@ -64,10 +64,10 @@ reading of the architecture later added cases R1 to R5.
      - A Monticelli class-AB stage with two-diode stacks on both sides does
        not fit 1.62 V at ss, -40 C.
      - critical
-     - The nfet side of the floating pair sets the quiescent current (two
-       nfet diodes and one source fit). The pfet side is a smaller helper
-       whose bias stack may drop out at ss_cold; it then still lifts B when
-       X sinks current.
+     - Each pair gate is set by a replica loop that stacks one V_GS and
+       one saturated device per side. The gate is pulled by a resistor,
+       not a current sink, so vabp can reach 20 mV at ss_cold. Mo1 idles
+       at 0.49 mA at tt, -14% at ss_cold and +9% at ff_hot.
      - project row iq_output_stage (within 30% of tt), rows zx and
        phase_margin at ss_cold
    * - F7
