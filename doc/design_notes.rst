@@ -110,6 +110,26 @@ Pair headroom at ss cold
    0.3 mA at ss_cold, which is outside the 30% window around tt, so these
    stay as exceptions noted beside the devices.
 
+Side effects on the follower rows
+   The higher quiescent current at ss_cold keeps Mo2 near 0.17 mA while X
+   sources 0.8 mA, so A sits 7 mV lower there and the input cascode Mic
+   loses 6 mV (cascode_headroom at -38 mV). At ff_hot with I_X = -0.8 mA, A
+   sits 12 mV higher and the nominal I_Z + I_X moves from -39.6 to
+   -41.5 uA, because Mb1 is deeper in triode. Mpr at 12/0.5 um would
+   recover it (-37.1 uA), but vabp would then sit only 9 mV above VSS at
+   ss_cold, inside the replica's 3-sigma mismatch. The class-AB devices
+   themselves add at most 0.22 uA (rss of one-sigma V_T shifts, tt) to the
+   Z error.
+
+Power-down and re-enable
+   In power-down, Mup and Mun hold the pair gates at the rails and the
+   resistors are switched off, so Mp and Mn stay off between the A and B
+   clamps. The startup bench's power-down supply current is 26, 23 and
+   33 uA at tt, ss_cold and ff_hot, against 85 uA, 2.86 mA and 58 uA with
+   the Monticelli stacks. Re-enable now settles in 0.44, 0.83 and 0.28 us
+   (0.19, 0.19 and 0.23 us before), because vabp and vabn return through
+   the 200 kohm resistors onto 1.9 pF.
+
 Test path
 ---------
 
