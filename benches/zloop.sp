@@ -1,4 +1,4 @@
-Alconvey zloop: Middlebrook loop gains (Tian's double injection) of the Z-mirror drain regulation loops
+Alconvey zloop: Middlebrook loop gains (Tian's double injection) of the Z-mirror drain regulation loops and the class-AB replica loops
 
 * supplies and references
 Vdd VDD 0 {vdd}
@@ -12,11 +12,11 @@ Vtm1 tm1src 0 0
 Rtm1 tm1src TM1 1k
 Vtref VTREF 0 0.95
 
-* the blocks of alconvey and ccii_core, with the two regulation joints opened for probes
+* the blocks of alconvey and ccii_core, with the regulation and replica joints opened for probes
 Xbias VDD VSS IREF enable enb vbn vbp vbpc vbnc ccii_bias
 Xmode VDD VSS EN TM0 TM1 enable enb sw_x sw_xb sw_z sw_zb ccii_mode
 Xfollower VDD VSS Y X A B vbp vbpc vbnc ccii_follower
-Xoutput VDD VSS A B X vbn vbp enable enb ccii_output
+Xoutput VDD VSS A B X vbn vbp enable enb ap_out ap_gate an_out an_gate ccii_output
 Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn_out rn_gate rp_out rp_gate enable enb ccii_zmirror
 Xtestsw VDD VSS X Z VTREF sw_x sw_xb sw_z sw_zb ccii_testsw
 
@@ -25,6 +25,10 @@ Vprn rn_gate rn_out dc 0 ac 0
 Iprn 0 rn_gate dc 0 ac 0
 Vprp rp_gate rp_out dc 0 ac 0
 Iprp 0 rp_gate dc 0 ac 0
+Vpap ap_gate ap_out dc 0 ac 0
+Ipap 0 ap_gate dc 0 ac 0
+Vpan an_gate an_out dc 0 ac 0
+Ipan 0 an_gate dc 0 ac 0
 
 * Y from 50 ohm, X into a DC current source and 3 pF, Z into 250 ohm to 0.9 V
 Vsig ysrc 0 0.95
@@ -36,12 +40,12 @@ Vzref zref 0 0.9
 
 .control
 set num_threads=1
-set loops = ( zn zp )
-set vprobes = ( vprn vprp )
-set iprobes = ( iprn iprp )
-set drivers = ( rn_out rp_out )
-set driven = ( rn_gate rp_gate )
-set figures = ( pm_zn_deg pm_zp_deg )
+set loops = ( zn zp abp abn )
+set vprobes = ( vprn vprp vpap vpan )
+set iprobes = ( iprn iprp ipap ipan )
+set drivers = ( rn_out rp_out ap_out an_out )
+set driven = ( rn_gate rp_gate ap_gate an_gate )
+set figures = ( pm_zn_deg pm_zp_deg pm_abp_deg pm_abn_deg )
 let loop_index = 0
 foreach name $loops
   let loop_index = loop_index + 1

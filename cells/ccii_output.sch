@@ -14,6 +14,11 @@ C {ipin.sym} -300 40 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -300 80 0 0 {name=p7 lab=vbp}
 C {ipin.sym} -300 120 0 0 {name=p8 lab=en}
 C {ipin.sym} -300 160 0 0 {name=p9 lab=enb}
+C {opin.sym} -300 200 0 0 {name=p10 lab=vabp}
+C {ipin.sym} -300 240 0 0 {name=p11 lab=pr_gate}
+C {opin.sym} -300 280 0 0 {name=p12 lab=vabn}
+C {ipin.sym} -300 320 0 0 {name=p13 lab=nr_gate}
+T {each replica loop leaves the cell through a port pair, so a probe can break it} -300 360 0 0 0.2 0.2 {}
 
 T {output pair} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mo1 L=1 W=288 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -60,7 +65,7 @@ C {lab_pin.sym} 1520 -200 0 0 {name=l33 lab=VDD}
 T {Mo1 / 40} 1540 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=Mpr L=0.5 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l34 lab=ar}
-C {lab_pin.sym} 1480 0 0 0 {name=l35 lab=vabp}
+C {lab_pin.sym} 1480 0 0 0 {name=l35 lab=pr_gate}
 C {lab_pin.sym} 1520 30 0 0 {name=l36 lab=dp}
 C {lab_pin.sym} 1520 0 0 0 {name=l37 lab=ar}
 T {Mp / 2.75, own well} 1540 -20 0 0 0.2 0.2 {}
@@ -127,7 +132,7 @@ C {lab_pin.sym} 1520 1100 0 0 {name=l83 lab=VSS}
 T {Mo2 / 40} 1540 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=Mnr L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l84 lab=dn}
-C {lab_pin.sym} 1480 900 0 0 {name=l85 lab=vabn}
+C {lab_pin.sym} 1480 900 0 0 {name=l85 lab=nr_gate}
 C {lab_pin.sym} 1520 930 0 0 {name=l86 lab=br}
 C {lab_pin.sym} 1520 900 0 0 {name=l87 lab=VSS}
 T {Mn / 10, same source level as Mn} 1540 880 0 0 0.2 0.2 {}
