@@ -1,6 +1,6 @@
 # ccii_core layout: follower, output stage and Z mirrors
 
-# Device sizes as in the schematics: type, total W, L, fingers
+# Device sizes as in the schematics: type, total W, L, fingers (a resistor: type, W, total L, segments)
 array set size {
     Mb1a  {pfet_01v8_lvt 800  2    80}
     Mb1b  {pfet_01v8_lvt 800  2    80}
@@ -27,25 +27,41 @@ array set size {
     Mm1   {pfet_01v8_lvt 288  1    16}
     Mo2   {nfet_01v8_lvt 108  0.8  9}
     Mm4   {nfet_01v8_lvt 108  0.8  9}
-    Mn    {nfet_01v8_lvt 20   0.5  2}
-    Mp    {pfet_01v8_lvt 20   0.5  2}
-    Msn   {pfet_01v8_lvt 20   2    2}
-    Mnr   {nfet_01v8_lvt 2    0.5  1}
-    Mo2r  {nfet_01v8_lvt 2.7  0.8  1}
+    Mn    {nfet_01v8_lvt 40   0.5  4}
+    Mp    {pfet_01v8_lvt 44   0.5  4}
     Mo1r  {pfet_01v8_lvt 7.2  1    1}
-    Mpr   {pfet_01v8_lvt 4    0.5  1}
-    Msp   {nfet_01v8_lvt 10   2    1}
+    Mpr   {pfet_01v8_lvt 16   0.5  1}
+    Mdp   {nfet_01v8_lvt 16   1    1}
+    Mxp   {nfet_01v8_lvt 16   1    1}
+    Mrp   {pfet_01v8_lvt 22   2    2}
+    Mlp   {pfet_01v8_lvt 2    1    1}
+    Mvp   {pfet_01v8_lvt 4    1    1}
+    Rp    {res_high_po_0p35 0.35 220 11}
+    Msrp  {nfet_01v8     1    0.15 1}
+    Mup   {pfet_01v8     1    0.15 1}
+    Mcp   {pfet_01v8_lvt 15   15   1}
+    Mo2r  {nfet_01v8_lvt 2.7  0.8  1}
+    Mnr   {nfet_01v8_lvt 4    0.5  1}
+    Mdn   {pfet_01v8_lvt 32   1    2}
+    Mxn   {pfet_01v8_lvt 32   1    2}
+    Mrn   {nfet_01v8_lvt 11   2    1}
+    Mln   {nfet_01v8_lvt 1    1    1}
+    Mvn   {nfet_01v8_lvt 2    1    1}
+    Rn    {res_high_po_0p35 0.35 220 11}
+    Msrn  {pfet_01v8     2    0.15 1}
+    Mun   {nfet_01v8     1    0.15 1}
+    Mcn   {nfet_01v8_lvt 15   15   1}
     Mca   {pfet_01v8_lvt 2    0.35 1}
     Mcb   {nfet_01v8_lvt 2    0.15 1}
     Rz1   {res_high_po_1p41 1.41 8}
-    Rz2   {res_high_po_1p41 1.41 8}
+    Rz2   {res_high_po_1p41 1.41 2}
     Cc1   {cap_mim_m3_1 24 24}
     Cc2a  {cap_mim_m3_1 24 24}
     Cc2b  {cap_mim_m3_1 24 24}
-    Mc5   {nfet_01v8_lvt 400  0.5  20}
-    Mc6   {nfet_01v8_lvt 400  0.5  20}
-    Mm5   {nfet_01v8     200  1    10}
-    Mm6   {nfet_01v8     200  1    10}
+    Mc5   {nfet_01v8_lvt 600  0.5  30}
+    Mc6   {nfet_01v8_lvt 600  0.5  30}
+    Mm5   {nfet_01v8     240  1    12}
+    Mm6   {nfet_01v8     240  1    12}
     Mc2   {pfet_01v8_lvt 1000 0.5  50}
     Mc3   {pfet_01v8_lvt 1000 0.5  50}
     Mm2   {pfet_01v8_lvt 800  1.5  40}
@@ -74,6 +90,8 @@ array set size {
     MB1   {pfet_01v8_lvt 4    2    1}
     MB2   {pfet_01v8_lvt 10   0.5  1}
     MB3   {nfet_01v8_lvt 10   2    1}
+    Mzp   {pfet_01v8_lvt 2    0.35 1}
+    Mzn   {nfet_01v8_lvt 2    0.15 1}
 }
 
 # rows of the big arrays
@@ -83,13 +101,13 @@ set rows(TAIL) 4
 # Floorplan: bands of devices (bottom, height) and routing channels between them
 set chan(C0) {1 10}
 set band(B1) {12 46}
-set chan(CA) {58 28}
-set band(B2) {86 32}
-set chan(CB) {118 28}
-set band(B3) {146 36}
-set chan(CC) {182 24}
-set band(B4) {206 58}
-set chan(CD) {265 10}
+set chan(CA) {58 34}
+set band(B2) {92 32}
+set chan(CB) {124 32}
+set band(B3) {156 36}
+set chan(CC) {192 26}
+set band(B4) {218 58}
+set chan(CD) {277 10}
 set gap 3.8
 
 proc finger_w {name} { global size; lassign $size($name) type w l nf; expr {double($w) / $nf} }
@@ -217,6 +235,8 @@ proc slot_y {name j net} {
     set n [llength $slots]
     set pitch [expr {[D $name fw] / $n}]
     set i [lsearch $slots $net]
+    # a 1 um finger packs its two bars at minimum spacing to clear the gate wire
+    if {$pitch < 0.66} { return [expr {[ry $name $j] + ($i - ($n - 1) / 2.0) * 0.4}] }
     expr {[ry $name $j] - [D $name fw] / 2.0 + $pitch * ($i + 0.5)}
 }
 # Signal bars stay narrow: a bar crosses every stripe of its row, and on A and B that
@@ -224,7 +244,7 @@ proc slot_y {name j net} {
 proc bar_h {name net} {
     global dev
     set pitch [expr {[D $name fw] / [llength $dev($name,slots)]}]
-    expr {min($pitch - 0.3, [wide $net] > 0.6 ? 2.5 : 1.0)}
+    expr {max(min($pitch - 0.3, [wide $net] > 0.6 ? 2.5 : 1.0), 0.26)}
 }
 proc sdrow {name j stripes} {
     global dev
@@ -238,7 +258,7 @@ proc sdrow {name j stripes} {
         }
         if {$xs eq ""} continue
         set y [slot_y $name $j $net]
-        foreach x $xs { via1v $x $y [expr {$h - 0.12}] $net }
+        foreach x $xs { via1v $x $y [expr {max($h - 0.12, 0.26)}] $net }
         set x1 [expr {[sx $name 0] - 0.19}]
         set x2 [expr {[sx $name [D $name nf]] + 0.19}]
         hbar metal2 $y $x1 $x2 $h $net
@@ -404,7 +424,7 @@ proc small {name xl band source drain gate dirs} {
     set nf [fingers $name]
     set fw [finger_w $name]
     set stripes [alternate $nf $source $drain]
-    set nets [list $source $drain]
+    set nets [expr {$source eq $drain ? [list $source] : [list $source $drain]}]
     set dev($name,slots) $nets
     array set dir $dirs
     set gch $dir($gate)
@@ -621,12 +641,12 @@ proc alternate {nf even odd} {
     return $stripes
 }
 
-# Guard ring tie: via on the ring's top or bottom metal at x, riser to a channel
-proc ringtie {name side x net ch} {
-    set y [expr {$side eq "top" ? [ringy $name top] + 0.115 : [ringy $name bottom] - 0.115}]
+# Well tied to the source: via1 where the source bar crosses the ring's left side
+proc welltie {name net} {
+    set x [expr {[ringx $name left] - 0.115}]
+    set y [slot_y $name 0 $net]
     cbox via1 $x $y 0.26 0.26
-    cbox metal1 $x $y 0.38 0.26
-    riser $net $x $y $ch
+    cbox metal1 $x $y 0.26 0.38
 }
 # Band rail on metal1 along the rings' outer edges, tied to a track at x
 proc rail {band side x1 x2} {
@@ -657,15 +677,20 @@ proc strip {kind y x1 x2} {
     rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# High-resistance poly, vertical: bottom terminal out to the left, top one to the right
+# High-resistance poly, vertical: bottom terminal out to the left, top one to the right.
+# A long one is an odd number of equal segments side by side in one guard ring, joined
+# on metal1 at alternate ends, which LVS merges back into one resistor.
 proc resistor {name xl band bot top dirs} {
     global dev size
     array set dir $dirs
-    lassign $size($name) type w l
-    set cell [gen "$type $w $l" sky130::sky130_fd_pr__$type w $w l $l guard 1]
-    set hx [expr {$w / 2.0 + 0.83}]
-    set hy [expr {$l / 2.0 + 2.91}]
-    set t [expr {$l / 2.0 + 1.0}]
+    lassign $size($name) type w l n
+    if {$n eq ""} { set n 1 }
+    set ls [expr {$l / $n}]
+    set cell [gen "$type $w $ls $n" sky130::sky130_fd_pr__$type w $w l $ls nx $n guard 1]
+    set pitch [expr {$w + 0.48}]
+    set hx [expr {(($n - 1) * $pitch + $w) / 2.0 + 0.83}]
+    set hy [expr {$ls / 2.0 + 2.91}]
+    set t [expr {$ls / 2.0 + 1.0}]
     while 1 {
         set cx [expr {round(($xl + $hx) * 100) / 100.0}]
         set cy [expr {round(([lindex $band 0] + $hy) * 100) / 100.0}]
@@ -675,9 +700,16 @@ proc resistor {name xl band bot top dirs} {
         set xl [expr {$xl + 0.5}]
     }
     getcell $cell child 0 0 parent ${cx}um ${cy}um
-    foreach {net y x} [list $bot [expr {$cy - $t}] $xa $top [expr {$cy + $t}] $xb] {
-        via1v $cx $y 0.3 $net
-        hbar metal2 $y [expr {$cx + ($x < $cx ? 0.25 : -0.25)}] $x 0.52 $net
+    set x0 [expr {$cx - ($n - 1) * $pitch / 2.0}]
+    for {set i 0} {$i < $n - 1} {incr i} {
+        set y [expr {$i % 2 ? $cy - $t : $cy + $t}]
+        set x [expr {$x0 + $i * $pitch}]
+        hbar metal1 $y [expr {$x - 0.125}] [expr {$x + $pitch + 0.125}] 0.4
+    }
+    set x1 [expr {$x0 + ($n - 1) * $pitch}]
+    foreach {net y x xs} [list $bot [expr {$cy - $t}] $xa $x0 $top [expr {$cy + $t}] $xb $x1] {
+        via1v $xs $y 0.3 $net
+        hbar metal2 $y [expr {$xs + ($x < $xs ? 0.25 : -0.25)}] $x 0.52 $net
         riser $net $x $y $dir($net)
     }
     return [expr {$cx + $hx + $::gap}]
@@ -727,7 +759,7 @@ snap internal
 cellname rename (UNNAMED) ccii_core
 load ccii_core
 
-# Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror
+# Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror, replica resistors
 
 # Mb2 with the B sink Mb3 and the replica Mb2r: one drain stripe is two fingers, and an
 # odd Mb3 finger takes the first row's left dummy
@@ -803,15 +835,15 @@ lappend ties1 [expr {$x - 1.2}]
 
 plain_dev Mc5 [model Mc5] [finger_w Mc5] [gate_l Mc5] [fingers Mc5] 1 $x $band(B1) {fold_n sense_p} \
     [list [alternate [fingers Mc5] fold_n sense_p]] vbnc
-foreach k {4 16} { trunk Mc5 fold_n [sx Mc5 $k] CA }
-foreach k {7 13} { trunk Mc5 sense_p [sx Mc5 $k] CA }
+foreach k {4 16 26} { trunk Mc5 fold_n [sx Mc5 $k] CA }
+foreach k {7 13 23} { trunk Mc5 sense_p [sx Mc5 $k] CA }
 gtrunk Mc5 vbnc 10 top CA
 set x [expr {[D Mc5 xr] + $gap}]
 
 set pattern [abba [expr {[fingers Mm5] / 2}] fold_n out_n]
 lassign [array_rows 1 $pattern VSS] nf mmrows
 array_dev MM56 [model Mm5] [finger_w Mm5] [gate_l Mm5] $nf 1 $x $band(B1) {VSS fold_n out_n} $mmrows rn
-foreach k {3 11 19} { trunk MM56 VSS [sx MM56 $k] C0 }
+foreach k {3 11 19 25} { trunk MM56 VSS [sx MM56 $k] C0 }
 foreach k {6} { trunk MM56 fold_n [sx MM56 $k] CA }
 foreach k {16} { trunk MM56 out_n [sx MM56 $k] CA }
 gtrunk MM56 rn 8 top CA
@@ -820,14 +852,26 @@ lappend ties1 [expr {$x - 1.2}]
 
 plain_dev Mc6 [model Mc6] [finger_w Mc6] [gate_l Mc6] [fingers Mc6] 1 $x $band(B1) {out_n Z} \
     [list [alternate [fingers Mc6] out_n Z]] vbnc
-foreach k {4 16} { trunk Mc6 out_n [sx Mc6 $k] CA }
-foreach k {7 13} { trunk Mc6 Z [sx Mc6 $k] CA }
+foreach k {4 16 26} { trunk Mc6 out_n [sx Mc6 $k] CA }
+foreach k {7 13 23} { trunk Mc6 Z [sx Mc6 $k] CA }
 gtrunk Mc6 vbnc 10 top CA
-set xend1 [expr {[D Mc6 xr] + 2}]
+set x [expr {[D Mc6 xr] + $gap}]
+lappend ties1 [expr {$x - 1.2}]
+
+# class-AB replica resistors, the n-side loop capacitor, Miller capacitors
+set x [resistor Rp $x $band(B1) rp_res abp {rp_res CA abp CA}]
+set x [resistor Rn $x $band(B1) abn rn_res {abn CA rn_res CA}]
+set x [small Mun $x $band(B1) VSS abn enb {VSS C0 abn CA enb CA}]
+set x [small Mcn $x $band(B1) VSS VSS abn {VSS C0 abn CA}]
+lappend ties1 [expr {$x - 1.2}]
+set x [mim Cc1 $x $band(B1) A1 X CA]
+set x [mim Cc2a $x $band(B1) B1 X CA]
+set x [mim Cc2b $x $band(B1) B1 X CA]
+set xend1 [expr {$x - $gap + 2}]
 set y [rail $band(B1) bottom 4 $xend1]
 foreach xt $ties1 { railtie $y $xt VSS C0 }
 
-# Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror
+# Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror, loop capacitors
 
 set current $band(B4)
 set x 6
@@ -878,11 +922,15 @@ set mc3 [blocks MC3_ plain [model Mc3] [finger_w Mc3] [gate_l Mc3] $nf 1 $x $cur
 foreach k {4 16} { trunk $mc3 out_p [sx MC3_0 $k] CC }
 foreach k {7 21} { trunk $mc3 Z [sx MC3_0 $k] CC }
 gtrunk $mc3 pc_bias 11 bottom CC
-set xend4 [expr {[D MC3_0 xr] + 2}]
+set x [expr {[D MC3_0 xr] + $gap}]
+lappend ties4 [expr {$x - 1.0}]
+set x [small Mcp $x $current VDD VDD abp {VDD CD abp CC}]
+set x [mim Cn $x $current rn sense_p CC]
+set xend4 [expr {$x - $gap + 2}]
 set y [rail $band(B4) top 4 $xend4]
 foreach xt $ties4 { railtie $y $xt VDD CD }
 
-# Band 2: small nfets, Mic/Mfc, resistors, Miller capacitors
+# Band 2: small nfets, Mic/Mfc, resistors
 
 proc split_cascode {name} {
     global size
@@ -906,21 +954,27 @@ foreach name {Mic1 Mfc1 Mfc2 Mic2} {
     set drain [expr {$input ? "A" : "XS"}]
     set x [small $name $x $current $source $drain vcg [list $source CA $drain CB vcg CB]]
 }
-set x [small Mn $x $current B A vabn {B CB A CB vabn CB}]
+set x [small Mn $x $current B A abn {B CB A CB abn CA}]
 set x [small Mcb $x $current VSS B enb {VSS CA B CB enb CA}]
-set x [resistor Rz2 $x $current B B1 {B CB B1 CB}]
-set x [resistor Rz1 $x $current A A1 {A CB A1 CB}]
-set x [small Mnr $x $current N1 vabn vabn {N1 CA vabn CB}]
-set x [small Mo2r $x $current VSS N1 N1 {VSS CA N1 CA}]
-set x [small Msp $x $current VSS vabp vbn {VSS CA vabp CB vbn CA}]
+set x [resistor Rz2 $x $current B B1 {B CB B1 CA}]
+set x [resistor Rz1 $x $current A A1 {A CB A1 CA}]
+set x [small Msrp $x $current VSS rp_res en {VSS CA rp_res CA en CB}]
+set x [small Mo2r $x $current VSS br br {VSS CA br CA}]
+set x [small Mnr $x $current br dn abn {br CA dn CB abn CA}]
+set x [small Mrn $x $current VSS gn vbn {VSS CA gn CB vbn CA}]
+set x [small Mdp $x $current VSS dp dp {VSS CA dp CB}]
+set x [small Mxp $x $current VSS gp dp {VSS CA gp CB dp CB}]
+set x [small Mln $x $current VSS gn gn {VSS CA gn CB}]
+set x [small Mvn $x $current VSS abn gn {VSS CA abn CA gn CB}]
 set x [small MB3 $x $current VSS pc_bias vbn {VSS CA pc_bias CB vbn CA}]
+set x [small Mzn $x $current VSS rn enb {VSS CA rn CB enb CA}]
 
 set y2 [rail_y $band(B2) bottom]
 railtie $y2 [expr {$x - 1.0}] VSS CA
-foreach net {X sense_p sense_n Z B XS vbt rn} {
-    link_later $net $x [expr {$x + 14}] CA CB
+foreach net {X sense_p sense_n Z B XS vbt rn abp rn_res enb} {
+    link_later $net $x [expr {$x + 18}] CA CB
 }
-set x [expr {$x + 16}]
+set x [expr {$x + 20}]
 
 foreach side {N P} {
     set loop r[string tolower $side]
@@ -931,12 +985,8 @@ foreach side {N P} {
     set x [small MR${side}7 $x $current VSS ${loop}_fold ${loop}_fold [list VSS CA ${loop}_fold CB]]
     set x [small MR${side}9 $x $current VSS $loop ${loop}_fold [list VSS CA $loop CB ${loop}_fold CB]]
 }
-set x [expr {$x + 2}]
-set xr2 $x
-set x [mim Cc1 $x $current A1 X CB]
-set x [mim Cc2a $x $current B1 X CB]
-set x [mim Cc2b $x $current B1 X CB]
-rail $band(B2) bottom 2 $xr2
+set xend2 [expr {$x - $gap + 2}]
+rail $band(B2) bottom 2 $xend2
 
 # Band 3: cascodes of Mb1 and Mb7, small pfets, regulation capacitors
 
@@ -963,21 +1013,28 @@ set x [small Mbr $x $current VDD Pr vbp {VDD CC Pr CC vbp CC}]
 set x [small Mbrc $x $current Pr vbt vbpc {Pr CC vbt CB vbpc CC}]
 set x [small Mca $x $current VDD A en {VDD CC A CB en CC}]
 set low [list [lindex $current 0] [expr {[lindex $current 1] - 1.5}]]
-set x [small Mp $x $low A B vabp {A CB B CB vabp CB}]
-ringtie Mp top [fx Mp 0] A CC
-set x [small Mpr $x $low P1o vabp vabp {P1o CC vabp CB}]
-ringtie Mpr top [fx Mpr 0] P1o CC
-set x [small Mo1r $x $current VDD P1o P1o {VDD CC P1o CC}]
-set x [small Msn $x $current VDD vabn vbp {VDD CC vabn CB vbp CC}]
+set x [small Mp $x $low A B abp {A CB B CB abp CB}]
+welltie Mp A
+set x [small Mpr $x $low ar dp abp {ar CC dp CB abp CB}]
+welltie Mpr ar
+set x [small Mo1r $x $current VDD ar ar {VDD CC ar CC}]
+set x [small Mup $x $current VDD abp en {VDD CC abp CB en CC}]
+set x [small Mrp $x $current VDD gp vbp {VDD CC gp CB vbp CC}]
+set x [small Mlp $x $current VDD gp gp {VDD CC gp CB}]
+set x [small Mvp $x $current VDD abp gp {VDD CC abp CB gp CB}]
+set x [small Mdn $x $current VDD dn dn {VDD CC dn CB}]
+set x [small Mxn $x $current VDD gn dn {VDD CC gn CB dn CB}]
+set x [small Msrn $x $current VDD rn_res enb {VDD CC rn_res CB enb CB}]
+set x [small Mzp $x $current VDD rp en {VDD CC rp CB en CC}]
 set x [small MB1 $x $current VDD pc_source pc_bias {VDD CC pc_source CC pc_bias CC}]
 set x [small MB2 $x $current pc_source pc_bias pc_bias {pc_source CC pc_bias CC}]
 
 set y3 [rail_y $band(B3) top]
 railtie $y3 [expr {$x - 1.0}] VDD CC
-foreach net {X sense_p sense_n Z A rp pc_bias} {
-    link_later $net $x [expr {$x + 14}] CB CC
+foreach net {X sense_p sense_n Z A rp rn pc_bias en abp} {
+    link_later $net $x [expr {$x + 18}] CB CC
 }
-set x [expr {$x + 16}]
+set x [expr {$x + 20}]
 
 foreach side {N P} {
     set loop r[string tolower $side]
@@ -988,7 +1045,6 @@ foreach side {N P} {
 }
 set x [expr {$x + 2}]
 set xr3 $x
-set x [mim Cn $x $current rn sense_p CB]
 set x [mim Cpa $x $current rp sense_n CB]
 set x [mim Cpb $x $current rp sense_n CB]
 rail $band(B3) top 2 [expr {[D Mca xr] + 1.5}]
@@ -996,7 +1052,7 @@ rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
 
 # Guard strips between the nfet and pfet halves, tied down the left edge to the band rails
 
-set xend [expr {max($xend1, $xend4, $x) - 2}]
+set xend [expr {max($xend1, $xend2, $xend4, $x) - 2}]
 set yp [expr {[lindex $chan(CB) 0] + 0.5}]
 set yn [expr {[lindex $chan(CB) 0] + [lindex $chan(CB) 1] - 0.8}]
 strip p $yp 2 $xend
