@@ -3,7 +3,7 @@
 * XS is Mf's side of the X joint; the level above joins it to X at the pin.
 * Each Z-mirror regulation loop leaves the cell through a port pair, shorted here.
 .subckt ccii_core VDD VSS Y X XS Z vbn vbp vbpc vbnc en enb
-Xfollower VDD VSS Y XS A B vbp vbpc vbnc ccii_follower
+Xfollower VDD VSS Y XS A B vbn vbpc vbnc en enb ccii_follower
 Xoutput VDD VSS A B X vbn vbp en enb ccii_output
 Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn rn rp rp ccii_zmirror
 .ends ccii_core
