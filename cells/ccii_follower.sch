@@ -40,7 +40,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbpr}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=P7}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mbc L=2 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=Mbc L=2 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vbpr}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vcg}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1520 330 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1520 300 0 0 {name=l107 lab=VSS}
 T {10 uA from IREF, sets Ib} 1540 280 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mbr L=2 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mbr L=2 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l108 lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l109 lab=vbpr}
 C {lab_pin.sym} 1820 30 0 0 {name=l110 lab=Pr}
@@ -78,25 +78,25 @@ C {lab_pin.sym} 580 300 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 620 330 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=VDD}
 T {cascode, Mb7 V_SD equal to Mb1} 640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=Mbrc L=0.5 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=Mbrc L=0.5 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 0 {name=l82 lab=Pr}
 C {lab_pin.sym} 3580 300 0 0 {name=l83 lab=vbpc}
 C {lab_pin.sym} 3620 330 0 0 {name=l84 lab=vbt}
 C {lab_pin.sym} 3620 300 0 0 {name=l85 lab=VDD}
 T {cascode density of Mb1c} 3640 280 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=Mic L=0.5 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=Mic L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l29 lab=A}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=vcg}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=Di}
 C {lab_pin.sym} 20 600 0 0 {name=l32 lab=VSS}
 T {Mic = Mfc, holds V_DS(Mi) = V_DS(Mf)} 40 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=Mfc L=0.5 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=Mfc L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l33 lab=D}
 C {lab_pin.sym} 580 600 0 0 {name=l34 lab=vcg}
 C {lab_pin.sym} 620 630 0 0 {name=l35 lab=Df}
 C {lab_pin.sym} 620 600 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mcr L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mcr L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l37 lab=vcg}
 C {lab_pin.sym} 1180 600 0 0 {name=l38 lab=vcg}
 C {lab_pin.sym} 1220 630 0 0 {name=l39 lab=Q}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 580 900 0 0 {name=l46 lab=XS}
 C {lab_pin.sym} 620 930 0 0 {name=l47 lab=S}
 C {lab_pin.sym} 620 900 0 0 {name=l48 lab=VSS}
 T {equal to Mi, common centroid} 640 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 900 0 0 {name=Rq W=0.35 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 900 0 0 {name=Rq W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 870 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 1220 930 0 0 {name=l50 lab=S}
 C {lab_pin.sym} 1200 900 0 0 {name=l51 lab=VSS}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 20 1230 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l55 lab=VSS}
 T {Mb2a+b: 132 units, 2 Ib plus the cascode bias, on the replica rail vbt} 40 1180 0 0 0.2 0.2 {}
 T {long and uncascoded for V_DS near 0.18 V; regular Vt lifts vbt for Mir} 40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=Mb2b L=2 W=660 nf=66 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=Mb2b L=2 W=650 nf=65 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l56 lab=S}
 C {lab_pin.sym} 280 1200 0 0 {name=l57 lab=vbt}
 C {lab_pin.sym} 320 1230 0 0 {name=l58 lab=VSS}
@@ -146,13 +146,13 @@ C {lab_pin.sym} 620 1030 0 0 {name=l76 lab=Bc}
 C {lab_pin.sym} 620 1000 0 0 {name=l77 lab=VSS}
 T {cascode, brings Mb3's V_DS near the tail's} 640 980 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 900 0 0 {name=Mir L=0.35 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 900 0 0 {name=Mir L=0.35 W=15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 870 0 0 {name=l86 lab=vbt}
 C {lab_pin.sym} 3580 900 0 0 {name=l87 lab=Y}
 C {lab_pin.sym} 3620 930 0 0 {name=l88 lab=Sr}
 C {lab_pin.sym} 3620 900 0 0 {name=l89 lab=VSS}
 T {Mi's density, so Sr sits at the tail voltage} 3640 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=Mb2r L=2 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=Mb2r L=2 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1170 0 0 {name=l90 lab=Sr}
 C {lab_pin.sym} 3580 1200 0 0 {name=l91 lab=vbt}
 C {lab_pin.sym} 3620 1230 0 0 {name=l92 lab=VSS}
