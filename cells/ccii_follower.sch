@@ -45,7 +45,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=vbpr}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=vcg}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {4 units, feeds the cascode bias} 1240 -20 0 0 0.2 0.2 {}
+T {2 units, feeds the cascode bias} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=Mpd L=2 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l100 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l101 lab=vbpr}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 1820 -30 0 0 {name=l108 lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l109 lab=vbpr}
 C {lab_pin.sym} 1820 30 0 0 {name=l110 lab=Pr}
 C {lab_pin.sym} 1820 0 0 0 {name=l111 lab=VDD}
-T {8 units, same structure as Mb1 and Mb7} 1840 -20 0 0 0.2 0.2 {}
+T {6 units, same structure as Mb1 and Mb7} 1840 -20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mb1c L=0.5 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=P1}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 20 570 0 0 {name=l29 lab=A}
 C {lab_pin.sym} -20 600 0 0 {name=l30 lab=vcg}
 C {lab_pin.sym} 20 630 0 0 {name=l31 lab=Di}
 C {lab_pin.sym} 20 600 0 0 {name=l32 lab=VSS}
-T {Mic = Mfc, holds V_DS(Mi) = V_DS(Mf)} 40 580 0 0 0.2 0.2 {}
+T {Mic = Mfc, holds V_DS(Mi) = V_DS(Mf); wide for room at ss cold} 40 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=Mfc L=0.5 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l33 lab=D}
 C {lab_pin.sym} 580 600 0 0 {name=l34 lab=vcg}
 C {lab_pin.sym} 620 630 0 0 {name=l35 lab=Df}
 C {lab_pin.sym} 620 600 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mcr L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mcr L=0.5 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l37 lab=vcg}
 C {lab_pin.sym} 1180 600 0 0 {name=l38 lab=vcg}
 C {lab_pin.sym} 1220 630 0 0 {name=l39 lab=Q}
@@ -115,18 +115,18 @@ C {lab_pin.sym} 580 900 0 0 {name=l46 lab=XS}
 C {lab_pin.sym} 620 930 0 0 {name=l47 lab=S}
 C {lab_pin.sym} 620 900 0 0 {name=l48 lab=VSS}
 T {equal to Mi, common centroid} 640 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 900 0 0 {name=Rq W=0.35 L=1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 900 0 0 {name=Rq W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 870 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 1220 930 0 0 {name=l50 lab=S}
 C {lab_pin.sym} 1200 900 0 0 {name=l51 lab=VSS}
-T {about 0.11 V at 20 uA, so Mi and Mic share S to A evenly at ss cold} 1240 880 0 0 0.2 0.2 {}
+T {about 0.12 V at 10 uA, so Mi and Mic share S to A evenly at ss cold} 1240 880 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Mb2a L=2 W=660 nf=66 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l52 lab=S}
 C {lab_pin.sym} -20 1200 0 0 {name=l53 lab=vbt}
 C {lab_pin.sym} 20 1230 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l55 lab=VSS}
-T {Mb2a+b: 132 units, 2 Ib plus the cascode bias, on the replica rail vbt} 40 1180 0 0 0.2 0.2 {}
+T {Mb2a+b: 131 units, 2 Ib plus the cascode bias, on the replica rail vbt} 40 1180 0 0 0.2 0.2 {}
 T {long and uncascoded for V_DS near 0.18 V; regular Vt lifts vbt for Mir} 40 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=Mb2b L=2 W=650 nf=65 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l56 lab=S}
@@ -282,6 +282,12 @@ C {sky130_fd_pr/res_high_po.sym} 920 3000 0 0 {name=Rsb W=0.35 L=50 model=res_hi
 C {lab_pin.sym} 920 2970 0 0 {name=l246 lab=VDD}
 C {lab_pin.sym} 920 3030 0 0 {name=l247 lab=sb}
 C {lab_pin.sym} 900 3000 0 0 {name=l248 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=Mte L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 0 {name=l249 lab=VDD}
+C {lab_pin.sym} 1180 3000 0 0 {name=l250 lab=en}
+C {lab_pin.sym} 1220 3030 0 0 {name=l251 lab=vtrim}
+C {lab_pin.sym} 1220 3000 0 0 {name=l252 lab=VDD}
+T {keeps Mtrim off in power-down, when X must float} 1240 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3300 0 0 {name=Cs W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 3270 0 0 {name=l239 lab=vtrim}
 C {lab_pin.sym} 1500 3330 0 0 {name=l240 lab=VDD}
