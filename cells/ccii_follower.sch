@@ -121,19 +121,20 @@ C {lab_pin.sym} 1220 930 0 0 {name=l50 lab=S}
 C {lab_pin.sym} 1200 900 0 0 {name=l51 lab=VSS}
 T {about 0.12 V at 10 uA, so Mi and Mic share S to A evenly at ss cold} 1240 880 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Mb2a L=2 W=660 nf=66 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Mb2a L=1 W=330 nf=66 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l52 lab=S}
 C {lab_pin.sym} -20 1200 0 0 {name=l53 lab=vbt}
 C {lab_pin.sym} 20 1230 0 0 {name=l54 lab=VSS}
 C {lab_pin.sym} 20 1200 0 0 {name=l55 lab=VSS}
 T {Mb2a+b: 131 units, 2 Ib plus the cascode bias, on the replica rail vbt} 40 1180 0 0 0.2 0.2 {}
-T {long and uncascoded for V_DS near 0.18 V; regular Vt lifts vbt for Mir} 40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=Mb2b L=2 W=650 nf=65 mult=1 model=nfet_01v8 spiceprefix=X}
+T {uncascoded for V_DS near 0.18 V; regular Vt lifts vbt for Mir;} 40 1250 0 0 0.2 0.2 {}
+T {L = 1 um keeps vbt light, so the replica follows Y at 1 MHz} 40 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=Mb2b L=1 W=325 nf=65 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1170 0 0 {name=l56 lab=S}
 C {lab_pin.sym} 280 1200 0 0 {name=l57 lab=vbt}
 C {lab_pin.sym} 320 1230 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 320 1200 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mb3 L=2 W=150 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mb3 L=1 W=75 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1170 0 0 {name=l60 lab=Bc}
 C {lab_pin.sym} 580 1200 0 0 {name=l61 lab=vbt}
 C {lab_pin.sym} 620 1230 0 0 {name=l62 lab=VSS}
@@ -152,7 +153,7 @@ C {lab_pin.sym} 3580 900 0 0 {name=l87 lab=Y}
 C {lab_pin.sym} 3620 930 0 0 {name=l88 lab=Sr}
 C {lab_pin.sym} 3620 900 0 0 {name=l89 lab=VSS}
 T {Mi's density, so Sr sits at the tail voltage} 3640 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=Mb2r L=2 W=30 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=Mb2r L=1 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1170 0 0 {name=l90 lab=Sr}
 C {lab_pin.sym} 3580 1200 0 0 {name=l91 lab=vbt}
 C {lab_pin.sym} 3620 1230 0 0 {name=l92 lab=VSS}
@@ -166,6 +167,7 @@ C {lab_pin.sym} 1520 -630 0 0 {name=l172 lab=VDD}
 C {lab_pin.sym} 1480 -600 0 0 {name=l173 lab=vbpr}
 C {lab_pin.sym} 1520 -570 0 0 {name=l174 lab=vsense}
 C {lab_pin.sym} 1520 -600 0 0 {name=l175 lab=VDD}
+T {in triode once running: Msink takes half its current and vsense sits at VDD} 1540 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -300 0 0 {name=Msink L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l176 lab=vsense}
 C {lab_pin.sym} 1480 -300 0 0 {name=l177 lab=vbn}
@@ -181,6 +183,7 @@ C {lab_pin.sym} 1820 -330 0 0 {name=l184 lab=vkick}
 C {lab_pin.sym} 1780 -300 0 0 {name=l185 lab=vbn}
 C {lab_pin.sym} 1820 -270 0 0 {name=l186 lab=VSS}
 C {lab_pin.sym} 1820 -300 0 0 {name=l187 lab=VSS}
+T {weak pull-down, holds vkick at VSS once running} 1840 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -300 0 0 {name=Mkick L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 0 {name=l188 lab=vbpr}
 C {lab_pin.sym} 2080 -300 0 0 {name=l189 lab=vkick}
@@ -236,7 +239,7 @@ C {sky130_fd_pr/res_high_po.sym} 20 3300 0 0 {name=Rd W=2 L=1 model=res_high_po 
 C {lab_pin.sym} 20 3270 0 0 {name=l210 lab=D}
 C {lab_pin.sym} 20 3330 0 0 {name=l211 lab=XS}
 C {lab_pin.sym} 0 3300 0 0 {name=l212 lab=VSS}
-T {about 250 Ohm: more costs the main loop phase at ss cold} 40 3280 0 0 0.2 0.2 {}
+T {about 350 Ohm: more costs the main loop phase at ss cold} 40 3280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3300 0 0 {name=Cd W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 3270 0 0 {name=l213 lab=D}
 C {lab_pin.sym} 300 3330 0 0 {name=l214 lab=XS}
