@@ -101,10 +101,9 @@ reading of the architecture later added cases R1 to R5.
      - Mi's headroom is worst at I_X = +0.8 mA at ss_cold, Y = 1.1 V.
      - major
      - Simulated there (zcopy bench, no mismatch): Mi stays saturated, but
-       its cascode Mic is 31 mV short of its V_dsat (161 mV to spare at tt).
-       The whole circuit still meets the function rows at ss_cold. The case
-       is kept as a row of its own; the cascode bias is to be revisited
-       with the corners.
+       its cascode Mic was 31 mV short of its V_dsat. Mic and Mfc are now
+       160 um wide and Rq drops about 0.12 V, which leaves Mic 34 mV at
+       ss_cold and Mi at least 38 mV at ff_hot.
      - project row cascode_headroom, row function at ss_cold
    * - R4
      - Z_X and bandwidth can be met on the schematic alone.
@@ -118,3 +117,39 @@ reading of the architecture later added cases R1 to R5.
      - major
      - The switch well is tied to the higher of VDD and VTREF while open.
      - project row zcopy_vtref_low (VTREF at 0 V)
+   * - G1
+     - The follower's bias balance moved with drain voltages: LVT sources
+       near V_dsat behind L = 0.5 um cascodes gave -40 uA at X and 4.7 mV of
+       offset at ff_hot without mismatch, and Mb1 was in triode there at
+       I_X = -0.8 mA.
+     - critical
+     - Regular-Vt source and tail arrays (lower V_dsat, a quarter of the
+       gds/I_D), and a servo that sets the balance at X. Schematic, no
+       mismatch: I_Z + I_X within -7.2 to +8.4 uA, offset 0.95 mV worst.
+     - rows zcopy, offset_systematic
+   * - G2
+     - The small replica pair set the Z error's spread (15.7 of 17.7 uA
+       sigma at tt).
+     - critical
+     - Mb7 and Mf meet at a node joined to XS by a 350 ohm resistor, and a
+       slow servo tops up Mb7 until no DC current crosses it, so the
+       replica's error moves into the offset. 30 samples: the servo's
+       offset over Rd is 3.1 uA sigma at tt and 3.8 uA at ff_hot, zcopy
+       sigma 7.0 to 9.7 uA over the corners (17 before), offset sigma
+       1.7 to 1.8 mV.
+     - row zcopy with 30 samples at every corner
+   * - G4
+     - Mic's headroom at ss_cold, see R3.
+     - major
+     - See R3. Z_X at tt is 12.7 ohm against 12.3 before.
+     - project row cascode_headroom
+   * - G5 (follower)
+     - Mir out of saturation at ff_hot with Y = 1.1 V.
+     - major
+     - The nfet_01v8 tail rail lifts vbt, and Mir keeps about 35 mV. Every
+       follower device is saturated at Y 0.8 and 1.1 V and I_X of -0.8, 0
+       and +0.8 mA at every corner, apart from the power-down switches and
+       the start-up devices Msense and Mkn, which sit in triode once the
+       rail is up. The least margin is Mb1c's 16 mV at ff_hot with
+       I_X = -0.8 mA.
+     - operating-point runs (not yet a row)

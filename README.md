@@ -10,7 +10,7 @@ This is the first cut: every block is transistors from the kit, simulated as sch
             +---------------+  A  +----------------+
   Y ------->| ccii_follower |---->|  ccii_output   |-----------+----> X
        +--->| Mi Mf, Mb1-7, |  B  | Mo1 Mo2, AB    |           |
-       | XS | tail replica  |---->| link, Cc1 Cc2  |           |
+       | XS | balance servo |---->| link, Cc1 Cc2  |           |
        |    +---------------+     +----------------+           |
        +----------------------------------------------------- + (joined at the pin)
                     A, B   +----------------+
@@ -27,7 +27,7 @@ This is the first cut: every block is transistors from the kit, simulated as sch
 
 ## How it works
 
-Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The nfet side of that pair sets the quiescent current from two replica diodes, and the pfet side lifts B when X has to sink. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a replica branch that sits at the tail's own voltage, so the tail current does not change with Y.
+Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The nfet side of that pair sets the quiescent current from two replica diodes, and the pfet side lifts B when X has to sink. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a replica branch that sits at the tail's own voltage, so the tail current does not change with Y. Mb7 and Mf meet at a node that joins XS through a 350 Ω resistor, and a slow servo adds to Mb7 until no DC current crosses it, so the balance at X does not rest on how well the replica matches the bias arrays.
 
 The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
 
