@@ -13,6 +13,14 @@ SKIPPED_CELLS = {"ccii_testsw", "ccii_mode"}
 
 # devices that leave saturation by design, each with its reason
 EXCEPTIONS = {
+    ("ccii_follower", "xmre"): "power-down switch",
+    ("ccii_follower", "xmse"): "power-down switch",
+    ("ccii_follower", "xmke"): "power-down switch",
+    ("ccii_follower", "xmte"): "power-down switch",
+    ("ccii_follower", "xmsense"): "start-up sense, in triode once vbpr has settled",
+    ("ccii_follower", "xmkp"): "start-up inverter, off once vbpr has settled",
+    ("ccii_follower", "xmkn"): "start-up inverter, in triode once vbpr has settled",
+    ("ccii_follower", "xmkick"): "start-up pull-down, off once vbpr has settled",
     ("ccii_output", "xmca"): "power-down clamp, off in normal operation",
     ("ccii_output", "xmcb"): "power-down clamp, off in normal operation",
     ("ccii_output", "xmup"): "power-down clamp, off in normal operation",

@@ -64,11 +64,11 @@ foreach name $loops
       alter ild dc = $ixset
       alter $vprobe acmag = 1
       alter $iprobe acmag = 0
-      ac dec 40 10k 3g
+      ac dec 40 100 3g
       set vplot = $curplot
       alter $vprobe acmag = 0
       alter $iprobe acmag = 1
-      ac dec 40 10k 3g
+      ac dec 40 100 3g
       alter $iprobe acmag = 0
 
       * Tian: T = (Tv*Ti - 1)/(Tv + Ti + 2), from the voltage and the current injection

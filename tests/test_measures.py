@@ -61,7 +61,7 @@ Ild ildn 0 0
 Rild ildn 0 1k
 """
     names = {"m": ("X", "XS", "pr"), "n": ("rn_out", "rn_gate", "prn"), "p": ("rp_out", "rp_gate", "prp"),
-             "a": ("ap_out", "ap_gate", "pap"), "b": ("an_out", "an_gate", "pan")}
+             "a": ("ap_out", "ap_gate", "pap"), "b": ("an_out", "an_gate", "pan"), "s": ("st_out", "st_gate", "pst")}
     for prefix, (k, alpha) in stages.items():
         driver, driven, probe = names[prefix]
         text += f"V{probe} {driven} {driver} dc 0 ac 0\nI{probe} 0 {driven} dc 0 ac 0\n"
@@ -102,15 +102,16 @@ def test_loop_without_crossover_gives_no_figure(tmp_path):
 
 
 def test_inner_loop_margins_are_kept_apart(tmp_path):
-    stages = {"n": (0.01, -0.5), "p": (0.02, 0.3), "a": (0.005, 0.5), "b": (0.03, -0.3)}
+    stages = {"n": (0.01, -0.5), "p": (0.02, 0.3), "a": (0.005, 0.5), "b": (0.03, -0.3), "s": (0.015, 0.0)}
+    names = {"pm_zn_deg": "n", "pm_zp_deg": "p", "pm_abp_deg": "a", "pm_abn_deg": "b", "pm_servo_deg": "s"}
     figures, log = run("zloop", loop_netlist(stages), tmp_path)
-    for figure, stage in (("pm_zn_deg", "n"), ("pm_zp_deg", "p"), ("pm_abp_deg", "a"), ("pm_abn_deg", "b")):
+    for figure, stage in names.items():
         assert figures[figure] == pytest.approx(expected_margin(*stages[stage]), abs=0.3), log
-    assert len({round(figures[name]) for name in ("pm_zn_deg", "pm_zp_deg", "pm_abp_deg", "pm_abn_deg")}) == 4
+    assert len({round(figures[name]) for name in names}) == 5
 
 
 def test_regulation_loop_without_crossover_gives_no_figure(tmp_path):
-    stages = {"n": (1e-8, 0.0), "p": (0.01, 0.5), "a": (0.01, 0.5), "b": (0.01, 0.5)}
+    stages = {"n": (1e-8, 0.0), "p": (0.01, 0.5), "a": (0.01, 0.5), "b": (0.01, 0.5), "s": (0.01, 0.5)}
     figures, log = run("zloop", loop_netlist(stages), tmp_path)
     assert "pm_zn_deg" not in figures
     assert "only 0 of 6" in log
