@@ -2,27 +2,49 @@
 
 # Device sizes as in the schematics: type, total W, L, fingers (a resistor: type, W, total L, segments)
 array set size {
-    Mb1a  {pfet_01v8_lvt 800  2    80}
-    Mb1b  {pfet_01v8_lvt 800  2    80}
-    Mb7a  {pfet_01v8_lvt 650  2    65}
-    Mb7b  {pfet_01v8_lvt 650  2    65}
+    Mb1a  {pfet_01v8     800  2    80}
+    Mb1b  {pfet_01v8     800  2    80}
+    Mb7a  {pfet_01v8     600  2    60}
+    Mb7b  {pfet_01v8     600  2    60}
     Mb1c  {pfet_01v8_lvt 800  0.5  80}
-    Mb7c  {pfet_01v8_lvt 650  0.5  65}
-    Mbc   {pfet_01v8_lvt 40   2    4}
-    Mbr   {pfet_01v8_lvt 80   2    8}
-    Mbrc  {pfet_01v8_lvt 40   0.5  4}
+    Mb7c  {pfet_01v8_lvt 600  0.5  60}
+    Mbc   {pfet_01v8     20   2    2}
+    Mpd   {pfet_01v8     20   2    2}
+    Mrail {nfet_01v8_lvt 10   2    1}
+    Mbr   {pfet_01v8     60   2    6}
+    Mbrc  {pfet_01v8_lvt 30   0.5  3}
     Mi    {nfet_01v8_lvt 320  0.35 32}
     Mf    {nfet_01v8_lvt 320  0.35 32}
-    Mic   {nfet_01v8_lvt 80   0.5  8}
-    Mfc   {nfet_01v8_lvt 80   0.5  8}
+    Mic   {nfet_01v8_lvt 160  0.5  16}
+    Mfc   {nfet_01v8_lvt 160  0.5  16}
     Mcr   {nfet_01v8_lvt 2.5  0.5  1}
-    Mir   {nfet_01v8_lvt 20   0.35 2}
-    Mb2a  {nfet_01v8_lvt 660  2    66}
-    Mb2b  {nfet_01v8_lvt 660  2    66}
-    Mb3   {nfet_01v8_lvt 150  2    15}
-    Mb2r  {nfet_01v8_lvt 40   2    4}
+    Mir   {nfet_01v8_lvt 15   0.35 2}
+    Mb2a  {nfet_01v8     330  1    66}
+    Mb2b  {nfet_01v8     325  1    65}
+    Mb3   {nfet_01v8     75   1    15}
+    Mb2r  {nfet_01v8     15   1    3}
     Mb3c  {nfet_01v8_lvt 75   0.5  10}
-    Rq    {res_high_po_0p35 0.35 7}
+    Rq    {res_high_po_0p35 0.35 12}
+    Msense {pfet_01v8    10   2    1}
+    Msink {nfet_01v8_lvt 2.5  2    1}
+    Mkp   {pfet_01v8_lvt 1    0.5  1}
+    Mkn   {nfet_01v8_lvt 1    4    1}
+    Mkick {nfet_01v8     2    0.5  1}
+    Mre   {pfet_01v8     1    0.15 1}
+    Mse   {pfet_01v8     1    0.15 1}
+    Mke   {nfet_01v8     1    0.15 1}
+    Rd    {res_high_po_2p85 2 1}
+    Cd    {cap_mim_m3_1 22 22}
+    Msa   {nfet_01v8     20   4    2}
+    Msb   {nfet_01v8     20   4    2}
+    Mst   {nfet_01v8_lvt 4    2    1}
+    Msla  {pfet_01v8_lvt 10   2    1}
+    Mslb  {pfet_01v8_lvt 10   2    1}
+    Mtrim {pfet_01v8_lvt 40   2    4}
+    Rsa   {res_high_po_0p35 0.35 50 5}
+    Rsb   {res_high_po_0p35 0.35 50 5}
+    Mte   {pfet_01v8     1    0.15 1}
+    Cs    {cap_mim_m3_1 30 30}
     Mo1   {pfet_01v8_lvt 288  1    16}
     Mm1   {pfet_01v8_lvt 288  1    16}
     Mo2   {nfet_01v8_lvt 108  0.8  9}
@@ -99,15 +121,11 @@ set rows(PA) 5
 set rows(TAIL) 4
 
 # Floorplan: bands of devices (bottom, height) and routing channels between them
-set chan(C0) {1 10}
-set band(B1) {12 46}
-set chan(CA) {58 34}
-set band(B2) {92 32}
-set chan(CB) {124 32}
-set band(B3) {156 36}
-set chan(CC) {192 26}
-set band(B4) {218 58}
-set chan(CD) {277 10}
+set y 1
+foreach {kind name height} {chan C0 10 band B1 46 chan CA 34 band B2 32 chan CB 44 band B3 36 chan CC 26 band B4 58 chan CD 10} {
+    set ${kind}($name) [list $y $height]
+    set y [expr {$y + $height + ($name in {C0 B4} ? 1 : 0)}]
+}
 set gap 3.8
 
 proc finger_w {name} { global size; lassign $size($name) type w l nf; expr {double($w) / $nf} }
@@ -425,10 +443,11 @@ proc small {name xl band source drain gate dirs} {
     set fw [finger_w $name]
     set stripes [alternate $nf $source $drain]
     set nets [expr {$source eq $drain ? [list $source] : [list $source $drain]}]
-    set dev($name,slots) $nets
     array set dir $dirs
     set gch $dir($gate)
     set side [expr {[chan_above $gch $yb] ? "top" : "bottom"}]
+    # the gate wire passes the first net's riser, so that net's bar keeps away from the gate side
+    set dev($name,slots) [expr {$side eq "top" ? $nets : [lreverse $nets]}]
     # slide right until the risers find free lanes
     while 1 {
         mos $name $type $fw [gate_l $name] $nf 1 $xl $band 1
@@ -498,15 +517,15 @@ proc spread {counts} {
 }
 
 # Rows of a common array: source stripes between drain stripes, a dummy finger at each end.
-# units holds one drain net a stripe (two fingers); half is a net with one more finger,
-# which takes the place of the first row's left dummy.
-proc array_rows {m units source {half ""}} {
+# units holds one drain net a stripe (two fingers); halves lists the nets with one more finger,
+# each taking the place of the left dummy of one row.
+proc array_rows {m units source {halves {}}} {
     set n [llength $units]
-    set q [expr {int(ceil(($n + ($half ne "" ? 0.5 : 0)) / double($m)))}]
+    set q [expr {int(ceil(($n + [llength $halves] / 2.0) / double($m)))}]
     set rows {}
     set u 0
     for {set j 0} {$j < $m} {incr j} {
-        set stripes [list [expr {$j == 0 && $half ne "" ? $half : $source}] $source]
+        set stripes [list [expr {$j < [llength $halves] ? [lindex $halves $j] : $source}] $source]
         for {set i 0} {$i < $q} {incr i} {
             if {$u < $n} {
                 lappend stripes [lindex $units $u] $source
@@ -761,12 +780,17 @@ load ccii_core
 
 # Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror, replica resistors
 
-# Mb2 with the B sink Mb3 and the replica Mb2r: one drain stripe is two fingers, and an
-# odd Mb3 finger takes the first row's left dummy
+# Mb2 with the B sink Mb3 and the replica Mb2r: one drain stripe is two fingers, and the
+# odd finger of a net takes the left dummy of a row
 set x 6
-set counts [list S [expr {[pairs Mb2a Mb2b] / 2}] Bc [expr {[pairs Mb3] / 2}] Sr [expr {[pairs Mb2r] / 2}]]
+set counts {}
+set halves {}
+foreach {net devices} {S {Mb2a Mb2b} Bc Mb3 Sr Mb2r} {
+    lappend counts $net [expr {[pairs {*}$devices] / 2}]
+    if {[pairs {*}$devices] % 2} { lappend halves $net }
+}
 set units [spread $counts]
-lassign [array_rows $rows(TAIL) $units VSS [expr {[pairs Mb3] % 2 ? "Bc" : ""}]] nf tailrows
+lassign [array_rows $rows(TAIL) $units VSS $halves] nf tailrows
 set tail [blocks TAIL array [model Mb2a] [finger_w Mb2a] [gate_l Mb2a] $nf 2 $x $band(B1) {VSS S Bc Sr} $tailrows vbt]
 foreach f {0.08 0.28 0.48 0.68 0.88} { trunk $tail VSS [at TAIL0 $f] C0 }
 foreach f {0.15 0.75} { trunk $tail S [at TAIL0 $f] CA }
@@ -877,12 +901,12 @@ set current $band(B4)
 set x 6
 set units [spread [list P1 [expr {[pairs Mb1a Mb1b] / 2}] P7 [expr {[pairs Mb7a Mb7b] / 2}]]]
 lassign [array_rows $rows(PA) $units VDD] nf parows
-set pa [blocks PA array [model Mb1a] [finger_w Mb1a] [gate_l Mb1a] $nf 2 $x $current {VDD P1 P7} $parows vbp]
+set pa [blocks PA array [model Mb1a] [finger_w Mb1a] [gate_l Mb1a] $nf 2 $x $current {VDD P1 P7} $parows vbpr]
 foreach f {0.05 0.25 0.45 0.65 0.85} { trunk $pa VDD [at PA0 $f] CD }
 foreach f {0.13 0.53 0.9} { trunk $pa P1 [at PA0 $f] CC }
 foreach f {0.33 0.73} { trunk $pa P7 [at PA0 $f] CC }
-gtrunk $pa vbp [expr {[D PA0 nf] / 5}] bottom CC
-gtrunk $pa vbp [expr {[D PA0 nf] * 4 / 5 - 1}] bottom CC
+gtrunk $pa vbpr [expr {[D PA0 nf] / 5}] bottom CC
+gtrunk $pa vbpr [expr {[D PA0 nf] * 4 / 5 - 1}] bottom CC
 set x [expr {[D PA0 xr] + $gap}]
 set ties4 [list [expr {$x - $gap + 1.0}]]
 link VDD [expr {$x - 1.0}] CC CD
@@ -951,7 +975,7 @@ set x [expr {max($x, [D MIF xl] - 2)}]
 foreach name {Mic1 Mfc1 Mfc2 Mic2} {
     set input [string match Mic* $name]
     set source [expr {$input ? "Di" : "Df"}]
-    set drain [expr {$input ? "A" : "XS"}]
+    set drain [expr {$input ? "A" : "D"}]
     set x [small $name $x $current $source $drain vcg [list $source CA $drain CB vcg CB]]
 }
 set x [small Mn $x $current B A abn {B CB A CB abn CA}]
@@ -969,6 +993,19 @@ set x [small Mvn $x $current VSS abn gn {VSS CA abn CA gn CB}]
 set x [small MB3 $x $current VSS pc_bias vbn {VSS CA pc_bias CB vbn CA}]
 set x [small Mzn $x $current VSS rn enb {VSS CA rn CB enb CA}]
 
+# bias rail start-up and the balance servo
+set x [small Mrail $x $current VSS vbpr vbn {VSS CA vbpr CB vbn CA}]
+set x [small Mkick $x $current VSS vbpr vkick {VSS CA vbpr CB vkick CB}]
+set x [small Mkn $x $current VSS vkick vbn {VSS CA vkick CB vbn CA}]
+set x [small Mke $x $current VSS vkick enb {VSS CA vkick CB enb CA}]
+set x [small Msink $x $current VSS vsense vbn {VSS CA vsense CB vbn CA}]
+set x [small Mst $x $current VSS nt vbn {VSS CA nt CA vbn CA}]
+set x [small Msa $x $current nt ns D {nt CA ns CB D CB}]
+set x [small Msb $x $current nt trim XS {nt CA trim CB XS CB}]
+set x [resistor Rd $x $current XS D {XS CB D CB}]
+set x [resistor Rsa $x $current VDD sa {VDD CB sa CB}]
+set x [resistor Rsb $x $current VDD sb {VDD CB sb CB}]
+
 set y2 [rail_y $band(B2) bottom]
 railtie $y2 [expr {$x - 1.0}] VSS CA
 foreach net {X sense_p sense_n Z B XS vbt rn abp rn_res enb} {
@@ -985,6 +1022,7 @@ foreach side {N P} {
     set x [small MR${side}7 $x $current VSS ${loop}_fold ${loop}_fold [list VSS CA ${loop}_fold CB]]
     set x [small MR${side}9 $x $current VSS $loop ${loop}_fold [list VSS CA $loop CB ${loop}_fold CB]]
 }
+set x [mim Cd $x $current D XS CB]
 set xend2 [expr {$x - $gap + 2}]
 rail $band(B2) bottom 2 $xend2
 
@@ -1002,14 +1040,16 @@ set x [expr {[D PC1 xr] + $gap}]
 railtie [rail_y $band(B3) top] [expr {$x - 1.9}] VDD CC
 
 set nf [fingers Mb7c]
-plain_dev PC7 [model Mb7c] [finger_w Mb7c] [gate_l Mb7c] $nf 1 $x $current {P7 XS} [list [alternate $nf P7 XS]] vbpc
+plain_dev PC7 [model Mb7c] [finger_w Mb7c] [gate_l Mb7c] $nf 1 $x $current {P7 D} [list [alternate $nf P7 D]] vbpc
 foreach k {4 32 60} { trunk PC7 P7 [sx PC7 $k] CC }
-foreach k {9 41 55} { trunk PC7 XS [sx PC7 $k] CB }
+foreach k {9 41 55} { trunk PC7 D [sx PC7 $k] CB }
 gtrunk PC7 vbpc 20 top CC
 set x [expr {[D PC7 xr] + $gap}]
 
-set x [small Mbc $x $current VDD vcg vbp {VDD CC vcg CB vbp CC}]
-set x [small Mbr $x $current VDD Pr vbp {VDD CC Pr CC vbp CC}]
+set x [small Mpd $x $current VDD vbpr vbpr {VDD CC vbpr CC}]
+set x [small Mre $x $current VDD vbpr en {VDD CC vbpr CC en CC}]
+set x [small Mbc $x $current VDD vcg vbpr {VDD CC vcg CB vbpr CC}]
+set x [small Mbr $x $current VDD Pr vbpr {VDD CC Pr CC vbpr CC}]
 set x [small Mbrc $x $current Pr vbt vbpc {Pr CC vbt CB vbpc CC}]
 set x [small Mca $x $current VDD A en {VDD CC A CB en CC}]
 set low [list [lindex $current 0] [expr {[lindex $current 1] - 1.5}]]
@@ -1029,9 +1069,17 @@ set x [small Mzp $x $current VDD rp en {VDD CC rp CB en CC}]
 set x [small MB1 $x $current VDD pc_source pc_bias {VDD CC pc_source CC pc_bias CC}]
 set x [small MB2 $x $current pc_source pc_bias pc_bias {pc_source CC pc_bias CC}]
 
+set x [small Msense $x $current VDD vsense vbpr {VDD CC vsense CB vbpr CC}]
+set x [small Mse $x $current VDD vsense en {VDD CC vsense CB en CC}]
+set x [small Mkp $x $current VDD vkick vsense {VDD CC vkick CB vsense CB}]
+set x [small Msla $x $current sa ns ns {sa CB ns CB}]
+set x [small Mslb $x $current sb trim ns {sb CB trim CB ns CB}]
+set x [small Mtrim $x $current VDD D trim {VDD CC D CB trim CB}]
+set x [small Mte $x $current VDD trim en {VDD CC trim CB en CC}]
+
 set y3 [rail_y $band(B3) top]
 railtie $y3 [expr {$x - 1.0}] VDD CC
-foreach net {X sense_p sense_n Z A rp rn pc_bias en abp} {
+foreach net {X sense_p sense_n Z A rp rn pc_bias en abp vbpr VDD} {
     link_later $net $x [expr {$x + 18}] CB CC
 }
 set x [expr {$x + 20}]
@@ -1047,6 +1095,7 @@ set x [expr {$x + 2}]
 set xr3 $x
 set x [mim Cpa $x $current rp sense_n CB]
 set x [mim Cpb $x $current rp sense_n CB]
+set x [mim Cs $x $current trim VDD CB]
 rail $band(B3) top 2 [expr {[D Mca xr] + 1.5}]
 rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
 
