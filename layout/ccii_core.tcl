@@ -122,7 +122,7 @@ set rows(TAIL) 4
 
 # Floorplan: bands of devices (bottom, height) and routing channels between them
 set y 1
-foreach {kind name height} {chan C0 10 band B1 46 chan CA 34 band B2 32 chan CB 44 band B3 36 chan CC 26 band B4 58 chan CD 10} {
+foreach {kind name height} {chan C0 10 band B1 46 chan CA 37 band B2 32 chan CB 42 band B3 36 chan CC 26 band B4 58 chan CD 10} {
     set ${kind}($name) [list $y $height]
     set y [expr {$y + $height + ($name in {C0 B4} ? 1 : 0)}]
 }
@@ -238,11 +238,6 @@ proc pady {name j side} {
 proc ringx {name side} {
     set off [expr {[D $name nf] * [D $name p] / 2.0 + 0.455}]
     if {$side eq "left"} { expr {[D $name cx] - $off} } else { expr {[D $name cx] + $off} }
-}
-proc ringy {name side} {
-    set m [D $name m]
-    set off [expr {[D $name fw] / 2.0 + [D $name ro]}]
-    if {$side eq "top"} { expr {[ry $name [expr {$m - 1}]] + $off} } else { expr {[ry $name 0] - $off} }
 }
 
 # Source and drain bars: one metal2 bar a net in each row, via1 on each of its stripes.
@@ -882,7 +877,7 @@ gtrunk Mc6 vbnc 10 top CA
 set x [expr {[D Mc6 xr] + $gap}]
 lappend ties1 [expr {$x - 1.2}]
 
-# class-AB replica resistors, the n-side loop capacitor, Miller capacitors
+# class-AB replica resistors, Mun and Mcn, Miller and Z-mirror regulation capacitors
 set x [resistor Rp $x $band(B1) rp_res abp {rp_res CA abp CA}]
 set x [resistor Rn $x $band(B1) abn rn_res {abn CA rn_res CA}]
 set x [small Mun $x $band(B1) VSS abn enb {VSS C0 abn CA enb CA}]
@@ -891,11 +886,13 @@ lappend ties1 [expr {$x - 1.2}]
 set x [mim Cc1 $x $band(B1) A1 X CA]
 set x [mim Cc2a $x $band(B1) B1 X CA]
 set x [mim Cc2b $x $band(B1) B1 X CA]
+set x [mim Cpa $x $band(B1) rp sense_n CA]
+set x [mim Cpb $x $band(B1) rp sense_n CA]
 set xend1 [expr {$x - $gap + 2}]
 set y [rail $band(B1) bottom 4 $xend1]
 foreach xt $ties1 { railtie $y $xt VSS C0 }
 
-# Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror, loop capacitors
+# Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror, loop capacitors Mcp, Cn and Cs
 
 set current $band(B4)
 set x 6
@@ -950,11 +947,12 @@ set x [expr {[D MC3_0 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
 set x [small Mcp $x $current VDD VDD abp {VDD CD abp CC}]
 set x [mim Cn $x $current rn sense_p CC]
+set x [mim Cs $x $current trim VDD CC]
 set xend4 [expr {$x - $gap + 2}]
 set y [rail $band(B4) top 4 $xend4]
 foreach xt $ties4 { railtie $y $xt VDD CD }
 
-# Band 2: small nfets, Mic/Mfc, resistors
+# Band 2: small nfets, Mic/Mfc, resistors, Cd
 
 proc split_cascode {name} {
     global size
@@ -1008,7 +1006,7 @@ set x [resistor Rsb $x $current VDD sb {VDD CB sb CB}]
 
 set y2 [rail_y $band(B2) bottom]
 railtie $y2 [expr {$x - 1.0}] VSS CA
-foreach net {X sense_p sense_n Z B XS vbt rn abp rn_res enb} {
+foreach net {X sense_p sense_n Z B XS vbt rn rp abp rn_res enb} {
     link_later $net $x [expr {$x + 18}] CA CB
 }
 set x [expr {$x + 20}]
@@ -1026,7 +1024,7 @@ set x [mim Cd $x $current D XS CB]
 set xend2 [expr {$x - $gap + 2}]
 rail $band(B2) bottom 2 $xend2
 
-# Band 3: cascodes of Mb1 and Mb7, small pfets, regulation capacitors
+# Band 3: cascodes of Mb1 and Mb7, small pfets
 
 set current $band(B3)
 set x 6
@@ -1079,7 +1077,7 @@ set x [small Mte $x $current VDD trim en {VDD CC trim CB en CC}]
 
 set y3 [rail_y $band(B3) top]
 railtie $y3 [expr {$x - 1.0}] VDD CC
-foreach net {X sense_p sense_n Z A rp rn pc_bias en abp vbpr VDD} {
+foreach net {X sense_p sense_n Z A rp rn pc_bias en abp vbpr VDD trim} {
     link_later $net $x [expr {$x + 18}] CB CC
 }
 set x [expr {$x + 20}]
@@ -1093,9 +1091,6 @@ foreach side {N P} {
 }
 set x [expr {$x + 2}]
 set xr3 $x
-set x [mim Cpa $x $current rp sense_n CB]
-set x [mim Cpb $x $current rp sense_n CB]
-set x [mim Cs $x $current trim VDD CB]
 rail $band(B3) top 2 [expr {[D Mca xr] + 1.5}]
 rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
 
