@@ -117,39 +117,90 @@ reading of the architecture later added cases R1 to R5.
      - major
      - The switch well is tied to the higher of VDD and VTREF while open.
      - project row zcopy_vtref_low (VTREF at 0 V)
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read again device by device and simulated with
+ammeters at the block ports, a threshold sensitivity sweep and what-if copies
+of the netlists. Six faults were found. The fixes below are in the circuit,
+and the figures come from ``signoff run signoff/alconvey.toml`` and
+``signoff run signoff/schematic.toml`` on the schematics (run of commit
+3f22394, 2026-12-24), unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
    * - G1
-     - The follower's bias balance moved with drain voltages: LVT sources
-       near V_dsat behind L = 0.5 um cascodes gave -40 uA at X and 4.7 mV of
-       offset at ff_hot without mismatch, and Mb1 was in triode there at
-       I_X = -0.8 mA.
+     - The follower's LVT pfet sources sat at V_dsat behind L = 0.5 um
+       cascodes whose drains were hundreds of millivolts apart, and a x36.75
+       replica multiplied the error: -40 uA of Z error and 4.7 mV of offset
+       at ff_hot without mismatch, Mb1 in triode at I_X = -0.8 mA.
      - critical
-     - Regular-Vt source and tail arrays (lower V_dsat, a quarter of the
-       gds/I_D), and a servo that sets the balance at X. Schematic, no
-       mismatch: I_Z + I_X within -7.2 to +8.4 uA, offset 0.95 mV worst.
-     - rows zcopy, offset_systematic
+     - Regular-V_T source and tail arrays on a local rail (lower V_dsat, a
+       quarter of the gds/I_D), and a balance servo: Mb7 and Mf meet at a
+       node D that joins XS through a 350 ohm resistor, and a slow amplifier
+       tops up D until no DC current crosses it. Without mismatch (VTREF at
+       0 V, the zcopy_vtref_low row) the Z
+       error is -6.1 to +6.2 uA and the offset at most 1.04 mV over the
+       corners.
+     - rows zcopy_vtref_low, offset_systematic, zcopy; project row
+       servo_margin (90.5 deg worst)
    * - G2
-     - The small replica pair set the Z error's spread (15.7 of 17.7 uA
-       sigma at tt).
+     - The small LVT replica pair Mbr/Mb2r set 15.7 of the 17.7 uA of Z
+       error sigma at tt.
      - critical
-     - Mb7 and Mf meet at a node joined to XS by a 350 ohm resistor, and a
-       slow servo tops up Mb7 until no DC current crosses it, so the
-       replica's error moves into the offset. 30 samples: the servo's
-       offset over Rd is 3.1 uA sigma at tt and 3.8 uA at ff_hot, zcopy
-       sigma 7.0 to 9.7 uA over the corners (17 before), offset sigma
-       1.7 to 1.8 mV.
-     - row zcopy with 30 samples at every corner
+     - The servo moves the replica's error into the offset instead of Z.
+       With 30 samples the Z error is within -29.5 to +30.2 uA (mean +/- 3
+       sigma) at every corner and point, and the offset within +/-5.7 mV.
+       C_AB is unchanged.
+     - row zcopy with 30 samples at every corner; ``make mismatch`` with
+       300
+   * - G3
+     - Both class-AB bias stacks starved at ss_cold: Mo1 idled at 0.317 mA,
+       the main loop had 40 deg and the nfet regulation loop of the Z
+       mirror 37 deg.
+     - critical
+     - Each pair gate is set by a replica loop (a 1:40 copy of Mo1 or Mo2
+       in series with a copy of its pair device, compared with an 11 uA
+       reference) that drives the gate through a 200 kohm resistor, one
+       V_GS and one saturated device per side. Mo1 idles at 0.49 mA at tt,
+       -10% at ss_cold and +3% at ff_hot. Main loop 65.9 deg worst, Z-mirror
+       loops 72.9 deg worst, replica loops 70.7 deg worst.
+     - rows phase_margin; project rows iq_output_stage, zmirror_n_margin,
+       zmirror_p_margin, classab_p_margin, classab_n_margin
    * - G4
-     - Mic's headroom at ss_cold, see R3.
+     - The input cascode bias gave Mi the headroom that Mic needed (Mic
+       33 mV short at ss_cold, Y = 1.1 V, I_X = +0.8 mA).
      - major
-     - See R3. Z_X at tt is 12.7 ohm against 12.3 before.
+     - Mic and Mfc at 160 um (half the current density) and Rq at about
+       0.12 V of drop. Mic keeps 26.6 mV at ss_cold.
      - project row cascode_headroom
-   * - G5 (follower)
-     - Mir out of saturation at ff_hot with Y = 1.1 V.
+   * - G5
+     - Mm5/Mm6 at ff_hot (+9 uA at Z = 0.7 V), Mir, Mn and the bias mirrors
+       M1, M4, M24 left saturation in normal operation.
      - major
-     - The nfet_01v8 tail rail lifts vbt, and Mir keeps about 35 mV. Every
-       follower device is saturated at Y 0.8 and 1.1 V and I_X of -0.8, 0
-       and +0.8 mA at every corner, apart from the power-down switches and
-       the start-up devices Msense and Mkn, which sit in triode once the
-       rail is up. The least margin is Mb1c's 16 mV at ff_hot with
-       I_X = -0.8 mA.
-     - operating-point runs (not yet a row)
+     - Fold cascodes Mc5/Mc6 sized for 1.3 mA and the fold widened; Mir
+       saturated by the regular-V_T tail rail; the IREF mirrors moved to
+       regular-V_T devices under wider LVT cascodes. The class-AB pair
+       devices Mn and Mp stay up to 100 mV inside triode at ss_cold,
+       because A - B is only 38 to 89 mV there; this is written beside
+       them. Every other analog device keeps at least 8.6 mV (Mb1c,
+       ff_hot).
+     - project row saturation (operating-point bench, every device of the
+       core and bias except switches, MOS capacitors and the listed
+       exceptions, Y, I_X and Z at both ends)
+   * - G6
+     - EN, TM0 and TM1 came from ideal DC sources in the benches.
+     - minor
+     - Every bench drives them from a 1 kohm source with 2 ns edges. This
+       uncovered a start-up fault in the Z mirror (see the design notes),
+       fixed with power-down clamps on the fold gates.
+     - every bench deck; row function at every corner with EN rising at
+       t = 0
