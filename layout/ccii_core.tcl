@@ -41,8 +41,8 @@ array set size {
     Msla  {pfet_01v8_lvt 10   2    1}
     Mslb  {pfet_01v8_lvt 10   2    1}
     Mtrim {pfet_01v8_lvt 40   2    4}
-    Rsa   {res_high_po_0p35 0.35 50 5}
-    Rsb   {res_high_po_0p35 0.35 50 5}
+    Rsa   {res_high_po_0p35 0.35 50 2}
+    Rsb   {res_high_po_0p35 0.35 50 2}
     Mte   {pfet_01v8     1    0.15 1}
     Cs    {cap_mim_m3_1 30 30}
     Mo1   {pfet_01v8_lvt 288  1    16}
@@ -58,7 +58,7 @@ array set size {
     Mrp   {pfet_01v8_lvt 22   2    2}
     Mlp   {pfet_01v8_lvt 2    1    1}
     Mvp   {pfet_01v8_lvt 4    1    1}
-    Rp    {res_high_po_0p35 0.35 220 11}
+    Rp    {res_high_po_0p35 0.35 220 5}
     Msrp  {nfet_01v8     1    0.15 1}
     Mup   {pfet_01v8     1    0.15 1}
     Mcp   {pfet_01v8_lvt 15   15   1}
@@ -69,7 +69,7 @@ array set size {
     Mrn   {nfet_01v8_lvt 11   2    1}
     Mln   {nfet_01v8_lvt 1    1    1}
     Mvn   {nfet_01v8_lvt 2    1    1}
-    Rn    {res_high_po_0p35 0.35 220 11}
+    Rn    {res_high_po_0p35 0.35 220 5}
     Msrn  {pfet_01v8     2    0.15 1}
     Mun   {nfet_01v8     1    0.15 1}
     Mcn   {nfet_01v8_lvt 15   15   1}
@@ -122,7 +122,7 @@ set rows(TAIL) 4
 
 # Floorplan: bands of devices (bottom, height) and routing channels between them
 set y 1
-foreach {kind name height} {chan C0 10 band B1 46 chan CA 37 band B2 32 chan CB 42 band B3 36 chan CC 26 band B4 58 chan CD 10} {
+foreach {kind name height} {chan C0 10 band B1 50 chan CA 37 band B2 32 chan CB 42 band B3 36 chan CC 26 band B4 58 chan CD 10} {
     set ${kind}($name) [list $y $height]
     set y [expr {$y + $height + ($name in {C0 B4} ? 1 : 0)}]
 }
@@ -691,9 +691,10 @@ proc strip {kind y x1 x2} {
     rect metal1 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
-# High-resistance poly, vertical: bottom terminal out to the left, top one to the right.
-# A long one is an odd number of equal segments side by side in one guard ring, joined
-# on metal1 at alternate ends, which LVS merges back into one resistor.
+# High-resistance poly, vertical: first terminal at the bottom out to the left, second one
+# out to the right. A long one is equal segments side by side in one guard ring, joined on
+# metal1 at alternate ends, which LVS merges back into one resistor. The second terminal is
+# at the top for an odd count and at the bottom for an even one.
 proc resistor {name xl band bot top dirs} {
     global dev size
     array set dir $dirs
@@ -705,12 +706,13 @@ proc resistor {name xl band bot top dirs} {
     set hx [expr {(($n - 1) * $pitch + $w) / 2.0 + 0.83}]
     set hy [expr {$ls / 2.0 + 2.91}]
     set t [expr {$ls / 2.0 + 1.0}]
+    set t2 [expr {$n % 2 ? $t : -$t}]
     while 1 {
         set cx [expr {round(($xl + $hx) * 100) / 100.0}]
         set cy [expr {round(([lindex $band 0] + $hy) * 100) / 100.0}]
         set xa [expr {$xl - 0.9}]
         set xb [expr {$cx + $hx + 0.9}]
-        if {[lanes_free [list $xa [expr {$cy - $t}] $dir($bot) $xb [expr {$cy + $t}] $dir($top)]]} break
+        if {[lanes_free [list $xa [expr {$cy - $t}] $dir($bot) $xb [expr {$cy + $t2}] $dir($top)]]} break
         set xl [expr {$xl + 0.5}]
     }
     getcell $cell child 0 0 parent ${cx}um ${cy}um
@@ -721,7 +723,7 @@ proc resistor {name xl band bot top dirs} {
         hbar metal1 $y [expr {$x - 0.125}] [expr {$x + $pitch + 0.125}] 0.4
     }
     set x1 [expr {$x0 + ($n - 1) * $pitch}]
-    foreach {net y x xs} [list $bot [expr {$cy - $t}] $xa $x0 $top [expr {$cy + $t}] $xb $x1] {
+    foreach {net y x xs} [list $bot [expr {$cy - $t}] $xa $x0 $top [expr {$cy + $t2}] $xb $x1] {
         via1v $xs $y 0.3 $net
         hbar metal2 $y [expr {$xs + ($x < $xs ? 0.25 : -0.25)}] $x 0.52 $net
         riser $net $x $y $dir($net)
