@@ -118,7 +118,7 @@ C {lab_pin.sym} 580 900 0 0 {name=l46 lab=XS}
 C {lab_pin.sym} 620 930 0 0 {name=l47 lab=S}
 C {lab_pin.sym} 620 900 0 0 {name=l48 lab=VSS}
 T {equal to Mi, common centroid} 640 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 900 0 0 {name=Rq W=0.35 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1220 900 0 0 {name=Rq W=0.35 L=12 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 870 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 1220 930 0 0 {name=l50 lab=S}
 C {lab_pin.sym} 1200 900 0 0 {name=l51 lab=VSS}
@@ -279,12 +279,12 @@ C {lab_pin.sym} 1180 3300 0 0 {name=l236 lab=trim_gate}
 C {lab_pin.sym} 1220 3330 0 0 {name=l237 lab=D}
 C {lab_pin.sym} 1220 3300 0 0 {name=l238 lab=VDD}
 T {about 50 uA, covers the replica's spread} 1240 3280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 3000 0 0 {name=Rsa W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 3000 0 0 {name=Rsa W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 620 2970 0 0 {name=l243 lab=VDD}
 C {lab_pin.sym} 620 3030 0 0 {name=l244 lab=sa}
 C {lab_pin.sym} 600 3000 0 0 {name=l245 lab=VSS}
 T {degenerated load: its V_T spread reaches the input at a quarter} 640 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 920 3000 0 0 {name=Rsb W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 920 3000 0 0 {name=Rsb W=0.35 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 920 2970 0 0 {name=l246 lab=VDD}
 C {lab_pin.sym} 920 3030 0 0 {name=l247 lab=sb}
 C {lab_pin.sym} 900 3000 0 0 {name=l248 lab=VSS}

@@ -98,7 +98,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=l55 lab=gp}
 C {lab_pin.sym} 2120 30 0 0 {name=l56 lab=vabp}
 C {lab_pin.sym} 2120 0 0 0 {name=l57 lab=VDD}
 T {x2 into Rp} 2140 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 200 0 0 {name=Rp W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 200 0 0 {name=Rp W=0.35 L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 170 0 0 {name=l58 lab=vabp}
 C {lab_pin.sym} 2100 230 0 0 {name=l59 lab=rp}
 C {lab_pin.sym} 2080 200 0 0 {name=l60 lab=VSS}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 2080 900 0 0 {name=l105 lab=gn}
 C {lab_pin.sym} 2120 930 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 2120 900 0 0 {name=l107 lab=VSS}
 T {x2 out of Rn} 2140 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 700 0 0 {name=Rn W=0.35 L=220 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 700 0 0 {name=Rn W=0.35 L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 670 0 0 {name=l108 lab=rn}
 C {lab_pin.sym} 2100 730 0 0 {name=l109 lab=vabn}
 C {lab_pin.sym} 2080 700 0 0 {name=l110 lab=VSS}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 2420 1100 0 0 {name=l122 lab=VSS}
 T {about 1.9 pF: dominant pole of the loop, AC ground for Mn} 2440 1080 0 0 0.2 0.2 {}
 
 T {compensation} -40 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 650 0 0 {name=Rz1 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 650 0 0 {name=Rz1 W=1.41 L=8 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 620 0 0 {name=l123 lab=A}
 C {lab_pin.sym} 0 680 0 0 {name=l124 lab=A1}
 C {lab_pin.sym} -20 650 0 0 {name=l125 lab=VSS}
@@ -199,7 +199,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cc1 W=24 L=24 MF=1 model=cap_m
 C {lab_pin.sym} 0 770 0 0 {name=l126 lab=A1}
 C {lab_pin.sym} 0 830 0 0 {name=l127 lab=X}
 T {about 1.2 pF Miller at A} 20 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 650 0 0 {name=Rz2 W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 650 0 0 {name=Rz2 W=1.41 L=2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 620 0 0 {name=l128 lab=B}
 C {lab_pin.sym} 400 680 0 0 {name=l129 lab=B1}
 C {lab_pin.sym} 380 650 0 0 {name=l130 lab=VSS}
