@@ -294,3 +294,57 @@ IREF mirrors in triode
    threshold opens the gap, and the cascodes are twice as wide, which puts
    them in weak inversion. The smallest margin of the three is now 42 mV
    (ff_hot).
+
+Core layout
+-----------
+
+Generated cells with the same name
+   Two different pfets (10/0.5 um by 65 and 20/0.5 um by 25) got the same
+   name from the device generator, so Mc2 and Mc3 were drawn as Mb7c. That
+   gave many DRC errors and shorted VDD to X, XS and Z. Every generated cell
+   is renamed as soon as it is made.
+
+Dummies kept by LVS
+   A dummy with source and drain shorted but its gate on another net is kept
+   as an extra device. Only a dummy whose gate, source and drain share one net
+   is dropped, so the dummy gates are tied to their own stripe or to the guard
+   ring.
+
+Off-grid finger
+   Mb3c at 9.375 um per finger put its gate pad off the 5 nm grid, and the
+   contact cut on that pad was lost in the GDS. Mb3c is ten fingers in the
+   schematic now, with the same total width.
+
+Diffusion too far from a tap
+   Multi-row arrays inside one guard ring, and 40 um fingers in Mc2, Mc3,
+   Mm2 and Mm3, left diffusion more than 15 um from a tap. The arrays are
+   blocks of at most two 10 um rows, and those four devices have twice the
+   fingers at the same total width.
+
+Stacked guard rings
+   Rings of stacked cells that shared an edge put contacts too close at the
+   corners, and a 0.1 um offset merged them into over-long contacts. The
+   rings are now 0.27 um apart and bridged in metal1, and the generator's
+   top and bottom contact coverage is 60%.
+
+MIM via spacing
+   The top-plate via sat 0.8 um from the bottom plate, against the kit's
+   rule. It is now 2 um away.
+
+Narrow devices
+   Devices with 1 um fingers failed metal2 enclosure and spacing where the
+   gate wire passes a source or drain riser. Bars and vias are at least
+   0.26 um, two bars on one finger are packed at 0.4 um pitch, and the first
+   net's bar stays away from the gate side.
+
+Well tie shorted to a trunk
+   Mpr's well tie crossed Mo1's sense_p trunk on its way up and shorted ar
+   to sense_p in LVS. The well is now tied to the source by a via where the
+   source bar crosses the ring, which needs no riser (Mp uses the same tie).
+
+Meandered resistor
+   Magic does not extract the kit's meandered high-poly resistor as a
+   device, so LVS cannot match it. The 220 um loads Rp and Rn are drawn as
+   five 44 um segments in one guard ring, and Rsa and Rsb as two 25 um
+   segments, which LVS merges back into one resistor each.
+
