@@ -6,7 +6,7 @@ LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist layout picture tt test signoff check mismatch crossings clean
+.PHONY: all netlist layout extracted picture tt test signoff check mismatch crossings clean
 
 all: netlist
 
@@ -38,6 +38,14 @@ build/gds/ccii_core.gds: layout/ccii_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout.log; echo "Magic wrote no GDS"; exit 1; }
 
+# Magic's netlist of the core with each transistor's fingers merged, which the models configuration
+# simulates: ngspice sets up about a thousand single-finger instances twenty times slower
+extracted: build/extracted/ccii_core_merged.spice
+
+build/extracted/ccii_core_merged.spice: build/gds/ccii_core.gds build/cells/ccii_core.spice layout/merge_fingers.py
+	signoff extract signoff/core.toml ccii_core >build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	python3 layout/merge_fingers.py build/extracted/ccii_core.spice $@
+
 # picture of the drawn core for the documents, from KLayout's Python module
 PYTHON_EXE ?= python3
 
@@ -55,7 +63,7 @@ test: netlist
 # every configuration in signoff/, one after the other
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist layout
+signoff: netlist layout extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
