@@ -108,9 +108,11 @@ reading of the architecture later added cases R1 to R5.
    * - R4
      - Z_X and bandwidth can be met on the schematic alone.
      - major
-     - Not built yet: once ccii_core is drawn, zx and bw run on the
-       extracted core at every corner, in its own analog configuration.
-     - pending list
+     - ccii_core is drawn and every bench of the models configuration
+       simulates it as extracted, so zx and bw are extracted rows at every
+       corner. The core's own analog configuration checks DRC, LVS and
+       zx_core.
+     - rows zx, bandwidth; core configuration
    * - R5
      - With VTREF open or at VSS in normal mode, a well tied to VTREF would
        forward-bias the switch drain and take about 0.8 mA from X.

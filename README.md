@@ -2,7 +2,7 @@
 
 Alconvey is a CCII− current conveyor IP for a laboratory-instrument chip on SKY130, built from 1.8 V devices. Y is a high-impedance voltage input, X follows Y with a very low impedance (|Z_X| ≤ 25 Ω at 10 MHz) so that it can drive low-impedance active filters, and Z delivers the X current with the opposite sign (I_Z = −I_X, both positive out of the pin). The topology follows Michal, Klisnick, Sou, Redon and Sedláček, "Current Conveyor with Very Low Output Impedance Voltage Buffer for Laboratory Instrumentation" (Sections II and III): a matched follower pair Mi and Mf whose error amplifier drives a common-source class-AB output stage at X, with the Z current sensed at the output-stage gates.
 
-This is the first cut: every block is transistors from the kit, simulated as schematics with estimated wire loads. Nothing is drawn yet.
+Every block is transistors from the kit. The core (follower, output stage and Z mirrors) is drawn in Magic by one Tcl script, `layout/ccii_core.tcl`, and every bench of the specification simulates it as extracted from that layout. The bias generator, the test switches and the mode logic are not drawn and are simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ This is the first cut: every block is transistors from the kit, simulated as sch
   X, Z ---[ ccii_testsw: 500 ohm res_high_po, switch to VTREF ]--- VTREF
 ```
 
-`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written. The mode decoder `ccii_mode` is a hand-written SPICE netlist of sky130_fd_sc_hd cells.
+`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written. The drawn core's schematic for LVS is `ccii_core` with its three leaves and without their wire-load capacitors (`build/cells/ccii_core.spice`). The mode decoder `ccii_mode` is a hand-written SPICE netlist of sky130_fd_sc_hd cells.
 
 ## How it works
 
@@ -53,49 +53,59 @@ The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not 
 | 1 0 | Z load | open | 500 Ω to VTREF |
 | 1 1 | gain test | 500 Ω to VTREF | 500 Ω to VTREF |
 
+## Layout
+
+![ccii_core layout](doc/ccii_core_layout.png)
+
+The core is 434 × 299 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes).
+
+Magic extracts every finger as its own transistor. The models configuration simulates that netlist with each transistor's fingers merged back into one instance (`make extracted`, `layout/merge_fingers.py`), because ngspice sets up a thousand single-finger instances about ten times slower. The merge keeps every capacitor, and at tt Z_X differs by 0.1% from the unmerged netlist.
+
 ## Results
 
-Every figure below comes from the schematics (kit devices with junction areas and estimated wire loads, nothing drawn yet), in one sign-off run of 2026-12-24 (`signoff run signoff/alconvey.toml`, verdict SIGNOFF OPEN). Rows with mismatch give the worst of mean ± 3σ over 30 fixed-seed samples at each point. Only the typical corner was designed for. The slow and fast columns are recorded as they came.
+Every figure comes from one `signoff run signoff/alconvey.toml` of commit 8b57e40 on 2026-12-24 (verdict SIGNOFF OPEN, only the model and logic rows of the next step open), with the core extracted from its layout and the other cells as schematics. Rows with mismatch give the worst mean ± 3σ over 30 fixed-seed samples at each point. The schematic column is the same run on the schematics (commit 3f22394), for comparison.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 12.4 Ω | 11.1 Ω | 15.9 Ω | met |
-| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 322 MHz | 396 MHz | 254 MHz | met |
-| V_X − V_Y, mismatch, Y 0.8 to 1.1 V (offset) | ±15 mV | −4.9 to 7.2 mV | −6.1 to 6.6 mV | −1.4 to 10.3 mV | met |
-| I_Z + I_X, mismatch (zcopy) | ±50 µA | −68 to 61 µA | −72 to 72 µA | −87 to 40 µA | open |
-| Loop phase margin, worst of I_X ±0.8 mA and 0, Y 0.8 and 1.1 V (loop) | ≥ 45° | 53.6° | 40.0° | 62.5° | open |
-| Start-up settling (startup) | ≤ 2 µs | 0.19 µs | 0.19 µs | 0.23 µs | met |
-| Test-mode gain error (tmgain) | ±2 % | −0.03 % | −0.13 % | −0.03 % | met |
-| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.83 mA | | | met |
-| Whole circuit at 1 MHz, worst \|I_Z + I_X\| (func) | ≤ 50 µA | 33.7 µA | 46.6 µA | 43.1 µA | met |
-| Whole circuit at 1 MHz, worst \|V_X − V_Y\| (func) | ≤ 15 mV | 3.2 mV | 3.3 mV | 6.7 mV | met |
-| Verilog-A model against transistors (model) | ±20 % | | | | not built |
-| Mode logic bench and flow (logic, flow) | 0 failures, slack ≥ 0 | | | | not built |
-| Fifth-order Butterworth F0, stretch (filter) | 1.5 MHz ± 3 % | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | Schematic, worst corner | Status |
+|---|---|---|---|---|---|---|
+| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 15.7 Ω | 11.2 Ω | 20.7 Ω | 18.2 Ω | met |
+| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 265 MHz | 347 MHz | 196 MHz | 202 MHz | met |
+| V_X − V_Y, mismatch, Y 0.8 to 1.1 V (offset) | ±15 mV | -5.9 to 5.2 mV | -5.52 to 5.37 mV | -5.74 to 5.9 mV | -5.23 to 5.69 mV | met |
+| I_Z + I_X, mismatch (zcopy) | ±50 µA | -28 to 26.7 µA | -30.7 to 32.3 µA | -28.2 to 25.1 µA | -29.5 to 30.2 µA | met |
+| Loop phase margin, worst bias point (loop) | ≥ 45° | 69.5 ° | 71.5 ° | 65.4 ° | 65.9 ° | met |
+| Start-up settling (startup) | ≤ 2 µs | 0.697 µs | 0.888 µs | 0.777 µs | 0.818 µs | met |
+| Test-mode gain error (tmgain) | ±2 % | -0.0227 to -0.0227 % | -0.105 to -0.105 % | 0.0297 to 0.0297 % | -0.104 to 0.0298 % | met |
+| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.69 mA |  |  | 3.69 mA | met |
+| Whole circuit at 1 MHz, worst \|I_Z + I_X\| (func) | ≤ 50 µA | 10.3 µA | 26.2 µA | 13.9 µA | 32.3 µA | met |
+| Whole circuit at 1 MHz, worst \|V_X − V_Y\| (func) | ≤ 15 mV | 0.931 mV | 1.52 mV | 1.95 mV | 1.98 mV | met |
+| Offset without mismatch (offset) | ±4 mV | -0.536 to 0.57 mV | -0.255 to 0.833 mV | -0.131 to 1.02 mV | -0.537 to 1.04 mV | met |
+| I_Z + I_X with VTREF at 0 V, no mismatch (zcopy) | ±50 µA | -3.92 to 4.08 µA | -6.05 to 6.23 µA | -4.66 to 4.12 µA | -6.07 to 6.18 µA | met |
+| Verilog-A model against transistors (model) | ±20 % | | | | | not built |
+| Mode logic bench and flow (logic, flow) | 0 failures, slack ≥ 0 | | | | | not built |
+| Fifth-order Butterworth F0, stretch (filter) | 1.5 MHz ± 3 % | | | | | not built |
 
-The project's own rows, from the same run (the cascode headroom row from `signoff sim` runs of the zcopy bench at each corner, with the same netlists):
+The project's own rows, which read device parameters and so run on the leaf schematics (`signoff run signoff/schematic.toml`, SIGNOFF PASS, commit 3f22394):
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Offset without mismatch (offset) | ±4 mV | 0.5 to 1.7 mV | −0.5 to 0.8 mV | 4.0 to 4.7 mV | open |
-| Mo1 quiescent current (iq) | 0.523 mA ± 30 % | 0.523 mA | 0.317 mA | 0.594 mA | open |
-| I_Z + I_X with VTREF at 0 V, no mismatch (zcopy) | ±50 µA | −15.3 to −1.5 µA | −10.2 to 0.8 µA | −39.6 to −14.0 µA | met |
-| nfet-fold regulation loop margin (loop) | ≥ 45° | 75.1° | 37.0° | 74.8° | open |
-| pfet-fold regulation loop margin (loop) | ≥ 45° | 80.0° | 77.5° | 78.2° | met |
-| Mic cascode V_DS above V_dsat at Y = 1.1 V, I_X = +0.8 mA (zcopy) | ≥ 0 mV | 161 mV | −31.5 mV | 405 mV | open |
+| Row | Limit | Worst over tt, ss_cold, ff_hot |
+|---|---|---|
+| Mo1 quiescent current (opsat) | 0.490 mA ± 30 % | 0.440 to 0.503 mA |
+| Smallest V_DS − V_dsat of the devices that must stay saturated (opsat) | ≥ 0 mV | 8.6 mV (Mb1c, ff_hot) |
+| Mic headroom at Y = 1.1 V, I_X = +0.8 mA (opsat) | ≥ 0 mV | 26.6 mV (ss_cold) |
+| Z-mirror regulation loops (zloop) | ≥ 45° | 72.9° |
+| Class-AB replica loops (zloop) | ≥ 45° | 70.7° |
+| Balance servo (zloop) | ≥ 45° | 90.5° |
 
-The test switch on-resistance printed by tmgain is 26.6 Ω at tt, 44.2 Ω at ss_cold and 19.0 Ω at ff_hot (limit 50 Ω at ss_cold). Every open row is listed in `signoff/pending` with its reason, together with the parts that are not built yet.
+The drawn core's own configuration (`signoff run signoff/core.toml`) gives zero DRC errors, an LVS match and zx_core of 15.7, 11.3 and 20.5 Ω at tt, ss_cold and ff_hot (limit 25 Ω), SIGNOFF PASS. Its bench puts the undrawn cells' schematics around the extracted core. Every open row is listed in `signoff/pending` with its reason, together with the parts that are not built yet.
 
 ## Tools
 
-The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, Magic, Netgen, KLayout (with its Python module for the picture), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
     make tt       # netlists, then the whole-circuit bench at the typical corner, with its figures
     make check    # netlists, the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command that CI runs (`.ci/run`). `make mismatch` runs the statistical rows at tt with 300 samples (8 minutes), and its results are kept in `doc/records.rst`. A single bench at one corner, while designing:
+`make check` is the test command that CI runs (`.ci/run`). `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
 
     signoff sim signoff/alconvey.toml zx --corner tt
 
