@@ -348,3 +348,14 @@ Meandered resistor
    five 44 um segments in one guard ring, and Rsa and Rsb as two 25 um
    segments, which LVS merges back into one resistor each.
 
+Extracted core too slow for CI
+   Magic extracts every finger as its own transistor, about 1,100 in the
+   core, and ngspice took about 34 s to set up each run against 1.5 s for
+   the schematic. The models configuration took 199 CPU minutes, about
+   100 minutes on two cores. The fingers of each transistor are now merged
+   back into one instance before simulation (parallel fingers with the same
+   nets, model, length and finger width, split into equal instances above
+   1000 um because the kit's bins end there). One operating point takes
+   2.5 s, the Z error moved by 2 nA and Z_X by 0.1%, and the configuration
+   takes 25 CPU minutes.
+
