@@ -165,7 +165,7 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     path = folder / "opsat.sp"
     path.write_text(deck(env["SIGNOFF_HEADER"], netlist, found,
-                         env.get("SIGNOFF_VY", "0.95"), env.get("SIGNOFF_IX", "0"), env.get("SIGNOFF_VZ", "0.9")))
+                         env["SIGNOFF_VY"], env["SIGNOFF_IX"], env["SIGNOFF_VZ"]))
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                             cwd=folder, timeout=600)
     log = result.stdout + result.stderr
