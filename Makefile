@@ -70,12 +70,13 @@ check: test signoff
 
 # 300 mismatch samples of the statistical rows at every CI corner, outside CI; figures go in doc/records.rst
 MISMATCH_CORNERS := tt ss_cold ff_hot
+JOBS ?= 4
 
 mismatch: netlist
 	@mkdir -p build
 	@set -e; for corner in $(MISMATCH_CORNERS); do for bench in offset zcopy; do \
 	  log=build/mismatch_$${bench}_$$corner.log; \
-	  signoff sim signoff/alconvey.toml $$bench --corner $$corner --samples 300 --out build/mismatch >$$log 2>&1 \
+	  signoff sim signoff/alconvey.toml $$bench --corner $$corner --samples 300 -j $(JOBS) --out build/mismatch >$$log 2>&1 \
 	    || { cat $$log; exit 1; }; \
 	  grep '^row' $$log; done; done
 
@@ -87,7 +88,7 @@ crossings: netlist
 	@mkdir -p build
 	@set -e; for corner in $(CROSSING_CORNERS); do \
 	  log=build/crossings_$$corner.log; \
-	  signoff sim crossings/alconvey_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 --out build/crossings >$$log 2>&1 \
+	  signoff sim crossings/alconvey_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/crossings >$$log 2>&1 \
 	    || { cat $$log; exit 1; }; \
 	  grep '^row' $$log; done
 
