@@ -6,7 +6,7 @@ LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist layout extracted picture tt test signoff check mismatch crossings clean
+.PHONY: all netlist model layout extracted picture tt test signoff check mismatch crossings clean
 
 all: netlist
 
@@ -27,6 +27,13 @@ build/cells/ccii_core.spice: cells/ccii_core.spice $(CORE_LEAVES:%=build/cells/%
 build/cells/ccii_mode.spice: cells/ccii_mode.spice
 	@mkdir -p $(@D)
 	cp $< $@
+
+# Verilog-A model of the conveyor, compiled for ngspice
+model: build/alconvey.osdi
+
+build/alconvey.osdi: model/alconvey.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ccii_core drawn in Magic from one Tcl script, written flat as GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -54,16 +61,16 @@ picture: doc/ccii_core_layout.png
 doc/ccii_core_layout.png: build/gds/ccii_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py
 
-tt: netlist
+tt: netlist model
 	signoff sim signoff/alconvey.toml func --corner tt
 
-test: netlist
+test: netlist model
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, one after the other
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist layout extracted
+signoff: netlist model layout extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
@@ -72,7 +79,7 @@ check: test signoff
 MISMATCH_CORNERS := tt ss_cold ff_hot
 JOBS ?= 4
 
-mismatch: netlist
+mismatch: netlist model
 	@mkdir -p build
 	@set -e; for corner in $(MISMATCH_CORNERS); do for bench in offset zcopy; do \
 	  log=build/mismatch_$${bench}_$$corner.log; \
@@ -84,7 +91,7 @@ mismatch: netlist
 CROSSING_CORNERS := ss_hot_low ff_hot_low tt_passives_high tt_passives_low
 CROSSING_BENCHES := zx bw loop offset zcopy startup
 
-crossings: netlist
+crossings: netlist model
 	@mkdir -p build
 	@set -e; for corner in $(CROSSING_CORNERS); do \
 	  log=build/crossings_$$corner.log; \

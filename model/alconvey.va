@@ -1,0 +1,45 @@
+// Small-signal model of the Alconvey CCII- conveyor; I_X and I_Z are positive out of the pin.
+
+`include "disciplines.vams"
+
+module alconvey_ccii(y, x, z, vss);
+  inout y, x, z, vss;
+  electrical y, x, z, vss;
+  electrical follower;
+
+  // voltage follower
+  parameter real gain = 0.996 from (0:inf);
+  parameter real offset = 3.4e-3;
+
+  // X impedance: pair gm, output stage gm, and the conductance and capacitance at A and B
+  parameter real gm = 11e-3 from (0:inf);
+  parameter real gmo = 4.9e-3 from (0:inf);
+  parameter real gab = 9e-6 from [0:inf);
+  parameter real cab = 6.1e-12 from [0:inf);
+
+  // current copy to Z
+  parameter real beta = 1.0;
+  parameter real iz_offset = -0.4e-6;
+  parameter real gz = 4e-6 from [0:inf);
+  parameter real vz0 = 0.9;
+
+  // pin capacitances
+  parameter real cy = 0.2e-12 from [0:inf);
+  parameter real cz = 1.2e-12 from [0:inf);
+
+  real rx, lx;
+
+  analog begin
+    rx = 2.0*gab/(gm*gmo);
+    lx = 2.0*cab/(gm*gmo);
+
+    // V_X = G0*V_Y + V_os - I_X*Z_X, where I(x, follower) is -I_X
+    V(follower, vss) <+ gain*V(y, vss) + offset;
+    V(x, follower) <+ rx*I(x, follower) + lx*ddt(I(x, follower));
+
+    // I_Z = -beta*I_X + I_os - g_z*(V_Z - vz0), and I(z, vss) is -I_Z
+    I(z, vss) <+ -beta*I(x, follower) - iz_offset + gz*(V(z, vss) - vz0);
+    I(z, vss) <+ cz*ddt(V(z, vss));
+    I(y, vss) <+ cy*ddt(V(y, vss));
+  end
+endmodule
