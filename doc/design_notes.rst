@@ -359,3 +359,29 @@ Extracted core too slow for CI
    2.5 s, the Z error moved by 2 nA and Z_X by 0.1%, and the configuration
    takes 25 CPU minutes.
 
+
+Model
+-----
+
+Simulator settings in the model bench
+   The model bench runs ngspice itself. Without signoff's start-up settings
+   (``ngbehavior=hsa`` among them) the transistors' Z_X at 10 MHz read
+   15.77 ohm against 15.68 ohm in the zx bench at tt. The bench now writes
+   the same settings into its run folder as ``.spiceinit``.
+
+Z held during the loop runs
+   The first open-loop runs held Z at 0.9 V with a source. C_AB then read
+   5.89 pF against 6.07 pF with Z into 250 ohm as in the zx bench, and the
+   model's Z_X at 10 MHz was 11.9% below the transistors' at tt instead of
+   9.3%, because the Z mirror's sense nodes load A and B. The loop runs now
+   load Z as the zx bench does, and only the Z copy is read with Z held
+   (the load resistor is set to 1 mohm for that run).
+
+Planted fault on one side only
+   A second Cc1 unit added to the extracted netlist alone was refused by
+   signoff, because the netlist no longer matched the schematic, so no
+   bench ran. A circuit fault that must move a simulated figure changes the
+   schematic and the layout together (tests/faults/miller_b_on_a.patch
+   moves both B-side Miller units to A1 in both). Two Cc1 units in both
+   moved C_AB from 6.07 to 7.23 pF and Z_X at 10 MHz from 15.7 to 18.1 ohm
+   at tt, which no row catches, so the planted fault moves the B units.

@@ -61,6 +61,42 @@ The core is 434 × 299 µm (picture from `make picture`, metal and device layers
 
 Magic extracts every finger as its own transistor. The models configuration simulates that netlist with each transistor's fingers merged back into one instance (`make extracted`, `layout/merge_fingers.py`), because ngspice sets up a thousand single-finger instances about ten times slower. The merge keeps every capacitor, and at tt Z_X differs by 0.1% from the unmerged netlist.
 
+## Model
+
+`model/alconvey.va` is a small-signal Verilog-A model of the conveyor for system simulation (module `alconvey_ccii`, terminals `y x z vss`, voltages referred to vss). It follows the small-signal analysis of the paper's Section II:
+
+    V_X = G0·V_Y + V_os − I_X·Z_X(s),   Z_X(s) = 2·(g_AB + s·C_AB) / (gm·gmo)
+    I_Z = −β·I_X + I_os − g_z·(V_Z − V_Z0)
+
+with I_X and I_Z positive out of the pin, plus a capacitance at Y and one at Z. The follower's error current (gm/2)·V_X charges the admittance of A and B, whose voltage moves the output stage, so Z_X is a small resistance 2·g_AB/(gm·gmo) in series with an inductance 2·C_AB/(gm·gmo). The transistors show this form: |Z_X| rises ten to eleven times from 1 to 10 MHz.
+
+The parameters come from runs of the extracted core at each corner (`benches/model.py`). The X–XS joint is shorted for DC through a large inductor, so the operating point is the closed loop's, and in AC both sides are held at ground through large capacitors. At 1 MHz, XS and then A are driven one at a time.
+
+| Parameter | Meaning | Run |
+|---|---|---|
+| gm | twice the follower's error current into A per volt at XS | XS driven, A read, at 1 MHz |
+| gmo | X short-circuit current per volt at A, both output devices through the A-to-B link | same run |
+| gab, cab | real part, and imaginary part over ω, of the admittance of A with B | 1 A into A, at 1 MHz |
+| gain, offset | slope of V_X over Y = 0.9 to 1.0 V, and V_X − G0·V_Y at 0.95 V | closed loop, DC |
+| beta | −I_Z/I_X of the output-stage current, Z held | XS driven, at 10 kHz |
+| iz_offset, vz0 | I_Z at I_X = 0 with Z held at 0.9 V | closed loop, DC |
+| gz, cz | Z admittance at 10 kHz and 1 MHz | closed loop, Z driven |
+| cy | Y admittance over ω | closed loop, Y driven, at 1 MHz |
+
+The `model` bench runs these, then runs the zx, bw and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters, and for the record the bandwidth and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`. With `signoff sim signoff/alconvey.toml model`:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| \|Z_X\| at 10 MHz, transistors | 15.68 Ω | 11.20 Ω | 20.70 Ω |
+| \|Z_X\| at 10 MHz, model | 14.23 Ω | 10.25 Ω | 18.66 Ω |
+| zx_err_pct | −9.25 % | −8.47 % | −9.84 % |
+| gm, gmo | 11.04, 4.868 mS | 12.48, 6.853 mS | 9.708, 4.478 mS |
+| C_AB, g_AB | 6.069 pF, 8.96 µS | 6.961 pF, 7.04 µS | 6.423 pF, 21.99 µS |
+| Y→X bandwidth, transistors and model | 265.2, 296.8 MHz | 346.8, 351.0 MHz | 196.0, 258.6 MHz |
+| −dI_Z/dI_X over ±0.8 mA, transistors and model | 1.00002, 0.99988 | 1.00021, 1.00000 | 0.99964, 0.99989 |
+
+The model reads about 9% low at every corner. Between 1 and 10 MHz the apparent C_AB of the transistors grows by about 6% and gm·gmo falls by about 3%, which a single inductance cannot follow. The model has no capacitance at X of its own, so its Y→X response peaks higher than the transistors' and its bandwidth reads high, most at ff_hot.
+
 ## Results
 
 Every figure comes from one `signoff run signoff/alconvey.toml` of commit 8b57e40 on 2026-12-24 (verdict SIGNOFF OPEN, only the model and logic rows of the next step open), with the core extracted from its layout and the other cells as schematics. Rows with mismatch give the worst mean ± 3σ over 30 fixed-seed samples at each point. The schematic column is the same run on the schematics (commit 3f22394), for comparison.
@@ -98,14 +134,14 @@ The drawn core's own configuration (`signoff run signoff/core.toml`) gives zero 
 
 ## Tools
 
-The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, Magic, Netgen, KLayout (with its Python module for the picture), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, OpenVAF (for the Verilog-A model), Magic, Netgen, KLayout (with its Python module for the picture), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
     make tt       # netlists, then the whole-circuit bench at the typical corner, with its figures
     make check    # netlists, the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command that CI runs (`.ci/run`). `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
+`make check` is the test command that CI runs (`.ci/run`). `make model` compiles the Verilog-A model into `build/alconvey.osdi`, `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
 
     signoff sim signoff/alconvey.toml zx --corner tt
 
