@@ -2,11 +2,11 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw
+LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw ccii_pulldown
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist layout extracted picture tt test signoff check mismatch crossings clean
+.PHONY: all netlist flow logic layout extracted picture tt test signoff check mismatch crossings clean
 
 all: netlist
 
@@ -24,9 +24,27 @@ build/cells/ccii_core.spice: cells/ccii_core.spice $(CORE_LEAVES:%=build/cells/%
 	@mkdir -p $(@D)
 	cat $^ | grep -v '^Cw' >$@
 
-build/cells/ccii_mode.spice: cells/ccii_mode.spice
+# ccii_mode from its RTL through the stock OpenROAD flow; the circuit simulates the routed netlist
+FLOW_RESULTS := build/flow/results/sky130hd/ccii_mode/base
+FLOW_SOURCES := rtl/ccii_mode.sv flow/config.mk flow/ccii_mode.sdc flow/unrouted.tcl flow/flow.py
+MODE_PORTS := VDD VSS EN TM0 TM1 enable enb sw_x sw_xb sw_z sw_zb
+
+# The stock flow does not see a change of config.mk or of its hooks, so every run starts afresh.
+$(FLOW_RESULTS)/6_final.cdl: $(FLOW_SOURCES)
+	rm -rf build/flow
+	python3 flow/flow.py
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_RESULTS)/6_final.cdl
+
+build/cells/ccii_mode.spice: $(FLOW_RESULTS)/6_final.cdl flow/routed_spice.py
 	@mkdir -p $(@D)
-	cp $< $@
+	python3 flow/routed_spice.py $< $@ --cell ccii_mode --ports "$(MODE_PORTS)"
+
+flow: $(FLOW_RESULTS)/6_final.cdl
+	python3 flow/flow.py --reports-only
+
+logic: $(FLOW_RESULTS)/6_final.v
+	python3 benches/logic.py
 
 # ccii_core drawn in Magic from one Tcl script, written flat as GDS
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

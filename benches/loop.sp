@@ -15,6 +15,7 @@ Vtref VTREF 0 0.95
 * the blocks of alconvey, with the Kelvin joint at X opened for the probe
 Xbias VDD VSS IREF enable enb vbn vbp vbpc vbnc ccii_bias
 Xmode VDD VSS EN TM0 TM1 enable enb sw_x sw_xb sw_z sw_zb ccii_mode
+Xpulldown VDD VSS TM0 TM1 ccii_pulldown
 Xcore VDD VSS Y X XS Z vbn vbp vbpc vbnc enable enb ccii_core
 Xtestsw VDD VSS X Z VTREF sw_x sw_xb sw_z sw_zb ccii_testsw
 

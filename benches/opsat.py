@@ -8,8 +8,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP_FILES = [ROOT / "cells" / "ccii_core.spice", ROOT / "cells" / "alconvey.spice"]
 
-# cells that hold only switches and logic
-SKIPPED_CELLS = {"ccii_testsw", "ccii_mode"}
+# cells that hold only switches, logic and the TM pull-downs
+SKIPPED_CELLS = {"ccii_testsw", "ccii_mode", "ccii_pulldown"}
 
 # devices that leave saturation by design, each with its reason
 EXCEPTIONS = {

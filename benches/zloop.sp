@@ -15,6 +15,7 @@ Vtref VTREF 0 0.95
 * the blocks of alconvey and ccii_core, with the regulation and replica joints opened for probes
 Xbias VDD VSS IREF enable enb vbn vbp vbpc vbnc ccii_bias
 Xmode VDD VSS EN TM0 TM1 enable enb sw_x sw_xb sw_z sw_zb ccii_mode
+Xpulldown VDD VSS TM0 TM1 ccii_pulldown
 Xfollower VDD VSS Y X A B vbn vbpc vbnc enable enb st_out st_gate ccii_follower
 Xoutput VDD VSS A B X vbn vbp enable enb ap_out ap_gate an_out an_gate ccii_output
 Xzmirror VDD VSS A B X Z vbn vbp vbpc vbnc rn_out rn_gate rp_out rp_gate enable enb ccii_zmirror

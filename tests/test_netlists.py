@@ -6,9 +6,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "cells"
-LEAVES = ["ccii_follower", "ccii_output", "ccii_zmirror", "ccii_bias", "ccii_testsw", "ccii_mode"]
+LEAVES = ["ccii_follower", "ccii_output", "ccii_zmirror", "ccii_bias", "ccii_testsw", "ccii_mode",
+          "ccii_pulldown"]
 OWN = {"ccii_follower", "ccii_output", "ccii_zmirror", "ccii_bias", "ccii_testsw", "ccii_mode",
-       "ccii_core", "alconvey"}
+       "ccii_pulldown", "ccii_core", "alconvey"}
 TOP_PORTS = "VDD VSS Y X Z IREF EN TM0 TM1 VTREF".split()
 
 
