@@ -359,3 +359,24 @@ Extracted core too slow for CI
    2.5 s, the Z error moved by 2 nA and Z_X by 0.1%, and the configuration
    takes 25 CPU minutes.
 
+
+Mode logic
+----------
+
+Routed netlist asked for alone
+   Asking the stock flow for its ``6_final.cdl`` target stopped with
+   STA-0340 (cannot open ``6_final.sdc``), because that target loads the
+   final SDC without depending on it. The flow script now asks for
+   ``finish`` first and then for the CDL.
+
+LVS of the routed block
+   The flow's ``make lvs`` stopped in KLayout while reading the routed CDL
+   joined with the platform's cell netlist ("Pin count mismatch between
+   circuit definition and circuit call: 6 expected, got 7"). The routed
+   netlist is compared with the RTL by running the same testbench on both
+   in Icarus instead.
+
+Reference table in the testbench
+   Icarus 13 rejects packed and unpacked array parameters ("sorry: ... not
+   supported yet"), so the testbench's reference table is a function with
+   a case statement.

@@ -2,7 +2,7 @@
 
 Alconvey is a CCII− current conveyor IP for a laboratory-instrument chip on SKY130, built from 1.8 V devices. Y is a high-impedance voltage input, X follows Y with a very low impedance (|Z_X| ≤ 25 Ω at 10 MHz) so that it can drive low-impedance active filters, and Z delivers the X current with the opposite sign (I_Z = −I_X, both positive out of the pin). The topology follows Michal, Klisnick, Sou, Redon and Sedláček, "Current Conveyor with Very Low Output Impedance Voltage Buffer for Laboratory Instrumentation" (Sections II and III): a matched follower pair Mi and Mf whose error amplifier drives a common-source class-AB output stage at X, with the Z current sensed at the output-stage gates.
 
-Every block is transistors from the kit. The core (follower, output stage and Z mirrors) is drawn in Magic by one Tcl script, `layout/ccii_core.tcl`, and every bench of the specification simulates it as extracted from that layout. The bias generator, the test switches and the mode logic are not drawn and are simulated as schematics with estimated wire loads.
+Every block is transistors from the kit. The core (follower, output stage and Z mirrors) is drawn in Magic by one Tcl script, `layout/ccii_core.tcl`, and every bench of the specification simulates it as extracted from that layout. The bias generator and the test switches are not drawn and are simulated as schematics with estimated wire loads. The mode logic is placed and routed by the stock OpenROAD flow, and every bench simulates its routed netlist.
 
 ## Block diagram
 
@@ -20,10 +20,28 @@ Every block is transistors from the kit. The core (follower, output stage and Z 
                            +----------------+
   IREF --->[ ccii_bias ]--> vbn vbp vbpc vbnc (every block)
   EN TM0 TM1 --->[ ccii_mode ]--> enable enb sw_x sw_xb sw_z sw_zb
+  TM0, TM1 -----[ ccii_pulldown: about 1 uA to VSS ]
   X, Z ---[ ccii_testsw: 500 ohm res_high_po, switch to VTREF ]--- VTREF
 ```
 
-`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written. The drawn core's schematic for LVS is `ccii_core` with its three leaves and without their wire-load capacitors (`build/cells/ccii_core.spice`). The mode decoder `ccii_mode` is a hand-written SPICE netlist of sky130_fd_sc_hd cells.
+`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written. The drawn core's schematic for LVS is `ccii_core` with its three leaves and without their wire-load capacitors (`build/cells/ccii_core.spice`). The mode decoder `ccii_mode` is RTL, described below.
+
+## Mode logic
+
+`ccii_mode` is written in SystemVerilog (`rtl/ccii_mode.sv`). It passes EN to the bias and the core as enable and enb, and decodes TM1 and TM0 into the two load switches and their complements. Each switch is gated by EN, so with EN low every load is open and the bias is off, whatever the mode pins read.
+
+The stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) takes the RTL to a routed block in about 45 s (`make flow`, settings in `flow/config.mk` and `flow/ccii_mode.sdc`). The decoder has no clock, so a virtual 10 ns clock gives each port a budget of 2 ns. The SDC puts the conveyor's gate loads on the outputs, so the flow sizes the drivers itself (buf_16 on enable and enb):
+
+| Output | Load |
+|---|---|
+| enable, enb | 1 pF of power-down gates |
+| sw_x, sw_xb, sw_z, sw_zb | 0.1 pF of switch gates |
+
+The flow times and repairs two library corners, ss at −40 °C and 1.60 V and ff at −40 °C and 1.95 V, with a 5 % derate, and `flow/flow.py` reads the worst setup and hold slack over both and the routing violations from its reports.
+
+`make netlist` runs the flow and turns OpenROAD's routed CDL netlist (tap cells and power pins included) into `build/cells/ccii_mode.spice`, with its ports in the order that `alconvey` instantiates. Every bench of the whole circuit therefore runs the logic as routed. The TM pull-downs are transistors, so they stay out of the flow in a small schematic leaf of their own, `ccii_pulldown` (three L = 20 µm nfets in series per pin, about 1 µA with the pin driven high).
+
+The testbench `benches/ccii_mode_tb.sv` runs in Icarus on the RTL and on the flow's gate-level netlist with the kit's Verilog models (`make logic`). It walks every pin combination and every ordered pair of input states against a reference table. Its reset test holds EN low with each mode pin at 0, 1, X and Z, goes through every transition between those states and from every mode, and fails on any X or Z output. Open mode pins must read as normal mode through the pull-downs. The flow's own LVS (`make lvs`) fails as installed, so the routed netlist is compared with the RTL by this simulation instead.
 
 ## How it works
 
@@ -63,7 +81,7 @@ Magic extracts every finger as its own transistor. The models configuration simu
 
 ## Results
 
-Every figure comes from one `signoff run signoff/alconvey.toml` of commit 8b57e40 on 2026-12-24 (verdict SIGNOFF OPEN, only the model and logic rows of the next step open), with the core extracted from its layout and the other cells as schematics. Rows with mismatch give the worst mean ± 3σ over 30 fixed-seed samples at each point. The schematic column is the same run on the schematics (commit 3f22394), for comparison.
+Every figure comes from one `signoff run signoff/alconvey.toml` of commit 8b57e40 on 2026-12-24 (verdict SIGNOFF OPEN, only the model and logic rows of the next step open), with the core extracted from its layout and the other cells as schematics. Rows with mismatch give the worst mean ± 3σ over 30 fixed-seed samples at each point. The mode-logic rows come from `signoff sim signoff/alconvey.toml logic flow` of the commit that added the RTL, and run once (the flow times its own library corners). The schematic column is the same run on the schematics (commit 3f22394), for comparison.
 
 | Row | Limit | tt | ss_cold | ff_hot | Schematic, worst corner | Status |
 |---|---|---|---|---|---|---|
@@ -80,7 +98,10 @@ Every figure comes from one `signoff run signoff/alconvey.toml` of commit 8b57e4
 | Offset without mismatch (offset) | ±4 mV | -0.536 to 0.57 mV | -0.255 to 0.833 mV | -0.131 to 1.02 mV | -0.537 to 1.04 mV | met |
 | I_Z + I_X with VTREF at 0 V, no mismatch (zcopy) | ±50 µA | -3.92 to 4.08 µA | -6.05 to 6.23 µA | -4.66 to 4.12 µA | -6.07 to 6.18 µA | met |
 | Verilog-A model against transistors (model) | ±20 % | | | | | not built |
-| Mode logic bench and flow (logic, flow) | 0 failures, slack ≥ 0 | | | | | not built |
+| Mode logic bench, RTL and routed netlist (logic) | 0 failures | 0 | | | | met |
+| Mode logic worst setup slack, ss and ff libraries, 5 % derate (flow) | ≥ 0 ns | 3.15 ns | | | | met |
+| Mode logic worst hold slack, ss and ff libraries, 5 % derate (flow) | ≥ 0 ns | 0.85 ns | | | | met |
+| Mode logic routing DRC, antenna violations and unrouted nets (flow) | 0 | 0 | | | | met |
 | Fifth-order Butterworth F0, stretch (filter) | 1.5 MHz ± 3 % | | | | | not built |
 
 The project's own rows, which read device parameters and so run on the leaf schematics (`signoff run signoff/schematic.toml`, SIGNOFF PASS, commit 3f22394):
@@ -98,14 +119,14 @@ The drawn core's own configuration (`signoff run signoff/core.toml`) gives zero 
 
 ## Tools
 
-The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, Magic, Netgen, KLayout (with its Python module for the picture), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys, its slang front end and OpenROAD), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
     make tt       # netlists, then the whole-circuit bench at the typical corner, with its figures
     make check    # netlists, the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command that CI runs (`.ci/run`). `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
+`make check` is the test command that CI runs (`.ci/run`). `make flow` prints the mode logic's slack and violations from its flow run, and `make logic` runs its testbench on the RTL and on the routed netlist. `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
 
     signoff sim signoff/alconvey.toml zx --corner tt
 
