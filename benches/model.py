@@ -45,6 +45,7 @@ OPEN_LOOP = f"""Alconvey model: follower and output stage with the X-XS joint op
 * the blocks of alconvey, X and XS apart
 Xbias VDD VSS IREF enable enb vbn vbp vbpc vbnc ccii_bias
 Xmode VDD VSS EN TM0 TM1 enable enb sw_x sw_xb sw_z sw_zb ccii_mode
+Xpulldown VDD VSS TM0 TM1 ccii_pulldown
 Xcore VDD VSS Y X XS Z vbn vbp vbpc vbnc enable enb ccii_core
 Xtestsw VDD VSS X Z VTREF sw_x sw_xb sw_z sw_zb ccii_testsw
 

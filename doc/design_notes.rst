@@ -385,3 +385,24 @@ Planted fault on one side only
    moves both B-side Miller units to A1 in both). Two Cc1 units in both
    moved C_AB from 6.07 to 7.23 pF and Z_X at 10 MHz from 15.7 to 18.1 ohm
    at tt, which no row catches, so the planted fault moves the B units.
+
+Mode logic
+----------
+
+Routed netlist asked for alone
+   Asking the stock flow for its ``6_final.cdl`` target stopped with
+   STA-0340 (cannot open ``6_final.sdc``), because that target loads the
+   final SDC without depending on it. The flow script now asks for
+   ``finish`` first and then for the CDL.
+
+LVS of the routed block
+   The flow's ``make lvs`` stopped in KLayout while reading the routed CDL
+   joined with the platform's cell netlist ("Pin count mismatch between
+   circuit definition and circuit call: 6 expected, got 7"). The routed
+   netlist is compared with the RTL by running the same testbench on both
+   in Icarus instead.
+
+Reference table in the testbench
+   Icarus 13 rejects packed and unpacked array parameters ("sorry: ... not
+   supported yet"), so the testbench's reference table is a function with
+   a case statement.
