@@ -1,12 +1,14 @@
 # Alconvey build, benches and sign-off
 
 PDK_ROOT ?= /opt/pdk
+# parallel simulations of the make targets run outside CI
+JOBS ?= 4
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw ccii_pulldown
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist model flow logic layout extracted picture tt test signoff check mismatch crossings clean
+.PHONY: all netlist model flow logic layout extracted picture plots tt test signoff check mismatch crossings clean
 
 all: netlist
 
@@ -79,6 +81,12 @@ picture: doc/ccii_core_layout.png
 doc/ccii_core_layout.png: build/gds/ccii_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py
 
+# the datasheet's plots from bench runs at tt, outside CI (plots/alconvey_plots.toml)
+plots: netlist model layout extracted
+	signoff sim plots/alconvey_plots.toml model filter zsweep --corner tt -j $(JOBS) --out build/plots >build/plots.log 2>&1 \
+	  || { cat build/plots.log; exit 1; }
+	python3 doc/plots.py build/plots/spec
+
 tt: netlist model
 	signoff sim signoff/alconvey.toml func --corner tt
 
@@ -95,7 +103,6 @@ check: test signoff
 
 # 300 mismatch samples of the statistical rows at every CI corner, outside CI; figures go in doc/records.rst
 MISMATCH_CORNERS := tt ss_cold ff_hot
-JOBS ?= 4
 
 mismatch: netlist model
 	@mkdir -p build

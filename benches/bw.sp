@@ -36,5 +36,6 @@ echo "f3db_mhz = $&f3db_mhz"
 meas ac peak max gain
 let peaking_db = 20*log10(peak/gain_lf)
 echo "peaking_db = $&peaking_db"
+wrdata bw_curve.dat gain
 .endc
 .end

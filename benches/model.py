@@ -304,6 +304,10 @@ def bench_figures(includes, folder, prefix):
     for bench in ("zx", "bw"):
         log = simulate(bench_deck(bench, includes), folder, f"{prefix}_{bench}")
         figures[bench] = read_figure(log, FIGURES[bench])
+        # keep each run's curve for the datasheet plots
+        curve = pathlib.Path(folder) / f"{bench}_curve.dat"
+        if curve.is_file():
+            curve.rename(pathlib.Path(folder) / f"{prefix}_{bench}_curve.dat")
     errors = []
     for sign in (-1, 1):
         deck = bench_deck("zcopy", includes, f"vy={VY} ix={sign * IX_STEP:g} vz={VZ}")

@@ -29,5 +29,6 @@ ac dec 20 100k 100meg
 let zmag = mag(v(x))
 meas ac zx_10meg_ohm find zmag at=10meg
 meas ac zx_1meg_ohm find zmag at=1meg
+wrdata zx_curve.dat zmag
 .endc
 .end

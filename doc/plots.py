@@ -1,0 +1,101 @@
+"""Writes the datasheet's plots, doc/datasheet_*.png, from the bench runs of make plots."""
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+DOC = pathlib.Path(__file__).resolve().parent
+SIZE = (5.0, 3.2)
+
+
+def curve(path, columns=2):
+    """x and y columns of an ngspice wrdata file (real data: x y pairs)."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run make plots")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < columns or data.shape[0] < 10:
+        raise ValueError(f"{path} holds too little data")
+    return data
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=100)
+    plt.close(figure)
+
+
+def zx(runs):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for prefix, label in (("transistor", "transistors, extracted core"), ("model", "Verilog-A model")):
+        data = curve(runs / "model" / "tt" / f"{prefix}_zx_curve.dat")
+        axes.loglog(data[:, 0], data[:, 1], label=label)
+    axes.axhline(25, color="grey", linestyle=":", label="limit at 10 MHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|Z_X| (ohm)")
+    axes.set_title("X impedance, Y at 0.95 V, 3 pF at X, tt")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "datasheet_zx.png")
+
+
+def bandwidth(runs):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for prefix, label in (("transistor", "transistors, extracted core"), ("model", "Verilog-A model")):
+        data = curve(runs / "model" / "tt" / f"{prefix}_bw_curve.dat")
+        axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("V_X / V_Y (dB)")
+    axes.set_ylim(-12, 3)
+    axes.set_title("Y to X, 3 pF and 1 kohm at X, tt")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "datasheet_bw.png")
+
+
+def zcopy(runs):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for vy in ("0p8", "1p1"):
+        for vz in ("0p7", "1p1"):
+            data = curve(runs / "zsweep" / "tt" / f"zsweep_y{vy}_z{vz}.dat")
+            label = f"Y {vy.replace('p', '.')} V, Z {vz.replace('p', '.')} V"
+            axes.plot(data[:, 0] * 1e3, data[:, 1], label=label)
+    axes.set_xlabel("I_X (mA)")
+    axes.set_ylabel("I_Z + I_X (uA)")
+    axes.set_title("Z copy error without mismatch, tt")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small")
+    save(figure, "datasheet_zcopy.png")
+
+
+def ladder(runs):
+    data = curve(runs / "filter" / "tt" / "filter_response.dat", columns=4)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1] / data[0, 1]), label="four conveyor models")
+    axes.semilogx(data[:, 2], 20 * np.log10(data[:, 3] / data[0, 3]), "--", label="ideal LC ladder")
+    axes.axvline(1.5e6, color="grey", linestyle=":")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain over passband (dB)")
+    axes.set_ylim(-80, 5)
+    axes.set_title("Fifth-order Butterworth ladder, 1.5 MHz, tt")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "datasheet_filter.png")
+
+
+def main():
+    runs = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/plots/spec")
+    zx(runs)
+    bandwidth(runs)
+    zcopy(runs)
+    ladder(runs)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"plots: {error}")
