@@ -406,3 +406,28 @@ Reference table in the testbench
    Icarus 13 rejects packed and unpacked array parameters ("sorry: ... not
    supported yet"), so the testbench's reference table is a function with
    a case statement.
+
+Stretch filter
+--------------
+
+No lossless floating inductor from two conveyors
+   The series inductors of the ladder are each simulated by two CCII-
+   conveyors. A search over every network of two ideal CCII- with up to
+   three resistors, one grounded or floating capacitor and three inner
+   nodes found lossless floating inductors of negative value only. The
+   positive ones all carry a resistor across the inductance, because each
+   CCII- inverts its copy once more than a gyrator needs. We use the one
+   whose integrating capacitor floats to the far port (L = R_loss R_sense C,
+   with R_loss across it), keep the loss at Q = 10, and prewarp every L and
+   C of the ladder so that the lossy ladder with ideal conveyors has its
+   -3 dB point at 1.5 MHz (scale 1.12).
+
+Z capacitance of the conveyor at the integrating node
+   The integrating node carries B's Z capacitance and A's Y capacitance to
+   ground (1.35 pF at tt), which steals part of the current meant for the
+   floating capacitor. The first ladder, at 500 ohm terminations with
+   Q = 30, R_sense of 200 or 500 ohm and no correction, put F0 at 1.16 to
+   1.24 MHz in a nodal analysis with the model's equations and its tt
+   parameters. The error grows with R_loss, so the fix is
+   a low termination (200 ohm), a low Q, and a floating capacitor reduced by
+   the model's C_Z + C_Y. F0 is then 1.480 MHz on the model at tt.

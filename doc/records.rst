@@ -37,9 +37,10 @@ Crossings
 ---------
 
 ``make crossings`` runs zx, bw, loop, offset and zcopy without mismatch, and
-startup, at ss 1.62 V 85 C, ff 1.62 V 85 C and tt with high and low passives.
-It was run on the whole circuit with the schematic core (commit 3f22394);
-every row was met:
+startup, at ss 1.62 V 85 C, ff 1.62 V 85 C and tt with high and low passives,
+from ``crossings/alconvey_crossings.toml``. The run of commit a2cc935 on
+2026-12-24 had the core extracted from its layout and met every row at every
+crossing (3 minutes on 2 cores):
 
 .. list-table::
    :header-rows: 1
@@ -52,46 +53,90 @@ every row was met:
      - offset (no mismatch)
      - I_Z + I_X (no mismatch)
    * - ss_hot_low
-     - 17.8 ohm
-     - 230 MHz
-     - 69.2 deg
-     - 0.57 us
-     - -0.46 to 0.91 mV
-     - -7.4 to 6.3 uA
+     - 20.3 ohm
+     - 217 MHz
+     - 68.2 deg
+     - 0.68 us
+     - -0.44 to 0.92 mV
+     - -7.3 to 6.3 uA
    * - ff_hot_low
-     - 18.9 ohm
-     - 213 MHz
-     - 68.6 deg
-     - 0.48 us
-     - -1.15 to 0.03 mV
-     - -8.8 to 8.2 uA
+     - 21.5 ohm
+     - 203 MHz
+     - 67.8 deg
+     - 0.67 us
+     - -1.16 to 0.02 mV
+     - -8.7 to 8.2 uA
    * - tt_passives_high
-     - 13.7 ohm
-     - 301 MHz
-     - 70.6 deg
-     - 0.47 us
+     - 15.6 ohm
+     - 277 MHz
+     - 69.7 deg
+     - 0.69 us
      - -0.43 to 0.66 mV
-     - -3.6 to 4.3 uA
+     - -3.5 to 4.3 uA
    * - tt_passives_low
-     - 14.2 ohm
-     - 253 MHz
-     - 65.5 deg
-     - 0.34 us
+     - 16.2 ohm
+     - 241 MHz
+     - 65.0 deg
+     - 0.70 us
      - -0.59 to 0.57 mV
-     - -4.6 to 4.2 uA
+     - -4.5 to 4.2 uA
 
-The crossings have not yet been run with the extracted core.
+The ff 1.62 V 85 C crossing has the highest Z_X of all runs, 21.5 ohm, which
+leaves 3.5 ohm to the limit. An earlier run with the schematic core (commit
+3f22394) also met every row, with Z_X 1.9 to 2.6 ohm lower.
 
 Mismatch, 300 samples
 ---------------------
 
-``make mismatch`` now runs the offset and zcopy benches with 300 fixed-seed
-samples at tt, ss_cold and ff_hot. It has not yet been run on the present
-circuit: a run on the schematics was stopped part way when the models
-configuration moved to the extracted core, and its tt figures (offset
-within -7.3 to 7.0 mV, zcopy within -25.2 to 27.1 uA, mean -/+ 3 sigma) are
-not a record of the whole target. The 30-sample figures of every corner are
-in the README.
+``make mismatch`` runs the offset and zcopy benches with 300 fixed-seed
+samples at tt, ss_cold and ff_hot, with the core extracted from its layout.
+Run of commit a2cc935 on 2026-12-24, 63 minutes on 4 cores. Every point met
+its limit and the sigma stayed inside the budgets of 2.9 mV and 9 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Sigma over the points
+     - Worst mean -/+ 3 sigma
+     - Limit
+   * - offset
+     - tt
+     - 2.15 to 2.16 mV
+     - -7.03 to 6.99 mV
+     - +/-15 mV
+   * - offset
+     - ss_cold
+     - 2.11 to 2.13 mV
+     - -6.64 to 7.18 mV
+     - +/-15 mV
+   * - offset
+     - ff_hot
+     - 2.26 mV
+     - -6.93 to 7.79 mV
+     - +/-15 mV
+   * - zcopy
+     - tt
+     - 6.32 to 7.70 uA
+     - -25.8 to 26.8 uA
+     - +/-50 uA
+   * - zcopy
+     - ss_cold
+     - 6.86 to 8.52 uA
+     - -30.5 to 32.1 uA
+     - +/-50 uA
+   * - zcopy
+     - ff_hot
+     - 6.10 to 7.11 uA
+     - -26.0 to 24.8 uA
+     - +/-50 uA
+
+The offset points are Y at 0.8, 0.95 and 1.1 V. The zcopy points are Y at 0.8
+and 1.1 V, Z at 0.7 and 1.1 V and I_X at -0.8, 0 and +0.8 mA, and the worst
+is at I_X = -0.8 mA, Y = 1.1 V, Z = 0.7 V at tt and ss_cold. The Z error sigma
+is 6.1 to 6.9 uA at I_X = 0, so about 4 uA of it grows with the output
+current through the output-stage copies.
 
 Earlier record: mismatch at tt, 300 samples, first cut
 ------------------------------------------------------
