@@ -1,0 +1,87 @@
+# Alconvey datasheet
+
+Alconvey is a CCII− current conveyor on SKY130, built from 1.8 V devices, for driving low-impedance active filters at MHz frequencies in a laboratory-instrument chip. X follows Y with |Z_X| ≤ 25 Ω at 10 MHz, and Z delivers the X current with the opposite sign (I_Z = −I_X, both positive out of the pin). Nothing is trimmed, so every figure below is untrimmed.
+
+The core (follower, class-AB output stage and Z mirrors) is drawn and extracted. The bias generator, the test-load switches and the TM pull-downs are transistor schematics, and the mode decoder is the routed netlist of its RTL. A Verilog-A model (`model/alconvey.va`) is available for system simulation.
+
+## Pins
+
+`.subckt alconvey VDD VSS Y X Z IREF EN TM0 TM1 VTREF`
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
+| Y | input | 0.8 to 1.1 V | high-impedance voltage input (about 0.19 pF) |
+| X | inout | 0.8 to 1.1 V, ±0.8 mA | follower output, low impedance |
+| Z | output | 0.7 to 1.1 V, ±0.8 mA | current output, I_Z = −I_X (about 1.2 pF) |
+| IREF | input | 20 µA into the pin | reference current from the bench |
+| EN | input | VSS or VDD | high to run, low to power down (X and Z float) |
+| TM0, TM1 | input | VSS or VDD | test mode, weak pull-downs (about 1 µA) select normal mode when open |
+| VTREF | input | 0.95 V in test mode | reference for the test loads, may be open or at VSS in normal mode |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | −40 to 85 °C |
+| Y and X | 0.8 to 1.1 V |
+| Z | 0.7 to 1.1 V |
+| I_X, I_Z | ±0.8 mA |
+| Load at X | up to 3 pF, with any resistive load that keeps I_X in range |
+| IREF | 20 µA |
+
+The characteristics are given at three corners: ss_cold (ss, 1.62 V, −40 °C, passives high), tt (tt, 1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, passives low).
+
+## Modes
+
+| EN | TM1 TM0 | Mode | X load | Z load |
+|---|---|---|---|---|
+| 0 | any | off | open | open |
+| 1 | 0 0 | normal | open | open |
+| 1 | 0 1 | X load | 500 Ω to VTREF | open |
+| 1 | 1 0 | Z load | open | 500 Ω to VTREF |
+| 1 | 1 1 | gain test | 500 Ω to VTREF | 500 Ω to VTREF |
+
+In the gain test the tester forces Y at two levels and reads the current gain as the ratio of the two load voltages, −ΔV_Z/ΔV_X. The two loads are matched res_high_po resistors, so the reading agrees with the normal-mode current gain within the test-gain row below.
+
+## Characteristics
+
+Min and max are taken over ss_cold, tt and ff_hot and, where a row has several bias points, over the points. Rows with mismatch give the mean ∓ 3σ of 30 fixed-seed samples at each point; `doc/records.rst` has the same rows with 300 samples. The source says what was simulated: "extracted core" is the whole conveyor with the core extracted from its layout and the other cells as schematics, "schematic" is the leaf schematics, "model" is the Verilog-A model with its parameters taken from the extracted core at the same corner, and "RTL, routed netlist" is the mode logic.
+
+<!-- characteristics: written by doc/datasheet.py -->
+<!-- end of characteristics -->
+
+The crossings of the ranges (ss and ff at 1.62 V and 85 °C, tt with high and low passives) were run outside CI, and every row held there too. Their figures are in `doc/records.rst`.
+
+## Curves
+
+All curves are at tt, from `make plots` (`doc/plots.py`).
+
+![|Z_X| against frequency](datasheet_zx.png)
+
+|Z_X| rises as an inductance of about 0.23 µH above 1 MHz, because the follower's error current charges the capacitance at the output-stage gates (about 6 pF). The model follows the transistors to within 10 % up to 30 MHz.
+
+![Y to X response](datasheet_bw.png)
+
+Into 3 pF and 1 kΩ the transistors peak by about 0.6 dB near 25 MHz and fall through −3 dB at about 265 MHz. The model's series inductance resonates with the 3 pF load near 190 MHz, where the transistors' own poles damp the response, so the model is meant for frequencies up to a few tens of megahertz.
+
+![Z copy error](datasheet_zcopy.png)
+
+Without mismatch the Z copy error stays within −3.9 to +4.1 µA over the whole I_X range at the ends of the Y and Z ranges. Mismatch adds a spread of about 7 µA (1σ), which sets the zcopy row.
+
+## Model
+
+The model gives V_X = G0·V_Y + V_os − I_X·Z_X(s), with Z_X(s) = 2·(g_AB + s·C_AB)/(gm·gmo), and I_Z = −β·I_X + I_os − g_z·(V_Z − V_Z0), plus the Y and Z pin capacitances. Its parameters come from small-signal and DC runs of the extracted core at each corner (`benches/model.py`), never from the |Z_X| figure it is judged on. The README's Model section lists how each parameter is measured and their values at the three corners.
+
+## Application example: fifth-order Butterworth low-pass
+
+![Butterworth ladder from four conveyors](datasheet_filter.png)
+
+A doubly terminated fifth-order Butterworth ladder (C–L–C–L–C, 200 Ω terminations) at 1.5 MHz is built from four conveyor models. Each series inductor is a floating simulated inductor of two conveyors: conveyor B senses the near port, drives a 200 Ω resistor into the far port and charges an integrating node, which a floating MIM capacitor ties to the far port, and conveyor A follows that node and drives a 3.2 kΩ resistor into the near port. This gives L = R_loss·R_sense·C with R_loss across it (Q = 10 at 1.5 MHz), so every ladder element is scaled by 1.12 to put the lossy ladder's −3 dB point back at 1.5 MHz, and the floating capacitor is reduced by the conveyor's Z and Y capacitance. Resistors are res_high_po and capacitors cap_mim_m3_1, sized at the corner from the kit's models. Above 2 MHz the response falls more slowly than the ideal ladder's, because the resistor across each inductor bypasses it.
+
+## Layout
+
+![ccii_core layout](ccii_core_layout.png)
+
+The drawn core is 434 × 299 µm. Mi and Mf form one common-centroid cell, the output devices are interdigitated with their Z copies, and X (force) and XS (sense) run as separate wires joined only at the top cell's X pin. The drawn core passes DRC with zero errors and matches its schematic in LVS.
