@@ -63,7 +63,11 @@ def table(runs):
 
 def rows(config, values):
     lines = []
+    every_corner = {(row["figure"], row["about"]) for row in specs(config) if "corners" not in row}
     for row in specs(config):
+        # a first-cut gate at tt repeats a row that holds every corner
+        if row.get("corners") == ["tt"] and (row["figure"], row["about"]) in every_corner:
+            continue
         name = row["name"]
         if name not in values:
             raise ValueError(f"row {name} has no value in the run")

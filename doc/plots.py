@@ -28,11 +28,16 @@ def save(figure, name):
     plt.close(figure)
 
 
+def beside_model(axes, runs, bench, plot, scale=lambda y: y):
+    """The transistors' and the model's curve of a bench that the model bench ran on both."""
+    for prefix, label in (("transistor", "transistors, extracted core"), ("model", "Verilog-A model")):
+        data = curve(runs / "model" / "tt" / f"{prefix}_{bench}_curve.dat")
+        getattr(axes, plot)(data[:, 0], scale(data[:, 1]), label=label)
+
+
 def zx(runs):
     figure, axes = plt.subplots(figsize=SIZE)
-    for prefix, label in (("transistor", "transistors, extracted core"), ("model", "Verilog-A model")):
-        data = curve(runs / "model" / "tt" / f"{prefix}_zx_curve.dat")
-        axes.loglog(data[:, 0], data[:, 1], label=label)
+    beside_model(axes, runs, "zx", "loglog")
     axes.axhline(25, color="grey", linestyle=":", label="limit at 10 MHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Z_X| (ohm)")
@@ -44,9 +49,7 @@ def zx(runs):
 
 def bandwidth(runs):
     figure, axes = plt.subplots(figsize=SIZE)
-    for prefix, label in (("transistor", "transistors, extracted core"), ("model", "Verilog-A model")):
-        data = curve(runs / "model" / "tt" / f"{prefix}_bw_curve.dat")
-        axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=label)
+    beside_model(axes, runs, "bw", "semilogx", lambda gain: 20 * np.log10(gain))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("V_X / V_Y (dB)")
     axes.set_ylim(-12, 3)

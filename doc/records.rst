@@ -138,6 +138,64 @@ is at I_X = -0.8 mA, Y = 1.1 V, Z = 0.7 V at tt and ss_cold. The Z error sigma
 is 6.1 to 6.9 uA at I_X = 0, so about 4 uA of it grows with the output
 current through the output-stage copies.
 
+Model beside the transistors
+----------------------------
+
+The model bench (``signoff run signoff/alconvey.toml`` in CI, commit 4b1e937
+on 2026-12-24) also runs the bandwidth and Z copy benches on the model and on
+the transistors, with the core extracted. Only Z_X at 10 MHz is judged (row
+model_zx); the other two figures are recorded here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Transistors
+     - Model
+   * - abs(Z_X) at 10 MHz
+     - tt
+     - 15.68 ohm
+     - 14.23 ohm (-9.25 %)
+   * - Y to X bandwidth, 3 pF and 1 kohm
+     - tt
+     - 265.2 MHz
+     - 296.8 MHz
+   * - Z copy gain -dI_Z/dI_X, I_X from -0.8 to +0.8 mA
+     - tt
+     - 1.00002
+     - 0.99988
+   * - abs(Z_X) at 10 MHz
+     - ss_cold
+     - 11.20 ohm
+     - 10.25 ohm (-8.47 %)
+   * - Y to X bandwidth
+     - ss_cold
+     - 346.9 MHz
+     - 351.0 MHz
+   * - abs(Z_X) at 10 MHz
+     - ff_hot
+     - 20.70 ohm
+     - 18.66 ohm (-9.84 %)
+   * - Y to X bandwidth
+     - ff_hot
+     - 196.0 MHz
+     - 258.6 MHz
+
+The model has no capacitance at X beyond its series inductance, so with 3 pF
+at X it resonates near 190 MHz, where the transistors' own poles damp the
+response. Its bandwidth therefore reads high, by 12 % at tt and by 32 % at
+ff_hot, and the model should not be used above a few tens of megahertz.
+
+Stretch filter
+--------------
+
+The fifth-order Butterworth ladder from four conveyor models (filter bench,
+same run) has its -3 dB point at 1.480 MHz at tt, 1.3 % below 1.5 MHz, against
+1.500 MHz for the ideal LC ladder of the same terminations. The row gates
+nothing. The design notes (section Stretch filter) explain the design and why
+the first ladders, analysed before any was simulated, fell short.
+
 Earlier record: mismatch at tt, 300 samples, first cut
 ------------------------------------------------------
 

@@ -4,6 +4,8 @@ Alconvey is a CCII− current conveyor IP for a laboratory-instrument chip on SK
 
 Every block is transistors from the kit. The core (follower, output stage and Z mirrors) is drawn in Magic by one Tcl script, `layout/ccii_core.tcl`, and every bench of the specification simulates it as extracted from that layout. The bias generator and the test switches are not drawn and are simulated as schematics with estimated wire loads. The mode logic is placed and routed by the stock OpenROAD flow, and every bench simulates its routed netlist.
 
+The datasheet, with every figure over the three corners, its source and the main curves, is `doc/datasheet.md`.
+
 ## Block diagram
 
 ```
@@ -25,23 +27,6 @@ Every block is transistors from the kit. The core (follower, output stage and Z 
 ```
 
 `ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written. The drawn core's schematic for LVS is `ccii_core` with its three leaves and without their wire-load capacitors (`build/cells/ccii_core.spice`). The mode decoder `ccii_mode` is RTL, described below.
-
-## Mode logic
-
-`ccii_mode` is written in SystemVerilog (`rtl/ccii_mode.sv`). It passes EN to the bias and the core as enable and enb, and decodes TM1 and TM0 into the two load switches and their complements. Each switch is gated by EN, so with EN low every load is open and the bias is off, whatever the mode pins read.
-
-The stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) takes the RTL to a routed block in about 45 s (`make flow`, settings in `flow/config.mk` and `flow/ccii_mode.sdc`). The decoder has no clock, so a virtual 10 ns clock gives each port a budget of 2 ns. The SDC puts the conveyor's gate loads on the outputs, so the flow sizes the drivers itself (buf_16 on enable and enb):
-
-| Output | Load |
-|---|---|
-| enable, enb | 1 pF of power-down gates |
-| sw_x, sw_xb, sw_z, sw_zb | 0.1 pF of switch gates |
-
-The flow times and repairs two library corners, ss at −40 °C and 1.60 V and ff at −40 °C and 1.95 V, with a 5 % derate, and `flow/flow.py` reads the worst setup and hold slack over both and the routing violations from its reports.
-
-`make netlist` runs the flow and turns OpenROAD's routed CDL netlist (tap cells and power pins included) into `build/cells/ccii_mode.spice`, with its ports in the order that `alconvey` instantiates. Every bench of the whole circuit therefore runs the logic as routed. The TM pull-downs are transistors, so they stay out of the flow in a small schematic leaf of their own, `ccii_pulldown` (three L = 20 µm nfets in series per pin, about 1 µA with the pin driven high).
-
-The testbench `benches/ccii_mode_tb.sv` runs in Icarus on the RTL and on the flow's gate-level netlist with the kit's Verilog models (`make logic`). It walks every pin combination and every ordered pair of input states against a reference table. Its reset test holds EN low with each mode pin at 0, 1, X and Z, goes through every transition between those states and from every mode, and fails on any X or Z output. Open mode pins must read as normal mode through the pull-downs. The flow's own LVS (`make lvs`) fails as installed, so the routed netlist is compared with the RTL by this simulation instead.
 
 ## How it works
 
@@ -70,6 +55,23 @@ The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not 
 | 0 1 | X load | 500 Ω to VTREF | open |
 | 1 0 | Z load | open | 500 Ω to VTREF |
 | 1 1 | gain test | 500 Ω to VTREF | 500 Ω to VTREF |
+
+## Mode logic
+
+`ccii_mode` is written in SystemVerilog (`rtl/ccii_mode.sv`). It passes EN to the bias and the core as enable and enb, and decodes TM1 and TM0 into the two load switches and their complements. Each switch is gated by EN, so with EN low every load is open and the bias is off, whatever the mode pins read.
+
+The stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) takes the RTL to a routed block in about 45 s (`make flow`, settings in `flow/config.mk` and `flow/ccii_mode.sdc`). The decoder has no clock, so a virtual 10 ns clock gives each port a budget of 2 ns. The SDC puts the conveyor's gate loads on the outputs, so the flow sizes the drivers itself (buf_16 on enable and enb):
+
+| Output | Load |
+|---|---|
+| enable, enb | 1 pF of power-down gates |
+| sw_x, sw_xb, sw_z, sw_zb | 0.1 pF of switch gates |
+
+The flow times and repairs two library corners, ss at −40 °C and 1.60 V and ff at −40 °C and 1.95 V, with a 5 % derate, and `flow/flow.py` reads the worst setup and hold slack over both and the routing violations from its reports.
+
+`make netlist` runs the flow and turns OpenROAD's routed CDL netlist (tap cells and power pins included) into `build/cells/ccii_mode.spice`, with its ports in the order that `alconvey` instantiates. Every bench of the whole circuit therefore runs the logic as routed. The TM pull-downs are transistors, so they stay out of the flow in a small schematic leaf of their own, `ccii_pulldown` (three L = 20 µm nfets in series per pin, about 1 µA with the pin driven high).
+
+The testbench `benches/ccii_mode_tb.sv` runs in Icarus on the RTL and on the flow's gate-level netlist with the kit's Verilog models (`make logic`). It walks every pin combination and every ordered pair of input states against a reference table. Its reset test holds EN low with each mode pin at 0, 1, X and Z, goes through every transition between those states and from every mode, and fails on any X or Z output. Open mode pins must read as normal mode through the pull-downs. The flow's own LVS (`make lvs`) fails as installed, so the routed netlist is compared with the RTL by this simulation instead.
 
 ## Layout
 
@@ -101,7 +103,7 @@ The parameters come from runs of the extracted core at each corner (`benches/mod
 | gz, cz | Z admittance at 10 kHz and 1 MHz | closed loop, Z driven |
 | cy | Y admittance over ω | closed loop, Y driven, at 1 MHz |
 
-The `model` bench runs these, then runs the zx, bw and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters, and for the record the bandwidth and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`. With `signoff sim signoff/alconvey.toml model`:
+The `model` bench runs these, then runs the zx, bw and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters, and for the record the bandwidth and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`, as the stretch filter does. From the model bench in CI (commit 4b1e937), identical to `signoff sim signoff/alconvey.toml model` at each corner:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -110,59 +112,42 @@ The `model` bench runs these, then runs the zx, bw and zcopy decks once on the t
 | zx_err_pct | −9.25 % | −8.47 % | −9.84 % |
 | gm, gmo | 11.04, 4.868 mS | 12.48, 6.853 mS | 9.708, 4.478 mS |
 | C_AB, g_AB | 6.069 pF, 8.96 µS | 6.961 pF, 7.04 µS | 6.423 pF, 21.99 µS |
-| Y→X bandwidth, transistors and model | 265.2, 296.8 MHz | 346.8, 351.0 MHz | 196.0, 258.6 MHz |
+| Y→X bandwidth, transistors and model | 265.2, 296.8 MHz | 346.9, 351.0 MHz | 196.0, 258.6 MHz |
 | −dI_Z/dI_X over ±0.8 mA, transistors and model | 1.00002, 0.99988 | 1.00021, 1.00000 | 0.99964, 0.99989 |
 
 The model reads about 9% low at every corner. Between 1 and 10 MHz the apparent C_AB of the transistors grows by about 6% and gm·gmo falls by about 3%, which a single inductance cannot follow. The model has no capacitance at X of its own, so its Y→X response peaks higher than the transistors' and its bandwidth reads high, most at ff_hot.
 
 ## Results
 
-Every figure comes from one `signoff run signoff/alconvey.toml` of commit 8b57e40 on 2026-12-24 (verdict SIGNOFF OPEN, only the model and logic rows of the next step open), with the core extracted from its layout and the other cells as schematics. Rows with mismatch give the worst mean ± 3σ over 30 fixed-seed samples at each point. The mode-logic rows come from `signoff sim signoff/alconvey.toml logic flow` of the commit that added the RTL, and run once (the flow times its own library corners). The schematic column is the same run on the schematics (commit 3f22394), for comparison.
+`.ci/run` on a clean clone of commit 4b1e937 on 2026-12-24 gave SIGNOFF PASS for all three configurations: `signoff/alconvey.toml` (every row of the specification), `signoff/core.toml` (the drawn core: zero DRC errors, LVS match, zx_core) and `signoff/schematic.toml` (the project's rows that read device parameters). The main figures, worst over tt, ss_cold and ff_hot, from that run:
 
-| Row | Limit | tt | ss_cold | ff_hot | Schematic, worst corner | Status |
-|---|---|---|---|---|---|---|
-| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 15.7 Ω | 11.2 Ω | 20.7 Ω | 18.2 Ω | met |
-| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 265 MHz | 347 MHz | 196 MHz | 202 MHz | met |
-| V_X − V_Y, mismatch, Y 0.8 to 1.1 V (offset) | ±15 mV | -5.9 to 5.2 mV | -5.52 to 5.37 mV | -5.74 to 5.9 mV | -5.23 to 5.69 mV | met |
-| I_Z + I_X, mismatch (zcopy) | ±50 µA | -28 to 26.7 µA | -30.7 to 32.3 µA | -28.2 to 25.1 µA | -29.5 to 30.2 µA | met |
-| Loop phase margin, worst bias point (loop) | ≥ 45° | 69.5 ° | 71.5 ° | 65.4 ° | 65.9 ° | met |
-| Start-up settling (startup) | ≤ 2 µs | 0.697 µs | 0.888 µs | 0.777 µs | 0.818 µs | met |
-| Test-mode gain error (tmgain) | ±2 % | -0.0227 to -0.0227 % | -0.105 to -0.105 % | 0.0297 to 0.0297 % | -0.104 to 0.0298 % | met |
-| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.69 mA |  |  | 3.69 mA | met |
-| Whole circuit at 1 MHz, worst \|I_Z + I_X\| (func) | ≤ 50 µA | 10.3 µA | 26.2 µA | 13.9 µA | 32.3 µA | met |
-| Whole circuit at 1 MHz, worst \|V_X − V_Y\| (func) | ≤ 15 mV | 0.931 mV | 1.52 mV | 1.95 mV | 1.98 mV | met |
-| Offset without mismatch (offset) | ±4 mV | -0.536 to 0.57 mV | -0.255 to 0.833 mV | -0.131 to 1.02 mV | -0.537 to 1.04 mV | met |
-| I_Z + I_X with VTREF at 0 V, no mismatch (zcopy) | ±50 µA | -3.92 to 4.08 µA | -6.05 to 6.23 µA | -4.66 to 4.12 µA | -6.07 to 6.18 µA | met |
-| Verilog-A model against transistors (model) | ±20 % | | | | | not built |
-| Mode logic bench, RTL and routed netlist (logic) | 0 failures | 0 | | | | met |
-| Mode logic worst setup slack, ss and ff libraries, 5 % derate (flow) | ≥ 0 ns | 3.15 ns | | | | met |
-| Mode logic worst hold slack, ss and ff libraries, 5 % derate (flow) | ≥ 0 ns | 0.85 ns | | | | met |
-| Mode logic routing DRC, antenna violations and unrouted nets (flow) | 0 | 0 | | | | met |
-| Fifth-order Butterworth F0, stretch (filter) | 1.5 MHz ± 3 % | | | | | not built |
+| Row | Limit | Worst | Source |
+|---|---|---|---|
+| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 20.7 Ω (ff_hot) | extracted core |
+| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 196 MHz (ff_hot) | extracted core |
+| V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −7.73 to 9.34 mV | extracted core |
+| I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −28.4 to 29.7 µA | extracted core |
+| Loop phase margin (loop) | ≥ 45° | 65.4° (ff_hot) | extracted core |
+| Start-up settling (startup) | ≤ 2 µs | 0.887 µs (ss_cold) | extracted core |
+| Test-mode gain error (tmgain) | ±2 % | −0.105 % (ss_cold) | extracted core |
+| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.69 mA | extracted core |
+| Whole circuit at 1 MHz, \|I_Z + I_X\| and \|V_X − V_Y\| (func) | ≤ 50 µA, ≤ 15 mV | 26.4 µA, 1.95 mV | extracted core |
+| Model against transistors, \|Z_X\| at 10 MHz (model) | ±20 % | −9.84 % (ff_hot) | model |
+| Mode logic failures, setup and hold slack, violations (logic, flow) | 0, ≥ 0, ≥ 0, 0 | 0, 3.15 ns, 0.85 ns, 0 | RTL, routed netlist |
+| Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.480 MHz (tt) | model |
 
-The project's own rows, which read device parameters and so run on the leaf schematics (`signoff run signoff/schematic.toml`, SIGNOFF PASS, commit 3f22394):
-
-| Row | Limit | Worst over tt, ss_cold, ff_hot |
-|---|---|---|
-| Mo1 quiescent current (opsat) | 0.490 mA ± 30 % | 0.440 to 0.503 mA |
-| Smallest V_DS − V_dsat of the devices that must stay saturated (opsat) | ≥ 0 mV | 8.6 mV (Mb1c, ff_hot) |
-| Mic headroom at Y = 1.1 V, I_X = +0.8 mA (opsat) | ≥ 0 mV | 26.6 mV (ss_cold) |
-| Z-mirror regulation loops (zloop) | ≥ 45° | 72.9° |
-| Class-AB replica loops (zloop) | ≥ 45° | 70.7° |
-| Balance servo (zloop) | ≥ 45° | 90.5° |
-
-The drawn core's own configuration (`signoff run signoff/core.toml`) gives zero DRC errors, an LVS match and zx_core of 15.7, 11.3 and 20.5 Ω at tt, ss_cold and ff_hot (limit 25 Ω), SIGNOFF PASS. Its bench puts the undrawn cells' schematics around the extracted core. Every open row is listed in `signoff/pending` with its reason, together with the parts that are not built yet.
+The datasheet has every row at each corner with its source. The 300-sample mismatch runs and the crossings of the ranges are recorded in `doc/records.rst`.
 
 ## Tools
 
-The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, OpenVAF (for the Verilog-A model), Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys, its slang front end and OpenROAD), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, OpenVAF (for the Verilog-A model), Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys, its slang front end and OpenROAD), Python 3 with pytest (and matplotlib for `make plots`), and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
     make tt       # netlists, then the whole-circuit bench at the typical corner, with its figures
     make check    # netlists, the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command that CI runs (`.ci/run`). `make flow` prints the mode logic's slack and violations from its flow run, and `make logic` runs its testbench on the RTL and on the routed netlist. `make model` compiles the Verilog-A model into `build/alconvey.osdi`, `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
+`make check` is the test command that CI runs (`.ci/run`). `make flow` prints the mode logic's slack and violations from its flow run, and `make logic` runs its testbench on the RTL and on the routed netlist. `make model` compiles the Verilog-A model into `build/alconvey.osdi`, `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make plots` runs the model, the stretch filter and a Z-error sweep at tt and draws the datasheet's curves into `doc/`. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
 
     signoff sim signoff/alconvey.toml zx --corner tt
 

@@ -50,6 +50,37 @@ In the gain test the tester forces Y at two levels and reads the current gain as
 Min and max are taken over ss_cold, tt and ff_hot and, where a row has several bias points, over the points. Rows with mismatch give the mean ∓ 3σ of 30 fixed-seed samples at each point; `doc/records.rst` has the same rows with 300 samples. The source says what was simulated: "extracted core" is the whole conveyor with the core extracted from its layout and the other cells as schematics, "schematic" is the leaf schematics, "model" is the Verilog-A model with its parameters taken from the extracted core at the same corner, and "RTL, routed netlist" is the mode logic.
 
 <!-- characteristics: written by doc/datasheet.py -->
+Every figure comes from `.ci/run` on a clean clone of commit 4b1e937 on 2026-12-24, which runs `signoff run` on `signoff/alconvey.toml`, `signoff/core.toml` and `signoff/schematic.toml` (each SIGNOFF PASS).
+
+| Parameter | Limit | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| \|Z_X\| at 10 MHz, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.2 | 15.7 | 20.7 | ohm | extracted core |
+| Y to X -3 dB bandwidth into 3 pF and 1 kOhm to 0.95 V | ≥ 60 | 196 | 265 | 347 | MHz | extracted core |
+| V_X - V_Y at I_X = 0, mean -/+ 3 sigma, at each Y point | -15 to 15 | -7.73 | -7.7 to 8.31 | 9.34 | mV | extracted core |
+| I_Z + I_X, mean -/+ 3 sigma, at each end of the Y and Z ranges and I_X at -0.8, 0 and +0.8 mA | -50 to 50 | -28.4 | -25.2 to 27.2 | 29.7 | uA | extracted core |
+| Loop phase margin into 3 pF, Middlebrook loop-gain bench | ≥ 45 | 65.4 | 69.5 | 71.5 | deg | extracted core |
+| Supply current within 10% of final after supply ramp and after enable, the later of the two | ≤ 2 | 0.711 | 0.711 | 0.887 | us | extracted core |
+| Test-mode gain reading against the normal-mode current gain | -2 to 2 | -0.105 | -0.0227 | 0.0297 | % | extracted core |
+| Quiescent supply current, normal mode, I_X = 0 | ≤ 4 |  | 3.69 |  | mA | extracted core |
+| Whole circuit at 1 MHz, worst \|I_Z + I_X\| | ≤ 50 | 10.3 | 10.3 | 26.4 | uA | extracted core |
+| Whole circuit at 1 MHz, worst \|V_X - V_Y\| | ≤ 15 | 0.931 | 0.931 | 1.95 | mV | extracted core |
+| Verilog-A model against transistors, \|Z_X\| at 10 MHz | -20 to 20 | -9.84 | -9.25 | -8.47 | % | model |
+| Self-checking bench and reset test in Icarus, failed checks | ≤ 0 |  | 0 |  |  | RTL, routed netlist |
+| Worst setup slack at the slow and fast library corners, 5% derate | ≥ 0 |  | 3.15 |  | ns | RTL, routed netlist |
+| Worst hold slack at the slow and fast library corners, 5% derate | ≥ 0 |  | 0.85 |  | ns | RTL, routed netlist |
+| Routing, DRC and antenna violations and unrouted nets after the flow | ≤ 0 |  | 0 |  |  | RTL, routed netlist |
+| Fifth-order Butterworth ladder from four conveyors, -3 dB frequency (stretch) | 1.455 to 1.545 |  | 1.48 |  | MHz | model |
+| V_X - V_Y at I_X = 0 without mismatch, the systematic share of the offset budget | -4 to 4 | -0.536 | -0.536 to 0.57 | 1.02 | mV | extracted core |
+| I_Z + I_X in normal mode with VTREF at 0 V, without mismatch | -50 to 50 | -6.05 | -3.92 to 4.08 | 6.23 | uA | extracted core |
+| \|Z_X\| at 10 MHz with the core extracted from its layout, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.3 | 15.7 | 20.5 | ohm | extracted core |
+| Phase margin of the nfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 72.9 | 74.4 | 74.9 | deg | schematic |
+| Phase margin of the pfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 78 | 80 | 80 | deg | schematic |
+| Phase margin of the replica loop that sets the pfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 82 | 82 | 88.9 | deg | schematic |
+| Phase margin of the replica loop that sets the nfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 70.7 | 75.6 | 78.6 | deg | schematic |
+| Phase margin of the follower's balance servo, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 90.5 | 91.4 | 92.6 | deg | schematic |
+| Smallest V_DS - V_dsat over the core and bias devices that must stay saturated (switches and slew boosts excepted), over the Y, X and Z ranges | ≥ 0 | 8.64 | 35.5 | 36.7 | mV | schematic |
+| V_DS of the input cascode Mic above its V_dsat, at Y = 1.1 V and I_X = +0.8 mA | ≥ 0 | 26.6 | 240 | 496 | mV | schematic |
+| Mo1 quiescent current within 30% of its typical 0.490 mA, so it follows IREF | 0.343 to 0.637 | 0.44 | 0.487 | 0.503 | mA | schematic |
 <!-- end of characteristics -->
 
 The crossings of the ranges (ss and ff at 1.62 V and 85 °C, tt with high and low passives) were run outside CI, and every row held there too. Their figures are in `doc/records.rst`.
