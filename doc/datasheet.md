@@ -87,7 +87,7 @@ The crossings of the ranges (ss and ff at 1.62 V and 85 °C, tt with high and lo
 
 ## Curves
 
-All curves are at tt, from `make plots` (`doc/plots.py`).
+All curves are at tt, drawn by `doc/plots.py` from the bench runs of `make plots` on commit dbe4cb6.
 
 ![|Z_X| against frequency](datasheet_zx.png)
 
