@@ -87,7 +87,7 @@ plots: netlist model layout extracted
 	  || { cat build/plots.log; exit 1; }
 	python3 doc/plots.py build/plots/spec
 
-tt: netlist model
+tt: netlist model layout extracted
 	signoff sim signoff/alconvey.toml func --corner tt
 
 test: netlist model
@@ -104,7 +104,7 @@ check: test signoff
 # 300 mismatch samples of the statistical rows at every CI corner, outside CI; figures go in doc/records.rst
 MISMATCH_CORNERS := tt ss_cold ff_hot
 
-mismatch: netlist model
+mismatch: netlist model layout extracted
 	@mkdir -p build
 	@set -e; for corner in $(MISMATCH_CORNERS); do for bench in offset zcopy; do \
 	  log=build/mismatch_$${bench}_$$corner.log; \
@@ -116,7 +116,7 @@ mismatch: netlist model
 CROSSING_CORNERS := ss_hot_low ff_hot_low tt_passives_high tt_passives_low
 CROSSING_BENCHES := zx bw loop offset zcopy startup
 
-crossings: netlist model
+crossings: netlist model layout extracted
 	@mkdir -p build
 	@set -e; for corner in $(CROSSING_CORNERS); do \
 	  log=build/crossings_$$corner.log; \

@@ -1,9 +1,6 @@
 """Stretch filter bench: fifth-order 1.5 MHz Butterworth ladder from four conveyor models."""
-import cmath
 import math
-import os
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -114,9 +111,15 @@ Xc2 a c2 sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 Vc2 c2 0 0
 .control
 op
-print 1/i(vr1) 1/i(vr2)
+let r10 = 1/i(vr1)
+let r40 = 1/i(vr2)
+echo "r10 = $&r10"
+echo "r40 = $&r40"
 ac lin 1 1meg 1meg
-print imag(i(vc1))/(2*pi*1e6) imag(i(vc2))/(2*pi*1e6)
+let c10 = imag(i(vc1))/(2*pi*1e6)
+let c30 = imag(i(vc2))/(2*pi*1e6)
+echo "c10 = $&c10"
+echo "c30 = $&c30"
 .endc
 .end
 """
@@ -124,14 +127,7 @@ print imag(i(vc1))/(2*pi*1e6) imag(i(vc2))/(2*pi*1e6)
 
 def calibrate(folder, includes):
     log = model.simulate(CALIBRATION.format(includes=includes, w=RES_WIDTH), folder, "filter_kit")
-    numbers = {}
-    for name in ("1/i(vr1)", "1/i(vr2)", "imag(i(vc1))/(2*pi*1e6)", "imag(i(vc2))/(2*pi*1e6)"):
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*({model.NUMBER})\s*$", log, re.M)
-        if len(found) != 1:
-            raise ValueError(f"calibration: no single value of {name}")
-        numbers[name] = abs(float(found[0]))
-    r10, r40 = numbers["1/i(vr1)"], numbers["1/i(vr2)"]
-    c10, c30 = numbers["imag(i(vc1))/(2*pi*1e6)"], numbers["imag(i(vc2))/(2*pi*1e6)"]
+    r10, r40, c10, c30 = (abs(model.read_figure(log, name)) for name in ("r10", "r40", "c10", "c30"))
     # R = r_end + r_length * L ; C = area * W^2 + perimeter * 4 W
     r_length = (r40 - r10) / 30
     r_end = r10 - 10 * r_length
@@ -213,12 +209,7 @@ def main():
     kit = calibrate(folder, includes)
     log = model.simulate(filter_deck(element, kit, includes, model.OSDI, model.model_card(params)),
                          folder, "filter")
-    found = {}
-    for name in ("f3db", "f3db_ideal", "gain_lf"):
-        values = re.findall(rf"^{name}\s*=\s*({model.NUMBER})\s*$", log, re.M)
-        if len(values) != 1 or not math.isfinite(float(values[0])):
-            raise ValueError(f"no single value of {name}")
-        found[name] = float(values[0])
+    found = {name: model.read_figure(log, name) for name in ("f3db", "f3db_ideal", "gain_lf")}
 
     print(f"f0_mhz = {found['f3db'] / 1e6:.4f}")
     print(f"ideal_f0_mhz = {found['f3db_ideal'] / 1e6:.4f}")

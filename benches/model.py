@@ -34,9 +34,12 @@ SUPPLIES = """* supplies and references
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Iref VDD IREF 20u
-Ven EN 0 {vdd}
-Vtm0 TM0 0 0
-Vtm1 TM1 0 0
+Ven ensrc 0 {vdd}
+Ren ensrc EN 1k
+Vtm0 tm0src 0 0
+Rtm0 tm0src TM0 1k
+Vtm1 tm1src 0 0
+Rtm1 tm1src TM1 1k
 Vtref VTREF 0 0.95
 """
 

@@ -51,10 +51,10 @@ def test_design_takes_the_pin_capacitance_off_the_floating_capacitor():
 
 
 KIT_LOG = """
-1/i(vr1) = 6.0e+02
-1/i(vr2) = 2.1e+03
-imag(i(vc1))/(2*pi*1e6) = 2.08e-13
-imag(i(vc2))/(2*pi*1e6) = 1.824e-12
+r10 = 6.0e+02
+r40 = 2.1e+03
+c10 = -2.08e-13
+c30 = -1.824e-12
 """
 
 
@@ -70,6 +70,6 @@ def test_calibration_solves_the_kit_values(monkeypatch, tmp_path):
 
 
 def test_calibration_with_a_missing_value_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(ladder.model, "simulate", lambda deck, folder, name: KIT_LOG.replace("1/i(vr2)", "x"))
+    monkeypatch.setattr(ladder.model, "simulate", lambda deck, folder, name: KIT_LOG.replace("r40", "x"))
     with pytest.raises(ValueError):
         ladder.calibrate(tmp_path, "")
