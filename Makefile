@@ -1,6 +1,8 @@
 # Alconvey build, benches and sign-off
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 # parallel simulations of the make targets run outside CI
 JOBS ?= 4
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -16,8 +16,8 @@ C {ipin.sym} -300 120 0 0 {name=p8 lab=vbpc}
 C {ipin.sym} -300 160 0 0 {name=p9 lab=vbnc}
 C {ipin.sym} -300 200 0 0 {name=p10 lab=en}
 C {ipin.sym} -300 240 0 0 {name=p11 lab=enb}
-C {opin.sym} -300 280 0 0 {name=p12 lab=vtrim}
-C {ipin.sym} -300 320 0 0 {name=p13 lab=trim_gate}
+C {opin.sym} -300 280 0 0 {name=p12 lab=servo_out}
+C {ipin.sym} -300 320 0 0 {name=p13 lab=servo_gate}
 T {the balance servo leaves the cell through a port pair, so a probe can break it} -300 360 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mb1a L=2 W=800 nf=80 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=vbpr}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=P7}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {Mb7a+b: 120 units, with Mtrim = I(Mf), same array as Mb1} 640 -20 0 0 0.2 0.2 {}
+T {Mb7a+b: 120 units, with Mservo = I(Mf), same array as Mb1} 640 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=Mb7b L=2 W=600 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=vbpr}
@@ -236,8 +236,8 @@ C {lab_pin.sym} 2100 2730 0 0 {name=l207 lab=VSS}
 C {capa.sym} 2400 2700 0 0 {name=Cw9 value=3f}
 C {lab_pin.sym} 2400 2670 0 0 {name=l208 lab=vkick}
 C {lab_pin.sym} 2400 2730 0 0 {name=l209 lab=VSS}
-T {balance servo: Mtrim tops Mb7 up until no DC current crosses Rd,} 0 3000 0 0 0.2 0.2 {}
-T {so I(Mf) equals I(Mb7) + I(Mtrim) whatever the replica's error} 0 3020 0 0 0.2 0.2 {}
+T {balance servo: Mservo tops Mb7 up until no DC current crosses Rd,} 0 3000 0 0 0.2 0.2 {}
+T {so I(Mf) equals I(Mb7) + I(Mservo) whatever the replica's error} 0 3020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 3300 0 0 {name=Rd W=2 L=1 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 20 3270 0 0 {name=l210 lab=D}
 C {lab_pin.sym} 20 3330 0 0 {name=l211 lab=XS}
@@ -253,7 +253,7 @@ C {lab_pin.sym} 580 3600 0 0 {name=l216 lab=D}
 C {lab_pin.sym} 620 3630 0 0 {name=l217 lab=nt}
 C {lab_pin.sym} 620 3600 0 0 {name=l218 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 3600 0 0 {name=Msb L=4 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 3570 0 0 {name=l219 lab=vtrim}
+C {lab_pin.sym} 920 3570 0 0 {name=l219 lab=servo_out}
 C {lab_pin.sym} 880 3600 0 0 {name=l220 lab=XS}
 C {lab_pin.sym} 920 3630 0 0 {name=l221 lab=nt}
 C {lab_pin.sym} 920 3600 0 0 {name=l222 lab=VSS}
@@ -271,11 +271,11 @@ C {lab_pin.sym} 620 3300 0 0 {name=l230 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 3300 0 0 {name=Mslb L=2 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 3270 0 0 {name=l231 lab=sb}
 C {lab_pin.sym} 880 3300 0 0 {name=l232 lab=ns}
-C {lab_pin.sym} 920 3330 0 0 {name=l233 lab=vtrim}
+C {lab_pin.sym} 920 3330 0 0 {name=l233 lab=servo_out}
 C {lab_pin.sym} 920 3300 0 0 {name=l234 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3300 0 0 {name=Mtrim L=2 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3300 0 0 {name=Mservo L=2 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 3270 0 0 {name=l235 lab=VDD}
-C {lab_pin.sym} 1180 3300 0 0 {name=l236 lab=trim_gate}
+C {lab_pin.sym} 1180 3300 0 0 {name=l236 lab=servo_gate}
 C {lab_pin.sym} 1220 3330 0 0 {name=l237 lab=D}
 C {lab_pin.sym} 1220 3300 0 0 {name=l238 lab=VDD}
 T {about 50 uA, covers the replica's spread} 1240 3280 0 0 0.2 0.2 {}
@@ -288,14 +288,14 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 920 3000 0 0 {name=Rsb W=0.35 L=50 model=r
 C {lab_pin.sym} 920 2970 0 0 {name=l246 lab=VDD}
 C {lab_pin.sym} 920 3030 0 0 {name=l247 lab=sb}
 C {lab_pin.sym} 900 3000 0 0 {name=l248 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=Mte L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=Mservo_off L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 2970 0 0 {name=l249 lab=VDD}
 C {lab_pin.sym} 1180 3000 0 0 {name=l250 lab=en}
-C {lab_pin.sym} 1220 3030 0 0 {name=l251 lab=vtrim}
+C {lab_pin.sym} 1220 3030 0 0 {name=l251 lab=servo_out}
 C {lab_pin.sym} 1220 3000 0 0 {name=l252 lab=VDD}
-T {keeps Mtrim off in power-down, when X must float} 1240 2980 0 0 0.2 0.2 {}
+T {keeps Mservo off in power-down, when X must float} 1240 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3300 0 0 {name=Cs W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1500 3270 0 0 {name=l239 lab=vtrim}
+C {lab_pin.sym} 1500 3270 0 0 {name=l239 lab=servo_out}
 C {lab_pin.sym} 1500 3330 0 0 {name=l240 lab=VDD}
 T {servo's dominant pole, well below the main loop} 1520 3280 0 0 0.2 0.2 {}
 C {capa.sym} 2700 2700 0 0 {name=Cw10 value=10f}

@@ -83,10 +83,10 @@ Balance servo
    A ratio mirror whose reference matches its array within 0.14 mV (nfet)
    needs that area at the array's own density, which is hundreds of uA for
    a 1.3 mA tail. Instead, Mb7's current now meets Mf's at node D, which
-   joins XS through Rd, and a slow servo (Msa, Msb, Mtrim, Cs) tops Mb7 up
+   joins XS through Rd, and a slow servo (Msa, Msb, Mservo, Cs) tops Mb7 up
    until no DC current crosses Rd. What reaches X at I_X = 0 is then the
    servo's input offset over Rd, whatever the replica's error, and that
-   error moves into the offset instead (I(Mf) - I(Mi) over gm). Mtrim
+   error moves into the offset instead (I(Mf) - I(Mi) over gm). Mservo
    carries about 50 uA and Mb7 gave up 10 units for it. In 30 samples the
    voltage across Rd has a sigma of 1.07 mV at tt and 1.12 mV at ff_hot,
    which is 3.1 and 3.8 uA at X, and zcopy's sigma is 7.0 to 9.7 uA over

@@ -40,10 +40,10 @@ array set size {
     Mst   {nfet_01v8_lvt 4    2    1}
     Msla  {pfet_01v8_lvt 10   2    1}
     Mslb  {pfet_01v8_lvt 10   2    1}
-    Mtrim {pfet_01v8_lvt 40   2    4}
+    Mservo     {pfet_01v8_lvt 40   2    4}
     Rsa   {res_high_po_0p35 0.35 50 2}
     Rsb   {res_high_po_0p35 0.35 50 2}
-    Mte   {pfet_01v8     1    0.15 1}
+    Mservo_off {pfet_01v8     1    0.15 1}
     Cs    {cap_mim_m3_1 30 30}
     Mo1   {pfet_01v8_lvt 288  1    16}
     Mm1   {pfet_01v8_lvt 288  1    16}
@@ -949,7 +949,7 @@ set x [expr {[D MC3_0 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
 set x [small Mcp $x $current VDD VDD abp {VDD CD abp CC}]
 set x [mim Cn $x $current rn sense_p CC]
-set x [mim Cs $x $current trim VDD CC]
+set x [mim Cs $x $current servo VDD CC]
 set xend4 [expr {$x - $gap + 2}]
 set y [rail $band(B4) top 4 $xend4]
 foreach xt $ties4 { railtie $y $xt VDD CD }
@@ -1001,7 +1001,7 @@ set x [small Mke $x $current VSS vkick enb {VSS CA vkick CB enb CA}]
 set x [small Msink $x $current VSS vsense vbn {VSS CA vsense CB vbn CA}]
 set x [small Mst $x $current VSS nt vbn {VSS CA nt CA vbn CA}]
 set x [small Msa $x $current nt ns D {nt CA ns CB D CB}]
-set x [small Msb $x $current nt trim XS {nt CA trim CB XS CB}]
+set x [small Msb $x $current nt servo XS {nt CA servo CB XS CB}]
 set x [resistor Rd $x $current XS D {XS CB D CB}]
 set x [resistor Rsa $x $current VDD sa {VDD CB sa CB}]
 set x [resistor Rsb $x $current VDD sb {VDD CB sb CB}]
@@ -1073,13 +1073,13 @@ set x [small Msense $x $current VDD vsense vbpr {VDD CC vsense CB vbpr CC}]
 set x [small Mse $x $current VDD vsense en {VDD CC vsense CB en CC}]
 set x [small Mkp $x $current VDD vkick vsense {VDD CC vkick CB vsense CB}]
 set x [small Msla $x $current sa ns ns {sa CB ns CB}]
-set x [small Mslb $x $current sb trim ns {sb CB trim CB ns CB}]
-set x [small Mtrim $x $current VDD D trim {VDD CC D CB trim CB}]
-set x [small Mte $x $current VDD trim en {VDD CC trim CB en CC}]
+set x [small Mslb $x $current sb servo ns {sb CB servo CB ns CB}]
+set x [small Mservo $x $current VDD D servo {VDD CC D CB servo CB}]
+set x [small Mservo_off $x $current VDD servo en {VDD CC servo CB en CC}]
 
 set y3 [rail_y $band(B3) top]
 railtie $y3 [expr {$x - 1.0}] VDD CC
-foreach net {X sense_p sense_n Z A rp rn pc_bias en abp vbpr VDD trim} {
+foreach net {X sense_p sense_n Z A rp rn pc_bias en abp vbpr VDD servo} {
     link_later $net $x [expr {$x + 18}] CB CC
 }
 set x [expr {$x + 20}]
