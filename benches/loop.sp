@@ -1,4 +1,5 @@
 Alconvey loop: Middlebrook loop gain (Tian's double injection) of the conveyor, broken in the X-XS joint
+.param cload=3p
 
 * supplies and references
 Vdd VDD 0 {vdd}
@@ -23,10 +24,10 @@ Xtestsw VDD VSS X Z VTREF sw_x sw_xb sw_z sw_zb ccii_testsw
 Vpr XS X dc 0 ac 0
 Ipr 0 XS dc 0 ac 0
 
-* Y from 50 ohm, X into a DC current source and 3 pF, Z into 250 ohm to 0.9 V
+* Y from 50 ohm, X into a DC current source and cload, Z into 250 ohm to 0.9 V
 Vsig ysrc 0 0.95
 Rsig ysrc Y 50
-Cxl X 0 3p
+Cxl X 0 {cload}
 Ild X 0 0
 Rzl Z zref 250
 Vzref zref 0 0.9
