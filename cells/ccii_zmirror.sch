@@ -60,10 +60,10 @@ C {lab_pin.sym} 780 -550 0 0 {name=lc6g lab=vbnc}
 C {lab_pin.sym} 820 -520 0 0 {name=lc6s lab=out_n}
 C {lab_pin.sym} 820 -550 0 0 {name=lc6b lab=VSS}
 T {matches Mc5, Z down to 0.7 V} 860 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=Cn W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -150 0 0 {name=Cn W=44 L=44 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 -180 0 0 {name=lcn0 lab=rn_gate}
 C {lab_pin.sym} 400 -120 0 0 {name=lcn1 lab=sense_p}
-T {Miller pole splitting, the fold acts as a diode above the loop crossover} 440 -170 0 0 0.2 0.2 {}
+T {Miller pole splitting, the fold acts as a diode above the loop crossover; 44 um for 53 deg with the 40 uA amplifier} 440 -170 0 0 0.2 0.2 {}
 
 T {pfet fold, sources the Mm4 copy into Z} 1200 -660 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -350 0 0 {name=Mc2 L=0.5 W=1000 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -72,13 +72,13 @@ C {lab_pin.sym} 1180 -350 0 0 {name=lc2g lab=pc_bias}
 C {lab_pin.sym} 1220 -320 0 0 {name=lc2d lab=sense_n}
 C {lab_pin.sym} 1220 -350 0 0 {name=lc2b lab=VDD}
 T {MB2 density at 0.85 mA} 1260 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -550 0 0 {name=Mm2 L=1.5 W=800 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -550 0 0 {name=Mm2 L=1 W=360 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 0 {name=lm2s lab=VDD}
 C {lab_pin.sym} 1180 -550 0 0 {name=lm2g lab=rp_gate}
 C {lab_pin.sym} 1220 -520 0 0 {name=lm2d lab=fold_p}
 C {lab_pin.sym} 1220 -550 0 0 {name=lm2b lab=VDD}
-T {3 uA sigma pair at 0.85 mA} 1260 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -550 0 0 {name=Mm3 L=1.5 W=800 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {3 uA sigma pair at 0.85 mA: regular Vt matches the 800/1.5 LVT pair with 3.4x less gate on rp_gate} 1260 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -550 0 0 {name=Mm3 L=1 W=360 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -580 0 0 {name=lm3s lab=VDD}
 C {lab_pin.sym} 1580 -550 0 0 {name=lm3g lab=rp_gate}
 C {lab_pin.sym} 1620 -520 0 0 {name=lm3d lab=out_p}
@@ -96,58 +96,58 @@ C {lab_pin.sym} 1200 -120 0 0 {name=lcp1 lab=sense_n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -150 0 0 {name=Cpb W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1320 -180 0 0 {name=lcp0b lab=rp_gate}
 C {lab_pin.sym} 1320 -120 0 0 {name=lcp1b lab=sense_n}
-T {Miller pole splitting in two drawable units, larger than Cn for the 20 pF fold gates at 50 uA} 1240 -220 0 0 0.2 0.2 {}
+T {Miller pole splitting in two drawable units for the pfet fold gates} 1240 -220 0 0 0.2 0.2 {}
 
 T {regulation amplifier, holds sense_p at X} 0 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MRN1 L=2 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=MRN1 L=2 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lrn1d lab=rn_tail}
 C {lab_pin.sym} 180 400 0 0 {name=lrn1g lab=vbn}
 C {lab_pin.sym} 220 430 0 0 {name=lrn1s lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=lrn1b lab=VSS}
-T {10 uA tail} 260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MRN2 L=1 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {40 uA tail: the loop crosses near 40 MHz, so the fold gates follow at 10 MHz} 260 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MRN2 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lrn2d lab=rn_ref}
 C {lab_pin.sym} -20 300 0 0 {name=lrn2g lab=X}
 C {lab_pin.sym} 20 330 0 0 {name=lrn2s lab=rn_tail}
 C {lab_pin.sym} 20 300 0 0 {name=lrn2b lab=VSS}
 T {weak inversion, room for X at 1.1 V} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MRN3 L=1 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MRN3 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=lrn3d lab=rn_sense}
 C {lab_pin.sym} 380 300 0 0 {name=lrn3g lab=sense_p}
 C {lab_pin.sym} 420 330 0 0 {name=lrn3s lab=rn_tail}
 C {lab_pin.sym} 420 300 0 0 {name=lrn3b lab=VSS}
 T {matches MRN2} 460 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MRN4 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MRN4 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=lrn4s lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=lrn4g lab=rn_ref}
 C {lab_pin.sym} 20 230 0 0 {name=lrn4d lab=rn_ref}
 C {lab_pin.sym} 20 200 0 0 {name=lrn4b lab=VDD}
 T {low V_SG for input headroom} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRN5 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRN5 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=lrn5s lab=VDD}
 C {lab_pin.sym} 380 200 0 0 {name=lrn5g lab=rn_sense}
 C {lab_pin.sym} 420 230 0 0 {name=lrn5d lab=rn_sense}
 C {lab_pin.sym} 420 200 0 0 {name=lrn5b lab=VDD}
 T {matches MRN4} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MRN6 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MRN6 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=lrn6s lab=VDD}
 C {lab_pin.sym} 780 200 0 0 {name=lrn6g lab=rn_ref}
 C {lab_pin.sym} 820 230 0 0 {name=lrn6d lab=rn_fold}
 C {lab_pin.sym} 820 200 0 0 {name=lrn6b lab=VDD}
 T {1:1 mirror} 860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MRN7 L=1 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MRN7 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=lrn7d lab=rn_fold}
 C {lab_pin.sym} 780 400 0 0 {name=lrn7g lab=rn_fold}
 C {lab_pin.sym} 820 430 0 0 {name=lrn7s lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=lrn7b lab=VSS}
 T {1:1 mirror} 860 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MRN8 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MRN8 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=lrn8s lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=lrn8g lab=rn_sense}
 C {lab_pin.sym} 1220 230 0 0 {name=lrn8d lab=rn_out}
 C {lab_pin.sym} 1220 200 0 0 {name=lrn8b lab=VDD}
 T {1:1 mirror} 1260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MRN9 L=1 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MRN9 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=lrn9d lab=rn_out}
 C {lab_pin.sym} 1180 400 0 0 {name=lrn9g lab=rn_fold}
 C {lab_pin.sym} 1220 430 0 0 {name=lrn9s lab=VSS}
@@ -155,55 +155,55 @@ C {lab_pin.sym} 1220 400 0 0 {name=lrn9b lab=VSS}
 T {1:1 mirror} 1260 380 0 0 0.2 0.2 {}
 
 T {regulation amplifier, holds sense_n at X} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=MRP1 L=2 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=MRP1 L=2 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 870 0 0 {name=lrp1d lab=rp_tail}
 C {lab_pin.sym} 180 900 0 0 {name=lrp1g lab=vbn}
 C {lab_pin.sym} 220 930 0 0 {name=lrp1s lab=VSS}
 C {lab_pin.sym} 220 900 0 0 {name=lrp1b lab=VSS}
-T {10 uA tail} 260 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MRP2 L=1 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {40 uA tail: the loop crosses near 40 MHz, so the fold gates follow at 10 MHz} 260 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MRP2 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=lrp2d lab=rp_ref}
 C {lab_pin.sym} -20 800 0 0 {name=lrp2g lab=X}
 C {lab_pin.sym} 20 830 0 0 {name=lrp2s lab=rp_tail}
 C {lab_pin.sym} 20 800 0 0 {name=lrp2b lab=VSS}
 T {weak inversion, room for X at 1.1 V} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MRP3 L=1 W=20 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MRP3 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=lrp3d lab=rp_sense}
 C {lab_pin.sym} 380 800 0 0 {name=lrp3g lab=sense_n}
 C {lab_pin.sym} 420 830 0 0 {name=lrp3s lab=rp_tail}
 C {lab_pin.sym} 420 800 0 0 {name=lrp3b lab=VSS}
 T {matches MRP2} 460 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MRP4 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MRP4 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lrp4s lab=VDD}
 C {lab_pin.sym} -20 700 0 0 {name=lrp4g lab=rp_ref}
 C {lab_pin.sym} 20 730 0 0 {name=lrp4d lab=rp_ref}
 C {lab_pin.sym} 20 700 0 0 {name=lrp4b lab=VDD}
 T {low V_SG for input headroom} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MRP5 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MRP5 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=lrp5s lab=VDD}
 C {lab_pin.sym} 380 700 0 0 {name=lrp5g lab=rp_sense}
 C {lab_pin.sym} 420 730 0 0 {name=lrp5d lab=rp_sense}
 C {lab_pin.sym} 420 700 0 0 {name=lrp5b lab=VDD}
 T {matches MRP4} 460 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 700 0 0 {name=MRP6 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 700 0 0 {name=MRP6 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 670 0 0 {name=lrp6s lab=VDD}
 C {lab_pin.sym} 780 700 0 0 {name=lrp6g lab=rp_ref}
 C {lab_pin.sym} 820 730 0 0 {name=lrp6d lab=rp_fold}
 C {lab_pin.sym} 820 700 0 0 {name=lrp6b lab=VDD}
 T {1:1 mirror} 860 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MRP7 L=1 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MRP7 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=lrp7d lab=rp_fold}
 C {lab_pin.sym} 780 900 0 0 {name=lrp7g lab=rp_fold}
 C {lab_pin.sym} 820 930 0 0 {name=lrp7s lab=VSS}
 C {lab_pin.sym} 820 900 0 0 {name=lrp7b lab=VSS}
 T {1:1 mirror} 860 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=MRP8 L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=MRP8 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=lrp8s lab=VDD}
 C {lab_pin.sym} 1180 700 0 0 {name=lrp8g lab=rp_sense}
 C {lab_pin.sym} 1220 730 0 0 {name=lrp8d lab=rp_out}
 C {lab_pin.sym} 1220 700 0 0 {name=lrp8b lab=VDD}
 T {1:1 mirror} 1260 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MRP9 L=1 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MRP9 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=lrp9d lab=rp_out}
 C {lab_pin.sym} 1180 900 0 0 {name=lrp9g lab=rp_fold}
 C {lab_pin.sym} 1220 930 0 0 {name=lrp9s lab=VSS}

@@ -253,7 +253,50 @@ Z error after enable
 Regulation loop margin
    Growing Mm2 and Mm3 to 800/1.5 um for matching dropped the pfet loop's
    margin to 52 deg at +0.8 mA. Its Miller capacitor was raised from 1.8 to
-   3.55 pF, which restored 66 deg.
+   3.55 pF, which restored 66 deg. (Mm2 and Mm3 are now 360/1 um regular-Vt
+   pfets; see the Z copy at 10 MHz.)
+
+Z copy lagging at 10 MHz
+   The review's bench of the copy over frequency (zac, whole conveyor, core
+   extracted) gave a vector error |I_Z/I_X + 1| at 10 MHz of 19.9, 17.2 and
+   24.0 % at tt, ss_cold and ff_hot, against a project limit of 8 %. With
+   ammeters in the schematic core at tt, it has two shares. The mirrors:
+   the fold gates wait on the 10 uA regulation amplifiers, which cost
+   12.5 % at I_X = -0.8 mA. The other share never reaches the mirrors:
+   the follower's error current leaves D through Rd into XS and so into
+   the X pin, 5.8 to 8.5 % of I_X in quadrature at tt and up to 10 % at
+   ff_hot. It is the current that charges the gates at A and B, so its ratio
+   to the output current is about omega C_AB / g_mo (6.05 pF and 4.87 mS in
+   the model's fit at tt, 7.8 % at 10 MHz), an f/f_T of the output stage.
+
+   Attempt 1: Mm2 and Mm3 from 800/1.5 um LVT to 360/1 um regular-Vt
+   pfets, the same Vt sigma with 3.4 times less gate on rp_gate. Schematic
+   core: 10.96, 9.78 and 12.77 %.
+
+   Attempt 2: attempt 1 with both regulation amplifiers four times wider
+   (40 uA tails, every branch scaled), and Cn from 30 to 44 um (3.9 pF),
+   because at 30 um the nfet loop kept only 41.5 deg at ff_hot. Schematic
+   core: 6.65, 5.51 and 7.93 %; extracted core: 8.67, 7.23 and 10.01 %. The
+   regulation loops keep 53.6 and 56.2 deg, zcopy's worst mean +/- 3 sigma
+   is 27.9 uA, and the supply current at tt is 3.819 mA. This is the design.
+   Cn at 36 to 50 um, Cpa/Cpb at 25 to 35 um, and 300 ohm to 3 kohm in
+   series with them gave 6.5 to 8.2 % at ff_hot on the schematic, none
+   better; 3 kohm made the loops unstable.
+
+   Attempt 3: Rd split into two 700 ohm halves, one to XS and one to
+   sense_p, so that the mirrors would carry half of the follower's current
+   and the pin the other half. Above the regulation loop's crossover sense_p
+   is not held: it moved 46 to 89 V/A against X's 10 to 13, so the second
+   half carried the wrong current and the error rose to 19.4, 12.2 and
+   25.7 % (schematic, on attempt 2 with 30 uA tails). Dropped. Ideal copies
+   of the Miller capacitor currents into the sense nodes moved the error by
+   -0.1 to +3.6 %: those currents are not the missing share.
+
+   The row zac_10meg stays pending at the best figures of attempt 2. Below
+   8 % at ff_hot needs the output stage's gate charge cut (shorter Mo1, Mo2
+   and their copies, which spends the zcopy mismatch budget) or an active
+   copy of the follower's error current into Z, which changes the
+   follower's loop.
 
 Bias generator
 --------------

@@ -86,29 +86,29 @@ array set size {
     Mm6   {nfet_01v8     240  1    12}
     Mc2   {pfet_01v8_lvt 1000 0.5  50}
     Mc3   {pfet_01v8_lvt 1000 0.5  50}
-    Mm2   {pfet_01v8_lvt 800  1.5  40}
-    Mm3   {pfet_01v8_lvt 800  1.5  40}
-    Cn    {cap_mim_m3_1 30 30}
+    Mm2   {pfet_01v8     360  1    20}
+    Mm3   {pfet_01v8     360  1    20}
+    Cn    {cap_mim_m3_1 44 44}
     Cpa   {cap_mim_m3_1 29.7 29.7}
     Cpb   {cap_mim_m3_1 29.7 29.7}
-    MRN1  {nfet_01v8_lvt 10   2    1}
-    MRN2  {nfet_01v8_lvt 20   1    2}
-    MRN3  {nfet_01v8_lvt 20   1    2}
-    MRN4  {pfet_01v8_lvt 10   1    1}
-    MRN5  {pfet_01v8_lvt 10   1    1}
-    MRN6  {pfet_01v8_lvt 10   1    1}
-    MRN7  {nfet_01v8_lvt 5    1    1}
-    MRN8  {pfet_01v8_lvt 10   1    1}
-    MRN9  {nfet_01v8_lvt 5    1    1}
-    MRP1  {nfet_01v8_lvt 10   2    1}
-    MRP2  {nfet_01v8_lvt 20   1    2}
-    MRP3  {nfet_01v8_lvt 20   1    2}
-    MRP4  {pfet_01v8_lvt 10   1    1}
-    MRP5  {pfet_01v8_lvt 10   1    1}
-    MRP6  {pfet_01v8_lvt 10   1    1}
-    MRP7  {nfet_01v8_lvt 5    1    1}
-    MRP8  {pfet_01v8_lvt 10   1    1}
-    MRP9  {nfet_01v8_lvt 5    1    1}
+    MRN1  {nfet_01v8_lvt 40   2    4}
+    MRN2  {nfet_01v8_lvt 80   1    8}
+    MRN3  {nfet_01v8_lvt 80   1    8}
+    MRN4  {pfet_01v8_lvt 40   1    4}
+    MRN5  {pfet_01v8_lvt 40   1    4}
+    MRN6  {pfet_01v8_lvt 40   1    4}
+    MRN7  {nfet_01v8_lvt 20   1    4}
+    MRN8  {pfet_01v8_lvt 40   1    4}
+    MRN9  {nfet_01v8_lvt 20   1    4}
+    MRP1  {nfet_01v8_lvt 40   2    4}
+    MRP2  {nfet_01v8_lvt 80   1    8}
+    MRP3  {nfet_01v8_lvt 80   1    8}
+    MRP4  {pfet_01v8_lvt 40   1    4}
+    MRP5  {pfet_01v8_lvt 40   1    4}
+    MRP6  {pfet_01v8_lvt 40   1    4}
+    MRP7  {nfet_01v8_lvt 20   1    4}
+    MRP8  {pfet_01v8_lvt 40   1    4}
+    MRP9  {nfet_01v8_lvt 20   1    4}
     MB1   {pfet_01v8_lvt 4    2    1}
     MB2   {pfet_01v8_lvt 10   0.5  1}
     MB3   {nfet_01v8_lvt 10   2    1}
@@ -931,11 +931,11 @@ set x [expr {[D MC2_0 xr] + $gap}]
 set pattern [abba [expr {[fingers Mm2] / 2}] fold_p out_p]
 lassign [array_rows 2 $pattern VDD] nf mmrows
 set mm23 [blocks MM23_ array [model Mm2] [finger_w Mm2] [gate_l Mm2] $nf 1 $x $current {VDD fold_p out_p} $mmrows rp]
-foreach k {3 11 19 27 35 41} { trunk $mm23 VDD [sx MM23_0 $k] CD }
-foreach k {6 30} { trunk $mm23 fold_p [sx MM23_0 $k] CC }
-foreach k {16 24} { trunk $mm23 out_p [sx MM23_0 $k] CC }
-gtrunk $mm23 rp 8 bottom CC
-gtrunk $mm23 rp 33 bottom CC
+foreach k {1 9 13 21} { trunk $mm23 VDD [sx MM23_0 $k] CD }
+foreach k {5 17} { trunk $mm23 fold_p [sx MM23_0 $k] CC }
+foreach k {7 15} { trunk $mm23 out_p [sx MM23_0 $k] CC }
+gtrunk $mm23 rp 3 bottom CC
+gtrunk $mm23 rp 19 bottom CC
 set x [expr {[D MM23_0 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
 
