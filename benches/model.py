@@ -17,8 +17,13 @@ MODULE = "alconvey_ccii"
 # so the operating point is the closed loop's, while in AC both sides sit at ground. At 1 MHz,
 # ten times below the zx figure, XS is driven for gm and gmo and A is driven for its admittance.
 # The Z copy and the Z conductance are read at 10 kHz, above the slow balance servo.
+# The Z mirrors' response comes from the same open-joint run: with X held at AC ground, the output
+# stage and the mirrors see the same gate voltages at A and B, so the ratio of the Z current to
+# the X current over frequency is the mirrors' transfer alone (the follower's own current goes to
+# XS). It is fitted to beta*(1 + s*tz)/(1 + s*tp1 + s^2*tp2) at these frequencies.
 AC_FREQUENCY = 1e6
 LOW_FREQUENCY = 10e3
+COPY_FREQUENCIES = (2e6, 5e6, 10e6, 20e6)
 VY = 0.95
 VZ = 0.9
 IX_STEP = 0.8e-3
@@ -78,6 +83,17 @@ ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
 let copy = -i(vz)/i(vx)
 let beta = real(copy)
 echo "raw beta $&beta"
+
+* the mirrors' response over frequency, against the copy at the low frequency
+set copies = ""
+foreach f {" ".join(f"{f:g}" for f in COPY_FREQUENCIES)}
+  ac lin 1 $f $f
+  let copy = -i(vz)/i(vx)
+  let cr = real(copy)
+  let ci = imag(copy)
+  set copies = "$copies $&cr $&ci"
+end
+echo "raw copy_hf $copies"
 alter rzl = 250
 
 * XS drive: A and the X short-circuit current
@@ -152,8 +168,8 @@ echo "raw z_z_low $&zr $&zi"
 """
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RAW = {"beta": 1, "a_xs": 2, "x_xs": 2, "a_a": 2, "vy": 3, "vx": 3, "iz": 3,
-       "y_y": 2, "z_z": 2, "z_z_low": 2}
+RAW = {"beta": 1, "copy_hf": 2 * len(COPY_FREQUENCIES), "a_xs": 2, "x_xs": 2, "a_a": 2,
+       "vy": 3, "vx": 3, "iz": 3, "y_y": 2, "z_z": 2, "z_z_low": 2}
 
 
 def read_raw(log, counts):
@@ -178,6 +194,56 @@ def read_raw(log, counts):
     if missing:
         raise ValueError(f"no value for {', '.join(missing)}")
     return values
+
+
+def solve3(matrix, vector):
+    """x of a 3 by 3 linear system, by Cramer's rule; a singular system raises."""
+    def det(m):
+        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
+                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
+                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
+    whole = det(matrix)
+    if whole == 0 or not math.isfinite(whole):
+        raise ValueError("singular fit of the Z copy's response")
+    out = []
+    for column in range(3):
+        m = [row[:] for row in matrix]
+        for row in range(3):
+            m[row][column] = vector[row]
+        out.append(det(m) / whole)
+    return out
+
+
+def fit_copy(copies, beta, frequencies=COPY_FREQUENCIES):
+    """tz, tp1 and tp2 of H = (1 + s*tz)/(1 + s*tp1 + s^2*tp2), least squares on H = copy/beta.
+
+    H*(1 + s*tp1 + s^2*tp2) = 1 + s*tz is linear in the three: with s = jw and H = a + jb, its
+    real part is a - w*b*tp1 - w^2*a*tp2 = 1, and its imaginary part b + w*a*tp1 - w^2*b*tp2 = w*tz.
+    """
+    rows, rhs = [], []
+    for k, frequency in enumerate(frequencies):
+        omega = 2 * math.pi * frequency
+        h = complex(copies[2 * k], copies[2 * k + 1]) / beta
+        a, b = h.real, h.imag
+        # unknowns scaled to ns so that the normal equations stay well conditioned
+        w = omega * 1e-9
+        rows.append([-w * b, -w * w * a, 0.0])
+        rhs.append(1 - a)
+        rows.append([w * a, -w * w * b, -w])
+        rhs.append(-b)
+    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
+    right = [sum(r[i] * v for r, v in zip(rows, rhs)) for i in range(3)]
+    tp1, tp2, tz = solve3(normal, right)
+    params = {"tp1": tp1 * 1e-9, "tp2": tp2 * 1e-18, "tz": tz * 1e-9}
+    if params["tp1"] < 0 or params["tp2"] < 0:
+        raise ValueError(f"tp1 = {params['tp1']:.4g}, tp2 = {params['tp2']:.4g}: an unstable Z copy")
+    return params
+
+
+def copy_response(params, frequency):
+    """The model's Z-copy transfer H at a frequency, as its Verilog-A source builds it."""
+    s = 2j * math.pi * frequency
+    return (1 + s * params["tz"]) / (1 + s * params["tp1"] + s * s * params["tp2"])
 
 
 def fit(raw, frequency=AC_FREQUENCY):
@@ -207,6 +273,7 @@ def fit(raw, frequency=AC_FREQUENCY):
     params["offset"] = vx[1] - gain * vy[1]
 
     params["beta"] = raw["beta"][0]
+    params.update(fit_copy(raw["copy_hf"], params["beta"]))
     params["iz_offset"] = iz[1]
     params["vz0"] = VZ
     params["gz"] = -raw["z_z_low"][0]
@@ -267,15 +334,17 @@ def corner():
     }
 
 
-def parameters(where=None):
-    """Model parameters for the corner in the environment (signoff's command variables)."""
+def parameters(where=None, with_raw=False):
+    """Model parameters for the corner in the environment (signoff's command variables),
+    and with_raw the values that the block runs printed too."""
     where = where or corner()
     includes = f".include {where['header']}\n.include {where['netlist']}\n"
     log = ""
     for name, deck in (("open_loop", OPEN_LOOP), ("closed_loop", CLOSED_LOOP)):
         title, body = deck.split("\n", 1)
         log += simulate(f"{title}\n{includes}{body}", where["folder"], name)
-    return fit(read_raw(log, RAW))
+    raw = read_raw(log, RAW)
+    return (fit(raw), raw) if with_raw else fit(raw)
 
 
 # the bench decks, each with the figure that it prints
@@ -302,7 +371,8 @@ def read_figure(log, name):
 
 
 def bench_figures(includes, folder, prefix):
-    """|Z_X| at 10 MHz, Y-to-X bandwidth and Z copy gain, each in its bench's conditions."""
+    """|Z_X| at 10 MHz, Y-to-X bandwidth, the Z copy over frequency and its gain, each in its
+    bench's conditions."""
     figures = {}
     for bench in ("zx", "bw"):
         log = simulate(bench_deck(bench, includes), folder, f"{prefix}_{bench}")
@@ -311,6 +381,10 @@ def bench_figures(includes, folder, prefix):
         curve = pathlib.Path(folder) / f"{bench}_curve.dat"
         if curve.is_file():
             curve.rename(pathlib.Path(folder) / f"{prefix}_{bench}_curve.dat")
+    # the Z copy over frequency
+    log = simulate(bench_deck("zac", includes), folder, f"{prefix}_zac")
+    for name in ("err_1m5_pct", "err_10meg_pct", "phase_10meg_deg"):
+        figures[f"zac_{name}"] = read_figure(log, name)
     errors = []
     for sign in (-1, 1):
         deck = bench_deck("zcopy", includes, f"vy={VY} ix={sign * IX_STEP:g} vz={VZ}")
@@ -337,7 +411,8 @@ def main():
     if not OSDI.is_file():
         raise RuntimeError(f"no compiled model {OSDI}: run make model")
 
-    params = parameters(where)
+    params, raw = parameters(where, with_raw=True)
+    raw_copy = raw["copy_hf"]
     (folder / "model_top.spice").write_text(model_top(params))
     transistor = bench_figures(
         f".include {where['header']}\n.include {where['netlist']}\n.include {TOP}\n", folder, "transistor")
@@ -352,6 +427,9 @@ def main():
     print(f"transistor_f3db_mhz = {transistor['bw']:.4g}")
     print(f"model_beta = {model['beta']:.5f}")
     print(f"transistor_beta = {transistor['beta']:.5f}")
+    for name in ("err_1m5_pct", "err_10meg_pct", "phase_10meg_deg"):
+        print(f"model_zac_{name} = {model['zac_' + name]:.4g}")
+        print(f"transistor_zac_{name} = {transistor['zac_' + name]:.4g}")
     print(f"gm_ms = {params['gm'] * 1e3:.4g}")
     print(f"gmo_ms = {params['gmo'] * 1e3:.4g}")
     print(f"cab_pf = {params['cab'] * 1e12:.4g}")
@@ -362,6 +440,13 @@ def main():
     print(f"g0 = {params['gain']:.6f}")
     print(f"vos_mv = {params['offset'] * 1e3:.4g}")
     print(f"beta = {params['beta']:.5f}")
+    print(f"tz_ns = {params['tz'] * 1e9:.4g}")
+    print(f"tp1_ns = {params['tp1'] * 1e9:.4g}")
+    print(f"tp2_ns2 = {params['tp2'] * 1e18:.4g}")
+    for frequency, index in zip(COPY_FREQUENCIES, range(0, 2 * len(COPY_FREQUENCIES), 2)):
+        measured = complex(*raw_copy[index:index + 2]) / params["beta"]
+        fitted = copy_response(params, frequency)
+        print(f"copy_{frequency / 1e6:g}meg_fit_err_pct = {100 * abs(fitted - measured):.3g}")
     print(f"ios_ua = {params['iz_offset'] * 1e6:.4g}")
     print(f"gz_us = {params['gz'] * 1e6:.4g}")
     print(f"cy_pf = {params['cy'] * 1e12:.4g}")

@@ -420,6 +420,19 @@ Z held during the loop runs
    load Z as the zx bench does, and only the Z copy is read with Z held
    (the load resistor is set to 1 mohm for that run).
 
+Flat copy gain in the model
+   The model's beta was flat in frequency, so a model of the conveyor copied
+   I_X into Z with no error at 10 MHz, against 8.67 % for the transistors at
+   tt (zac). Two terms were missing. The mirrors' own response, read from
+   the open-joint run with X held (Z current over X current at 2, 5, 10
+   and 20 MHz), is a zero with a pole pair, beta (1 + s tz) / (1 + s tp1 +
+   s^2 tp2); at tt it is 6.1 % off unity at 10 MHz, mostly in magnitude,
+   and the fit stays within 0.35 % of the runs at every corner. The second
+   term is the follower's error current, which reaches X through Rd and not
+   the output stage (see the Z copy at 10 MHz): the model takes it as
+   s C_AB / g_mo of I_X from its own loop parameters, 7.8 % at 10 MHz at tt.
+   With both the model gives 8.24 % against 8.67 % at tt.
+
 Planted fault on one side only
    A second Cc1 unit added to the extracted netlist alone was refused by
    signoff, because the netlist no longer matched the schematic, so no

@@ -42,6 +42,43 @@ def test_model_follows_y_and_copies_x_with_the_sign_of_a_ccii_minus(tmp_path):
     assert model.read_figure(log, "iz") == pytest.approx(0.98e-3 + 3e-6 - 1e-6 * 0.1, rel=1e-6)
 
 
+# a Z copy with a zero at 23 MHz and a pole pair near 52 MHz, as the extracted core shows
+COPY = {"tz": 7e-9, "tp1": 6e-9, "tp2": 9e-18}
+
+
+def copy_values(beta=0.999, response=COPY):
+    values = []
+    for frequency in model.COPY_FREQUENCIES:
+        h = beta * model.copy_response(response, frequency)
+        values += [h.real, h.imag]
+    return values
+
+
+def test_model_copies_the_output_stage_current_through_the_mirror_response(tmp_path):
+    params = dict(RL, gain=1.0, offset=0.0, beta=0.99, iz_offset=0.0, gz=0.0, vz0=0.9, **COPY)
+    # 1 A AC into X is I_X = -1 A, and Z, held by Vz, delivers beta*H(s)*(1 - s*C_AB/g_mo) into it
+    netlist = "Vy y 0 0.95\nIx 0 x dc 0 ac 1\nVz z 0 0.9\nN1 y x z 0 ccii"
+    control = ("ac lin 1 10meg 10meg\nlet copy = i(vz)\nlet cr = real(copy)\nlet ci = imag(copy)\n"
+               "echo \"cr = $&cr\"\necho \"ci = $&ci\"")
+    log = run_model(params, netlist, control, tmp_path)
+    s = 2j * math.pi * 10e6
+    expected = 0.99 * model.copy_response(COPY, 10e6) * (1 - s * RL["cab"] / RL["gmo"])
+    measured = complex(model.read_figure(log, "cr"), model.read_figure(log, "ci"))
+    assert measured == pytest.approx(expected, rel=1e-4)
+
+
+def test_fit_copy_recovers_the_response():
+    fitted = model.fit_copy(copy_values(), 0.999)
+    assert fitted["tz"] == pytest.approx(COPY["tz"], rel=1e-6)
+    assert fitted["tp1"] == pytest.approx(COPY["tp1"], rel=1e-6)
+    assert fitted["tp2"] == pytest.approx(COPY["tp2"], rel=1e-6)
+
+
+def test_fit_copy_refuses_an_unstable_response():
+    with pytest.raises(ValueError, match="unstable"):
+        model.fit_copy(copy_values(response={"tz": 0.0, "tp1": -3e-9, "tp2": 9e-18}), 0.999)
+
+
 def raw_values(gm=11e-3, gmo=5e-3, gab=9e-6, cab=6e-12, frequency=model.AC_FREQUENCY):
     """What the block runs print for a follower loop with these parameters."""
     omega = 2 * math.pi * frequency
@@ -51,6 +88,7 @@ def raw_values(gm=11e-3, gmo=5e-3, gab=9e-6, cab=6e-12, frequency=model.AC_FREQU
     a_a = 1 / y_ab
     return {
         "beta": [0.999],
+        "copy_hf": copy_values(),
         "a_xs": [a_xs.real, a_xs.imag],
         "x_xs": [x_xs.real, x_xs.imag],
         "a_a": [a_a.real, a_a.imag],
@@ -72,6 +110,7 @@ def test_fit_recovers_the_loop_parameters():
     assert params["gain"] == pytest.approx(0.996)
     assert params["offset"] == pytest.approx(3e-3)
     assert params["beta"] == pytest.approx(0.999)
+    assert params["tz"] == pytest.approx(COPY["tz"], rel=1e-6)
     assert params["iz_offset"] == pytest.approx(-0.5e-6)
     assert params["gz"] == pytest.approx(4e-6)
     assert params["cz"] == pytest.approx(1.1e-12)
