@@ -10,7 +10,7 @@ LEAVES := ccii_follower ccii_output ccii_zmirror ccii_bias ccii_testsw ccii_pull
 CORE_LEAVES := ccii_follower ccii_output ccii_zmirror
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/ccii_mode.spice build/cells/ccii_core.spice
 
-.PHONY: all netlist model flow logic layout extracted picture plots tt test signoff check mismatch crossings clean
+.PHONY: all netlist model flow logic layout extracted picture plots pmload tt test signoff check mismatch crossings clean
 
 all: netlist
 
@@ -88,6 +88,13 @@ plots: netlist model layout extracted
 	signoff sim plots/alconvey_plots.toml model filter zsweep --corner tt -j $(JOBS) --out build/plots >build/plots.log 2>&1 \
 	  || { cat build/plots.log; exit 1; }
 	python3 doc/plots.py build/plots/spec
+
+# the datasheet's phase margin against the load at X, 3 to 50 pF at every CI corner, outside CI
+pmload: netlist model layout extracted
+	signoff sim plots/alconvey_plots.toml pmload -j $(JOBS) --out build/pmload >build/pmload.log 2>&1 \
+	  || { cat build/pmload.log; exit 1; }
+	grep '^pmload' build/pmload.log
+	python3 doc/plots.py build/pmload/spec pmload
 
 tt: netlist model layout extracted
 	signoff sim signoff/alconvey.toml func --corner tt

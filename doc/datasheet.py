@@ -54,6 +54,12 @@ def read_values(path):
     return values
 
 
+def met(row, values):
+    """Every value within the row's limits."""
+    low, high = row.get("min"), row.get("max")
+    return all((low is None or value >= low) and (high is None or value <= high) for value in values)
+
+
 def table(runs):
     lines = ["| Parameter | Limit | Min | Typ (tt) | Max | Unit | Source |", "|---|---|---|---|---|---|---|"]
     for config, values in runs:
@@ -81,6 +87,8 @@ def rows(config, values):
         about = row["about"].replace("|", "\\|")
         if row.get("stretch"):
             about += " (stretch)"
+        if not met(row, everything):
+            about += " (not met: in signoff/pending)"
         lines.append(f"| {about} | {limit_text(row)} | {number(low) if spread else ''} | {typ} | "
                      f"{number(high) if spread else ''} | {row.get('unit', '')} | {source(row['figure'], config)} |")
     return lines

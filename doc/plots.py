@@ -12,12 +12,12 @@ DOC = pathlib.Path(__file__).resolve().parent
 SIZE = (5.0, 3.2)
 
 
-def curve(path, columns=2):
+def curve(path, columns=2, rows=10):
     """x and y columns of an ngspice wrdata file (real data: x y pairs)."""
     if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing: run make plots")
+        raise FileNotFoundError(f"{path} is missing: run make plots or make pmload")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < columns or data.shape[0] < 10:
+    if data.shape[1] < columns or data.shape[0] < rows:
         raise ValueError(f"{path} holds too little data")
     return data
 
@@ -89,8 +89,31 @@ def ladder(runs):
     save(figure, "datasheet_filter.png")
 
 
+CORNERS = ("ss_cold", "tt", "ff_hot")
+
+
+def pm_load(runs):
+    """Loop phase margin against the load at X at the three corners (make pmload)."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = curve(runs / "pmload" / corner / "pmload.dat", rows=5)
+        axes.semilogx(data[:, 0], data[:, 1], "o-", markersize=3, label=corner)
+    axes.axhline(45, color="grey", linestyle=":", label="45 deg")
+    axes.set_xlabel("load capacitance at X (pF)")
+    axes.set_ylabel("phase margin (deg)")
+    axes.set_title("Loop phase margin against load, worst of Y and I_X")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    save(figure, "datasheet_pm_load.png")
+
+
 def main():
     runs = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/plots/spec")
+    if len(sys.argv) > 2:
+        if sys.argv[2] != "pmload":
+            raise ValueError(f"no plot set {sys.argv[2]}")
+        pm_load(runs)
+        return
     zx(runs)
     bandwidth(runs)
     zcopy(runs)

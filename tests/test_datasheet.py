@@ -45,3 +45,11 @@ def test_an_empty_run_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(ValueError):
         datasheet.read_values(path)
+
+
+def test_a_row_over_its_limit_is_marked_not_met(monkeypatch):
+    row = {"name": "zac_10meg", "figure": "zac.err_10meg_pct", "max": 8, "unit": "%", "about": "Z copy"}
+    monkeypatch.setattr(datasheet, "specs", lambda config: [row])
+    values = {"zac_10meg": {"tt": [8.67], "ss_cold": [7.23], "ff_hot": [10.0]}}
+    assert datasheet.rows("alconvey", values) == [
+        "| Z copy (not met: in signoff/pending) | ≤ 8 | 7.23 | 8.67 | 10 | % | extracted core |"]

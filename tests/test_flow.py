@@ -151,8 +151,7 @@ def test_routed_ports_must_match():
 
 def test_built_mode_cell_matches_the_top_cell():
     built = ROOT / "build" / "cells" / "ccii_mode.spice"
-    if not built.is_file():
-        pytest.skip("run make netlist first")
+    assert built.is_file(), "no built ccii_mode netlist: the test command is make test, which builds it"
     header = re.search(r"^\.subckt ccii_mode (.*)$", built.read_text(), re.M | re.I).group(1).split()
     top = (ROOT / "cells" / "alconvey.spice").read_text()
     nodes = re.search(r"^Xmode (.*) ccii_mode$", top, re.M).group(1).split()

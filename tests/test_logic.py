@@ -1,6 +1,5 @@
 """Tests of the mode-logic bench: its log reading, and its count on a known bug."""
 import pathlib
-import shutil
 import subprocess
 import sys
 
@@ -29,7 +28,6 @@ def test_missing_or_garbled_log_fails(text):
         logic.read_counts(text)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_swapped_decodes_are_counted(tmp_path):
     # modes 01 and 10 go wrong, in 68 of the bench's checks
     rtl = logic.RTL.read_text()
@@ -42,8 +40,6 @@ def test_swapped_decodes_are_counted(tmp_path):
 
 
 def test_failed_compile_fails(tmp_path):
-    if shutil.which("iverilog") is None:
-        pytest.skip("iverilog is not installed")
     source = tmp_path / "ccii_mode.sv"
     source.write_text("module ccii_mode (input EN;\n")
     with pytest.raises(logic.BenchError):

@@ -8,16 +8,12 @@ import cmath
 import math
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 def control_block(bench):
     text = (BENCHES / f"{bench}.sp").read_text()

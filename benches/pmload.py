@@ -1,0 +1,60 @@
+"""Load bench: the loop bench's phase margin against the capacitance at X, and the largest load
+that keeps 45 deg. The loop bench itself runs at each load, with its cload parameter set."""
+import pathlib
+import sys
+
+import model
+
+# pF at X, from the bench's 3 pF to the 50 pF that a probe and a cable can bring
+LOADS_PF = (3, 5, 7, 10, 15, 20, 30, 40, 50)
+MARGIN_DEG = 45.0
+
+
+def load_deck(includes, load_pf):
+    """The loop bench, which places the blocks itself, with the corner's includes after its title
+    and its load at X set."""
+    title, body = (model.BENCHES / "loop.sp").read_text().split("\n", 1)
+    deck = f"{title}\n{includes}{body}"
+    default = ".param cload=3p"
+    if deck.count(default) != 1:
+        raise ValueError(f"loop.sp: no single line '{default}'")
+    return deck.replace(default, f".param cload={load_pf:g}p")
+
+
+def largest_load(loads, margins, limit=MARGIN_DEG):
+    """The load at which the margin first falls to the limit, linear between the two runs that
+    bracket it; None when every run keeps the limit. A first run below the limit raises."""
+    if margins[0] < limit:
+        raise ValueError(f"{margins[0]:.1f} deg at {loads[0]} pF: below {limit} deg at the smallest load")
+    for k in range(1, len(loads)):
+        if margins[k] < limit:
+            c0, c1 = loads[k - 1], loads[k]
+            m0, m1 = margins[k - 1], margins[k]
+            return c0 + (c1 - c0) * (m0 - limit) / (m0 - m1)
+    return None
+
+
+def main():
+    where = model.corner()
+    folder = pathlib.Path(where["folder"])
+    includes = f".include {where['header']}\n.include {where['netlist']}\n"
+    margins = []
+    for load in LOADS_PF:
+        log = model.simulate(load_deck(includes, load), folder, f"loop_{load}p")
+        margin = model.read_figure(log, "pm_deg")
+        margins.append(margin)
+        print(f"pm_{load}p_deg = {margin:.2f}")
+    (folder / "pmload.dat").write_text(
+        "".join(f"{load:g} {margin:.4f}\n" for load, margin in zip(LOADS_PF, margins)))
+    largest = largest_load(LOADS_PF, margins)
+    if largest is None:
+        print(f"every load up to {LOADS_PF[-1]} pF keeps {MARGIN_DEG:g} deg: no cmax45_pf")
+    else:
+        print(f"cmax45_pf = {largest:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, ValueError, OSError, RuntimeError) as error:
+        sys.exit(f"pmload: {error}")
