@@ -74,6 +74,24 @@ def zcopy(runs):
     save(figure, "datasheet_zcopy.png")
 
 
+def zac(runs):
+    """Vector error of the Z copy against frequency at the bench's three bias points."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for point, ix in ((1, "-0.8"), (2, "0"), (3, "+0.8")):
+        data = curve(runs / "zac" / "tt" / f"zac_{point}", columns=4)
+        axes.loglog(data[:, 0], data[:, 1], label=f"I_X = {ix} mA")
+    axes.axhline(8, color="grey", linestyle=":", label="8 % at 10 MHz")
+    axes.axhline(3, color="grey", linestyle="--", label="3 % at 1.5 MHz")
+    axes.set_xlim(1e5, 1e8)
+    axes.set_ylim(0.1, 100)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|I_Z/I_X + 1| (%)")
+    axes.set_title("Z copy error over frequency, 3 pF at X, tt")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize="small")
+    save(figure, "datasheet_zac.png")
+
+
 def ladder(runs):
     data = curve(runs / "filter" / "tt" / "filter_response.dat", columns=4)
     figure, axes = plt.subplots(figsize=SIZE)
@@ -117,6 +135,7 @@ def main():
     zx(runs)
     bandwidth(runs)
     zcopy(runs)
+    zac(runs)
     ladder(runs)
 
 
