@@ -28,6 +28,16 @@ def save(figure, name):
     plt.close(figure)
 
 
+def finish(figure, axes, xlabel, ylabel, title, name, small=False):
+    """Labels, grid and legend of a datasheet plot, then the PNG."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize="small" if small else None)
+    save(figure, name)
+
+
 def beside_model(axes, runs, bench, plot, scale=lambda y: y):
     """The transistors' and the model's curve of a bench that the model bench ran on both."""
     for prefix, label in (("transistor", "transistors, extracted core"), ("model", "Verilog-A model")):
@@ -39,24 +49,16 @@ def zx(runs):
     figure, axes = plt.subplots(figsize=SIZE)
     beside_model(axes, runs, "zx", "loglog")
     axes.axhline(25, color="grey", linestyle=":", label="limit at 10 MHz")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Z_X| (ohm)")
-    axes.set_title("X impedance, Y at 0.95 V, 3 pF at X, tt")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    save(figure, "datasheet_zx.png")
+    finish(figure, axes, "frequency (Hz)", "|Z_X| (ohm)",
+           "X impedance, Y at 0.95 V, 3 pF at X, tt", "datasheet_zx.png")
 
 
 def bandwidth(runs):
     figure, axes = plt.subplots(figsize=SIZE)
     beside_model(axes, runs, "bw", "semilogx", lambda gain: 20 * np.log10(gain))
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("V_X / V_Y (dB)")
     axes.set_ylim(-12, 3)
-    axes.set_title("Y to X, 3 pF and 1 kohm at X, tt")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    save(figure, "datasheet_bw.png")
+    finish(figure, axes, "frequency (Hz)", "V_X / V_Y (dB)",
+           "Y to X, 3 pF and 1 kohm at X, tt", "datasheet_bw.png")
 
 
 def zcopy(runs):
@@ -66,12 +68,8 @@ def zcopy(runs):
             data = curve(runs / "zsweep" / "tt" / f"zsweep_y{vy}_z{vz}.dat")
             label = f"Y {vy.replace('p', '.')} V, Z {vz.replace('p', '.')} V"
             axes.plot(data[:, 0] * 1e3, data[:, 1], label=label)
-    axes.set_xlabel("I_X (mA)")
-    axes.set_ylabel("I_Z + I_X (uA)")
-    axes.set_title("Z copy error without mismatch, tt")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize="small")
-    save(figure, "datasheet_zcopy.png")
+    finish(figure, axes, "I_X (mA)", "I_Z + I_X (uA)",
+           "Z copy error without mismatch, tt", "datasheet_zcopy.png", small=True)
 
 
 def zac(runs):
@@ -84,12 +82,8 @@ def zac(runs):
     axes.axhline(3, color="grey", linestyle="--", label="3 % at 1.5 MHz")
     axes.set_xlim(1e5, 1e8)
     axes.set_ylim(0.1, 100)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|I_Z/I_X + 1| (%)")
-    axes.set_title("Z copy error over frequency, 3 pF at X, tt")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize="small")
-    save(figure, "datasheet_zac.png")
+    finish(figure, axes, "frequency (Hz)", "|I_Z/I_X + 1| (%)",
+           "Z copy error over frequency, 3 pF at X, tt", "datasheet_zac.png", small=True)
 
 
 def ladder(runs):
@@ -98,13 +92,9 @@ def ladder(runs):
     axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1] / data[0, 1]), label="four conveyor models")
     axes.semilogx(data[:, 2], 20 * np.log10(data[:, 3] / data[0, 3]), "--", label="ideal LC ladder")
     axes.axvline(1.5e6, color="grey", linestyle=":")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain over passband (dB)")
     axes.set_ylim(-80, 5)
-    axes.set_title("Fifth-order Butterworth ladder, 1.5 MHz, tt")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    save(figure, "datasheet_filter.png")
+    finish(figure, axes, "frequency (Hz)", "gain over passband (dB)",
+           "Fifth-order Butterworth ladder, 1.5 MHz, tt", "datasheet_filter.png")
 
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
@@ -117,12 +107,8 @@ def pm_load(runs):
         data = curve(runs / "pmload" / corner / "pmload.dat", rows=5)
         axes.semilogx(data[:, 0], data[:, 1], "o-", markersize=3, label=corner)
     axes.axhline(45, color="grey", linestyle=":", label="45 deg")
-    axes.set_xlabel("load capacitance at X (pF)")
-    axes.set_ylabel("phase margin (deg)")
-    axes.set_title("Loop phase margin against load, worst of Y and I_X")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
-    save(figure, "datasheet_pm_load.png")
+    finish(figure, axes, "load capacitance at X (pF)", "phase margin (deg)",
+           "Loop phase margin against load, worst of Y and I_X", "datasheet_pm_load.png")
 
 
 def main():
