@@ -206,3 +206,68 @@ and the figures come from ``signoff run signoff/alconvey.toml`` and
        fixed with power-down clamps on the fold gates.
      - every bench deck; row function at every corner with EN rising at
        t = 0
+
+Review of the finished specification
+------------------------------------
+
+The landed IP was run again from a clean clone, as a new user would, and
+the extracted core was simulated with changed loads and conditions. Three
+faults that CI did not show were found. The figures below come from the CI
+run of commit 0ca979a (``.ci/run`` on a clean clone with an empty HOME,
+2026-12-24) unless the line says otherwise; ``doc/records.rst`` holds the
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - On a machine whose python3 is Debian's, externally managed and
+       without pytest, ``.ci/run`` stopped at ``pip install`` before any
+       test, and nothing installed numpy and matplotlib for the plots.
+       ``make tt`` without FLOW_HOME stopped with "FLOW_HOME is not set".
+     - critical
+     - ``.ci/run`` installs python3-pytest, python3-numpy and
+       python3-matplotlib from Debian's packages when python3 cannot import
+       them, and puts Debian's python3 first on PATH when another
+       interpreter is ahead of it; no pip. The Makefile gives PDK_ROOT, PDK
+       and FLOW_HOME the defaults of ``.ci/run`` and exports them, and a
+       home folder under build/ when the shell has none: with only PATH
+       set, xschem stopped at once and Magic looked for the kit under the
+       home folder.
+     - ``.ci/run`` on a clean clone with an empty HOME, and ``make tt`` on a
+       clean clone with only PATH set (records, Fresh machine)
+   * - H2
+     - The loop bench with 10 pF at X gave 56.2, 53.6 and 51.9 deg at
+       ss_cold, tt and ff_hot, and 30 pF gave 33.7 deg at tt, while the
+       datasheet stated 3 pF only.
+     - major
+     - The load at X is a parameter of the loop bench (3 pF by default).
+       The project row phase_margin_10p holds 45 deg with 10 pF at every
+       corner: 53.1 deg worst (ff_hot) with the new Z path. The datasheet
+       gives the margin against 3 to 50 pF at three corners (``make
+       pmload``): 45 deg holds up to 16.4 pF at ff_hot, the worst corner.
+     - project row phase_margin_10p; ``make pmload``
+   * - H3
+     - The Z copy's vector error at 10 MHz was 17.2, 19.9 and 24.0 % at
+       ss_cold, tt and ff_hot (zac bench, run of commit 887d605), because
+       the fold gates waited on the 10 uA regulation amplifiers; the model's
+       copy was flat in frequency.
+     - critical
+     - Mm2/Mm3 as 360/1 um regular-Vt pfets (3.4 times less gate at the same
+       Vt sigma), the regulation amplifiers at 40 uA tails with Cn at
+       3.9 pF: 7.23, 8.67 and 10.0 % (ss_cold, tt, ff_hot), error at 1.5 MHz
+       1.38 % worst, zmirror margins 53.6 and 56.2 deg, zcopy 27.9 uA worst,
+       supply current 3.819 mA at tt. Not met at tt and ff_hot after three
+       recorded attempts: about 6 to 9 % is the follower's error current,
+       which reaches X through Rd and never the mirrors (design notes, Z copy
+       lagging at 10 MHz). The row stays pending with these figures. The
+       model has the mirrors' response, fitted from the open-joint run, and
+       the follower's current at X: 8.24 % against 8.67 % at tt.
+     - project rows zac_1m5 (met) and zac_10meg (pending); model bench
+       figures model_zac_* beside transistor_zac_*

@@ -4,6 +4,150 @@ Recorded runs
 Runs too long for CI are make targets. Their results are kept here, misses
 included.
 
+Fresh machine
+-------------
+
+``.ci/run`` on a clean clone of commit 0ca979a, 2026-12-24, started as
+``env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin
+HOME=$(mktemp -d) CI=true bash .ci/run``: 139 tests passed; SIGNOFF PASS for
+core and schematic, SIGNOFF OPEN for alconvey with only the pending row
+zac_10meg failing; 6 minutes 8 seconds on 8 cores. Its python3 was Debian's
+(/usr/bin/python3, 3.13.5). This machine's Debian python3 had no matplotlib
+when the session began; python3-pytest, python3-numpy and python3-matplotlib
+were installed with the same apt-get line that ``.ci/run`` runs, before this
+run, so this run did not itself exercise that step.
+
+``make tt`` on a clean clone of commit 67f878c with the Makefile of commit
+a8fb558, started as ``env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:
+/usr/bin:/sbin:/bin make tt`` (no HOME, PDK_ROOT or FLOW_HOME): netlists, the
+flow, the model, the layout and its extraction, then the function bench at
+tt, 58 seconds, with I_Z + I_X at most 12.6 uA and V_X - V_Y at most
+0.93 mV. Before the Makefile's defaults, the same command stopped in xschem
+(no home folder) and then in Magic (the kit looked for under the home
+folder).
+
+Z path at 10 MHz
+----------------
+
+The zac bench (whole conveyor, core extracted; AC current out of X with
+3 pF, Y at 0.95 V, Z into 250 ohm to 0.9 V, I_X at -0.8, 0 and +0.8 mA)
+before the change (``signoff sim``, commit 887d605) and after it (CI run of
+commit 0ca979a). The design notes (Z copy lagging at 10 MHz) give the three
+attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - error at 1.5 MHz
+     - ss_cold / tt / ff_hot
+     - 1.88 / 1.92 / 2.33 %
+     - 0.84 / 0.77 / 1.38 %
+   * - error at 10 MHz (row zac_10meg, limit 8 %)
+     - ss_cold / tt / ff_hot
+     - 17.2 / 19.9 / 24.0 %
+     - 7.23 / 8.67 / 10.0 % (pending)
+   * - copy lag at 10 MHz
+     - ss_cold / tt / ff_hot
+     - 9.7 / 11.2 / 13.5 deg
+     - 3.2 / 4.4 / 5.3 deg
+   * - lowest frequency with 10 % error
+     - ss_cold / tt / ff_hot
+     - 6.42 / 5.71 / 4.97 MHz
+     - 12.4 / 11.1 / 9.99 MHz
+
+The rows that the change moved, worst over the corners, from the CI runs of
+commit 4b1e937 (before) and 0ca979a (after):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+   * - zx at 10 MHz
+     - 20.7 ohm (ff_hot)
+     - 21.1 ohm (ff_hot)
+   * - bandwidth
+     - 196 MHz (ff_hot)
+     - 194 MHz (ff_hot)
+   * - zcopy, mean -/+ 3 sigma of 30 samples
+     - -28.4 to 29.7 uA
+     - -23.8 to 27.9 uA
+   * - phase margin, 3 pF
+     - 65.4 deg (ff_hot)
+     - 66.2 deg (ff_hot)
+   * - supply current at tt (iq)
+     - 3.69 mA
+     - 3.82 mA
+   * - function, I_Z + I_X at 1 MHz
+     - 26.4 uA (ss_cold)
+     - 25.6 uA (ss_cold)
+   * - zmirror_n_margin, zmirror_p_margin (schematic)
+     - 72.9, 78.0 deg
+     - 53.6, 56.2 deg
+   * - drawn core
+     - 434 x 299 um
+     - 495 x 299 um, 0.148 mm2
+
+Phase margin against load
+-------------------------
+
+``make pmload`` on commit 67f878c, 2026-12-24 (the loop bench at each load,
+worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and +0.8 mA, core extracted;
+2 minutes on 3 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load at X
+     - ss_cold
+     - tt
+     - ff_hot
+   * - 3 pF
+     - 70.5 deg
+     - 69.6 deg
+     - 66.2 deg
+   * - 5 pF
+     - 64.8 deg
+     - 64.3 deg
+     - 62.0 deg
+   * - 7 pF
+     - 61.1 deg
+     - 59.7 deg
+     - 58.1 deg
+   * - 10 pF
+     - 55.9 deg
+     - 54.0 deg
+     - 53.1 deg
+   * - 15 pF
+     - 50.0 deg
+     - 46.9 deg
+     - 46.4 deg
+   * - 20 pF
+     - 46.1 deg
+     - 41.8 deg
+     - 41.5 deg
+   * - 30 pF
+     - 41.1 deg
+     - 35.2 deg
+     - 34.9 deg
+   * - 40 pF
+     - 37.8 deg
+     - 30.9 deg
+     - 30.6 deg
+   * - 50 pF
+     - 35.5 deg
+     - 28.0 deg
+     - 27.6 deg
+   * - largest load for 45 deg
+     - 22.2 pF
+     - 16.9 pF
+     - 16.4 pF
+
 Extraction against the schematics
 ---------------------------------
 
@@ -141,60 +285,73 @@ current through the output-stage copies.
 Model beside the transistors
 ----------------------------
 
-The model bench (``signoff run signoff/alconvey.toml`` in CI, commit 4b1e937
-on 2026-12-24) also runs the bandwidth and Z copy benches on the model and on
-the transistors, with the core extracted. Only Z_X at 10 MHz is judged (row
-model_zx); the other two figures are recorded here:
+The model bench (``signoff run signoff/alconvey.toml`` in the CI run of
+commit 0ca979a, 2026-12-24) also runs the bandwidth, Z copy and zac benches
+on the model and on the transistors, with the core extracted. Only Z_X at
+10 MHz is judged (row model_zx); the other figures are recorded here. The
+model's Z copy has the mirrors' response fitted from the open-joint run at
+2, 5, 10 and 20 MHz (never from zac), and the follower's error current at X
+from its loop parameters.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Corner
-     - Transistors
-     - Model
-   * - abs(Z_X) at 10 MHz
-     - tt
-     - 15.68 ohm
-     - 14.23 ohm (-9.25 %)
-   * - Y to X bandwidth, 3 pF and 1 kohm
-     - tt
-     - 265.2 MHz
-     - 296.8 MHz
-   * - Z copy gain -dI_Z/dI_X, I_X from -0.8 to +0.8 mA
-     - tt
-     - 1.00002
-     - 0.99988
-   * - abs(Z_X) at 10 MHz
      - ss_cold
-     - 11.20 ohm
-     - 10.25 ohm (-8.47 %)
-   * - Y to X bandwidth
-     - ss_cold
-     - 346.9 MHz
-     - 351.0 MHz
-   * - abs(Z_X) at 10 MHz
+     - tt
      - ff_hot
-     - 20.70 ohm
-     - 18.66 ohm (-9.84 %)
-   * - Y to X bandwidth
-     - ff_hot
-     - 196.0 MHz
-     - 258.6 MHz
+   * - abs(Z_X) at 10 MHz, transistors / model
+     - 11.28 / 10.21 ohm (-9.44 %)
+     - 15.93 / 14.20 ohm (-10.9 %)
+     - 21.09 / 18.62 ohm (-11.7 %)
+   * - Y to X bandwidth, 3 pF and 1 kohm, transistors / model
+     - 339.7 / 351.6 MHz
+     - 260.1 / 297.1 MHz
+     - 193.8 / 258.9 MHz
+   * - Z copy gain -dI_Z/dI_X, transistors / model
+     - 0.99966 / 0.99956
+     - 0.99965 / 0.99967
+     - 0.99933 / 0.99970
+   * - zac error at 1.5 MHz, transistors / model
+     - 0.84 / 0.40 %
+     - 0.77 / 0.65 %
+     - 1.38 / 0.84 %
+   * - zac error at 10 MHz, transistors / model
+     - 7.23 / 7.17 %
+     - 8.67 / 8.24 %
+     - 10.0 / 9.42 %
+   * - zac copy lag at 10 MHz, transistors / model
+     - 3.2 / 2.7 deg
+     - 4.4 / 3.6 deg
+     - 5.3 / 4.2 deg
+   * - mirror response tz, tp1, tp2
+     - 7.23 ns, 6.34 ns, 8.97 ns2
+     - 6.87 ns, 6.02 ns, 8.73 ns2
+     - 6.37 ns, 5.54 ns, 9.61 ns2
+   * - largest misfit of the response at 2, 5, 10, 20 MHz
+     - 0.20 %
+     - 0.24 %
+     - 0.35 %
 
 The model has no capacitance at X beyond its series inductance, so with 3 pF
 at X it resonates near 190 MHz, where the transistors' own poles damp the
-response. Its bandwidth therefore reads high, by 12 % at tt and by 32 % at
-ff_hot, and the model should not be used above a few tens of megahertz.
+response. Its bandwidth therefore reads high, by 14 % at tt and by 34 % at
+ff_hot, and the model should not be used above a few tens of megahertz. At
+1.5 MHz the model's copy error is below the transistors' by up to 0.5 points:
+below about 3 MHz the transistors' error has a floor of about 0.5 % at
+I_X = -0.8 and +0.8 mA, the copy gain at those bias points, which the model's
+single beta, read about I_X = 0, does not follow.
 
 Stretch filter
 --------------
 
 The fifth-order Butterworth ladder from four conveyor models (filter bench,
-same run) has its -3 dB point at 1.480 MHz at tt, 1.3 % below 1.5 MHz, against
-1.500 MHz for the ideal LC ladder of the same terminations. The row gates
-nothing. The design notes (section Stretch filter) explain the design and why
-the first ladders, analysed before any was simulated, fell short.
+CI run of commit 0ca979a) has its -3 dB point at 1.488 MHz at tt, 0.8 %
+below 1.5 MHz, against 1.500 MHz for the ideal LC ladder of the same
+terminations. With the model's flat copy (CI run of commit 4b1e937) it was
+1.480 MHz. The row gates nothing. The design notes (section Stretch filter)
+explain the design and why the first ladders, analysed before any was
+simulated, fell short.
 
 Earlier record: mismatch at tt, 300 samples, first cut
 ------------------------------------------------------

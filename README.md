@@ -32,7 +32,7 @@ The datasheet, with every figure over the three corners, its source and the main
 
 Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The gates of Mn and Mp come from two small replica loops. Each loop runs a 1:40 copy of Mo1 or Mo2 in series with a copy of its pair device at an 11 µA reference, and drives the pair gate through a resistor until the copy carries the reference current, so the quiescent current follows IREF. The resistor lets the pfet gate sit within a few tens of millivolts of VSS, which it needs at the slow cold corner. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a replica branch that sits at the tail's own voltage, so the tail current does not change with Y. Mb7 and Mf meet at a node that joins XS through a 350 Ω resistor, and a slow servo adds to Mb7 until no DC current crosses it, so the balance at X does not rest on how well the replica matches the bias arrays.
 
-The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
+The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier (40 µA tail) that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The amplifiers' loops cross near 40 MHz, so the copy follows to about 10 MHz (see the datasheet's Z copy over frequency). The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
 
 ## Ports
 
@@ -77,7 +77,7 @@ The testbench `benches/ccii_mode_tb.sv` runs in Icarus on the RTL and on the flo
 
 ![ccii_core layout](doc/ccii_core_layout.png)
 
-The core is 434 × 299 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes).
+The core is 495 × 299 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes).
 
 Magic extracts every finger as its own transistor. The models configuration simulates that netlist with each transistor's fingers merged back into one instance (`make extracted`, `layout/merge_fingers.py`), because ngspice sets up a thousand single-finger instances about ten times slower. The merge keeps every capacitor, and at tt Z_X differs by 0.1% from the unmerged netlist.
 
@@ -86,9 +86,9 @@ Magic extracts every finger as its own transistor. The models configuration simu
 `model/alconvey.va` is a small-signal Verilog-A model of the conveyor for system simulation (module `alconvey_ccii`, terminals `y x z vss`, voltages referred to vss). It follows the small-signal analysis of the paper's Section II:
 
     V_X = G0·V_Y + V_os − I_X·Z_X(s),   Z_X(s) = 2·(g_AB + s·C_AB) / (gm·gmo)
-    I_Z = −β·I_X + I_os − g_z·(V_Z − V_Z0)
+    I_Z = −β·H(s)·(1 − s·C_AB/gmo)·I_X + I_os − g_z·(V_Z − V_Z0),   H(s) = (1 + s·tz) / (1 + s·tp1 + s²·tp2)
 
-with I_X and I_Z positive out of the pin, plus a capacitance at Y and one at Z. The follower's error current (gm/2)·V_X charges the admittance of A and B, whose voltage moves the output stage, so Z_X is a small resistance 2·g_AB/(gm·gmo) in series with an inductance 2·C_AB/(gm·gmo). The transistors show this form: |Z_X| rises ten to eleven times from 1 to 10 MHz.
+with I_X and I_Z positive out of the pin, plus a capacitance at Y and one at Z. H(s) is the response of the drain-regulated Z mirrors, and (1 − s·C_AB/gmo) takes out the follower's error current, which charges A and B and returns to X through the follower's diode path without passing the output stage, so the mirrors never copy it. The follower's error current (gm/2)·V_X charges the admittance of A and B, whose voltage moves the output stage, so Z_X is a small resistance 2·g_AB/(gm·gmo) in series with an inductance 2·C_AB/(gm·gmo). The transistors show this form: |Z_X| rises ten to eleven times from 1 to 10 MHz.
 
 The parameters come from runs of the extracted core at each corner (`benches/model.py`). The X–XS joint is shorted for DC through a large inductor, so the operating point is the closed loop's, and in AC both sides are held at ground through large capacitors. At 1 MHz, XS and then A are driven one at a time.
 
@@ -99,55 +99,61 @@ The parameters come from runs of the extracted core at each corner (`benches/mod
 | gab, cab | real part, and imaginary part over ω, of the admittance of A with B | 1 A into A, at 1 MHz |
 | gain, offset | slope of V_X over Y = 0.9 to 1.0 V, and V_X − G0·V_Y at 0.95 V | closed loop, DC |
 | beta | −I_Z/I_X of the output-stage current, Z held | XS driven, at 10 kHz |
+| tz, tp1, tp2 | the mirrors' response H(s), least squares on −I_Z/I_X over beta | XS driven, X and Z held, at 2, 5, 10 and 20 MHz |
 | iz_offset, vz0 | I_Z at I_X = 0 with Z held at 0.9 V | closed loop, DC |
 | gz, cz | Z admittance at 10 kHz and 1 MHz | closed loop, Z driven |
 | cy | Y admittance over ω | closed loop, Y driven, at 1 MHz |
 
-The `model` bench runs these, then runs the zx, bw and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters, and for the record the bandwidth and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`, as the stretch filter does. From the model bench in CI (commit 4b1e937), identical to `signoff sim signoff/alconvey.toml model` at each corner:
+The `model` bench runs these, then runs the zx, bw, zac and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters with the misfit of H(s) at each fit frequency, and for the record the bandwidth, the Z copy over frequency and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`, as the stretch filter does. From the model bench in CI (commit 0ca979a), identical to `signoff sim signoff/alconvey.toml model` at each corner:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| \|Z_X\| at 10 MHz, transistors | 15.68 Ω | 11.20 Ω | 20.70 Ω |
-| \|Z_X\| at 10 MHz, model | 14.23 Ω | 10.25 Ω | 18.66 Ω |
-| zx_err_pct | −9.25 % | −8.47 % | −9.84 % |
-| gm, gmo | 11.04, 4.868 mS | 12.48, 6.853 mS | 9.708, 4.478 mS |
-| C_AB, g_AB | 6.069 pF, 8.96 µS | 6.961 pF, 7.04 µS | 6.423 pF, 21.99 µS |
-| Y→X bandwidth, transistors and model | 265.2, 296.8 MHz | 346.9, 351.0 MHz | 196.0, 258.6 MHz |
-| −dI_Z/dI_X over ±0.8 mA, transistors and model | 1.00002, 0.99988 | 1.00021, 1.00000 | 0.99964, 0.99989 |
+| \|Z_X\| at 10 MHz, transistors | 15.93 Ω | 11.28 Ω | 21.09 Ω |
+| \|Z_X\| at 10 MHz, model | 14.20 Ω | 10.21 Ω | 18.62 Ω |
+| zx_err_pct | −10.9 % | −9.44 % | −11.7 % |
+| gm, gmo | 11.04, 4.868 mS | 12.48, 6.852 mS | 9.708, 4.478 mS |
+| C_AB, g_AB | 6.054 pF, 8.94 µS | 6.934 pF, 7.06 µS | 6.411 pF, 21.96 µS |
+| tz, tp1, tp2 | 6.87 ns, 6.02 ns, 8.73 ns² | 7.23 ns, 6.34 ns, 8.97 ns² | 6.37 ns, 5.54 ns, 9.61 ns² |
+| Y→X bandwidth, transistors and model | 260.1, 297.1 MHz | 339.7, 351.6 MHz | 193.8, 258.9 MHz |
+| Z copy error at 10 MHz (zac), transistors and model | 8.67, 8.24 % | 7.23, 7.17 % | 10.0, 9.42 % |
+| −dI_Z/dI_X over ±0.8 mA, transistors and model | 0.99965, 0.99967 | 0.99966, 0.99956 | 0.99933, 0.99970 |
 
-The model reads about 9% low at every corner. Between 1 and 10 MHz the apparent C_AB of the transistors grows by about 6% and gm·gmo falls by about 3%, which a single inductance cannot follow. The model has no capacitance at X of its own, so its Y→X response peaks higher than the transistors' and its bandwidth reads high, most at ff_hot.
+The model reads 9 to 12 % low at every corner. Between 1 and 10 MHz the apparent C_AB of the transistors grows by about 6% and gm·gmo falls by about 3%, which a single inductance cannot follow. The model has no capacitance at X of its own, so its Y→X response peaks higher than the transistors' and its bandwidth reads high, most at ff_hot.
 
 ## Results
 
-`.ci/run` on a clean clone of commit 4b1e937 on 2026-12-24 gave SIGNOFF PASS for all three configurations: `signoff/alconvey.toml` (every row of the specification), `signoff/core.toml` (the drawn core: zero DRC errors, LVS match, zx_core) and `signoff/schematic.toml` (the project's rows that read device parameters). The main figures, worst over tt, ss_cold and ff_hot, from that run:
+`.ci/run` on a clean clone of commit 0ca979a on 2026-12-24, with an empty HOME, gave SIGNOFF PASS for `signoff/core.toml` (the drawn core: zero DRC errors, LVS match, zx_core) and `signoff/schematic.toml` (the project's rows that read device parameters), and SIGNOFF OPEN for `signoff/alconvey.toml` (every row of the specification and the project's own), whose only failing row is zac_10meg, on the pending list. The main figures, worst over tt, ss_cold and ff_hot, from that run:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 20.7 Ω (ff_hot) | extracted core |
-| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 196 MHz (ff_hot) | extracted core |
-| V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −7.73 to 9.34 mV | extracted core |
-| I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −28.4 to 29.7 µA | extracted core |
-| Loop phase margin (loop) | ≥ 45° | 65.4° (ff_hot) | extracted core |
-| Start-up settling (startup) | ≤ 2 µs | 0.887 µs (ss_cold) | extracted core |
-| Test-mode gain error (tmgain) | ±2 % | −0.105 % (ss_cold) | extracted core |
-| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.69 mA | extracted core |
-| Whole circuit at 1 MHz, \|I_Z + I_X\| and \|V_X − V_Y\| (func) | ≤ 50 µA, ≤ 15 mV | 26.4 µA, 1.95 mV | extracted core |
-| Model against transistors, \|Z_X\| at 10 MHz (model) | ±20 % | −9.84 % (ff_hot) | model |
+| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 21.1 Ω (ff_hot) | extracted core |
+| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 194 MHz (ff_hot) | extracted core |
+| V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −6.03 to 7.01 mV | extracted core |
+| I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −23.8 to 27.9 µA | extracted core |
+| Loop phase margin (loop) | ≥ 45° | 66.2° (ff_hot) | extracted core |
+| Loop phase margin with 10 pF at X (project row phase_margin_10p) | ≥ 45° | 53.1° (ff_hot) | extracted core |
+| Start-up settling (startup) | ≤ 2 µs | 0.843 µs (ss_cold) | extracted core |
+| Test-mode gain error (tmgain) | ±2 % | −0.057 % (ss_cold) | extracted core |
+| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.82 mA | extracted core |
+| Whole circuit at 1 MHz, \|I_Z + I_X\| and \|V_X − V_Y\| (func) | ≤ 50 µA, ≤ 15 mV | 25.6 µA, 1.95 mV | extracted core |
+| Z copy vector error at 1.5 MHz (project row zac_1m5) | ≤ 3 % | 1.38 % (ff_hot) | extracted core |
+| Z copy vector error at 10 MHz (project row zac_10meg) | ≤ 8 % | 10.0 % (ff_hot), 8.67 % (tt): not met, pending | extracted core |
+| Model against transistors, \|Z_X\| at 10 MHz (model) | ±20 % | −11.7 % (ff_hot) | model |
 | Mode logic failures, setup and hold slack, violations (logic, flow) | 0, ≥ 0, ≥ 0, 0 | 0, 3.15 ns, 0.85 ns, 0 | RTL, routed netlist |
-| Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.480 MHz (tt) | model |
+| Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.488 MHz (tt) | model |
 
-The datasheet has every row at each corner with its source. The 300-sample mismatch runs and the crossings of the ranges are recorded in `doc/records.rst`.
+zac_10meg stays open after three recorded attempts (`doc/design_notes.rst`, Z copy lagging at 10 MHz): about 6 to 9 % of the error at 10 MHz is the follower's error current, which reaches X without passing the output stage. The datasheet has every row at each corner with its source. The 300-sample mismatch runs and the crossings of the ranges are recorded in `doc/records.rst`; they predate this Z path and are repeated once the whole IP is drawn.
 
 ## Tools
 
-The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, OpenVAF (for the Verilog-A model), Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys, its slang front end and OpenROAD), Python 3 with pytest (and matplotlib for `make plots`), and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+The project needs the sign-off command `signoff` (installed on the design machine), xschem, ngspice 45, OpenVAF (for the Verilog-A model), Magic, Netgen, KLayout (with its Python module for the picture), Icarus Verilog, OpenROAD-flow-scripts under `$FLOW_HOME` (with Yosys, its slang front end and OpenROAD), Python 3 with pytest, numpy and matplotlib (`.ci/run` installs Debian's python3-pytest, python3-numpy and python3-matplotlib when python3 lacks them, never with pip), and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
     make tt       # netlists, then the whole-circuit bench at the typical corner, with its figures
     make check    # netlists, the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command that CI runs (`.ci/run`). `make flow` prints the mode logic's slack and violations from its flow run, and `make logic` runs its testbench on the RTL and on the routed netlist. `make model` compiles the Verilog-A model into `build/alconvey.osdi`, `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make plots` runs the model, the stretch filter and a Z-error sweep at tt and draws the datasheet's curves into `doc/`. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
+`make check` is the test command that CI runs (`.ci/run`). `make flow` prints the mode logic's slack and violations from its flow run, and `make logic` runs its testbench on the RTL and on the routed netlist. `make model` compiles the Verilog-A model into `build/alconvey.osdi`, `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make plots` runs the model, the stretch filter, a Z-error sweep and the Z copy over frequency at tt and draws the datasheet's curves into `doc/`, and `make pmload` runs the loop bench at loads of 3 to 50 pF at X at every CI corner and draws the phase margin against load. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
 
     signoff sim signoff/alconvey.toml zx --corner tt
 

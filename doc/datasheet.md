@@ -28,7 +28,7 @@ The core (follower, class-AB output stage and Z mirrors) is drawn and extracted.
 | Y and X | 0.8 to 1.1 V |
 | Z | 0.7 to 1.1 V |
 | I_X, I_Z | ±0.8 mA |
-| Load at X | up to 3 pF, with any resistive load that keeps I_X in range |
+| Load at X | 3 pF for every characteristic below, with any resistive load that keeps I_X in range; the loop keeps 45° of phase margin up to 16.4 pF at the worst corner (see the curve) |
 | IREF | 20 µA |
 
 The characteristics are given at three corners: ss_cold (ss, 1.62 V, −40 °C, passives high), tt (tt, 1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, passives low).
@@ -47,36 +47,39 @@ In the gain test the tester forces Y at two levels and reads the current gain as
 
 ## Characteristics
 
-Min and max are taken over ss_cold, tt and ff_hot and, where a row has several bias points, over the points. Rows with mismatch give the mean ∓ 3σ of 30 fixed-seed samples at each point; `doc/records.rst` has the same rows with 300 samples. The source says what was simulated: "extracted core" is the whole conveyor with the core extracted from its layout and the other cells as schematics, "schematic" is the leaf schematics, "model" is the Verilog-A model with its parameters taken from the extracted core at the same corner, and "RTL, routed netlist" is the mode logic.
+Min and max are taken over ss_cold, tt and ff_hot and, where a row has several bias points, over the points. Rows with mismatch give the mean ∓ 3σ of 30 fixed-seed samples at each point; `doc/records.rst` has the same rows with 300 samples. The source says what was simulated: "extracted core" is the whole conveyor with the core extracted from its layout and the other cells as schematics, "schematic" is the leaf schematics, "model" is the Verilog-A model with its parameters taken from the extracted core at the same corner, and "RTL, routed netlist" is the mode logic. A row marked "not met" is on the project's pending list with its best figure and the reason in the design notes.
 
 <!-- characteristics: written by doc/datasheet.py -->
-Every figure comes from `.ci/run` on a clean clone of commit 4b1e937 on 2026-12-24, which runs `signoff run` on `signoff/alconvey.toml`, `signoff/core.toml` and `signoff/schematic.toml` (each SIGNOFF PASS).
+Every figure comes from `.ci/run` on a clean clone of commit 0ca979a on 2026-12-24 with an empty HOME, which runs `signoff run` on `signoff/alconvey.toml` (SIGNOFF OPEN: the row zac_10meg is pending), `signoff/core.toml` and `signoff/schematic.toml` (each SIGNOFF PASS).
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| \|Z_X\| at 10 MHz, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.2 | 15.7 | 20.7 | ohm | extracted core |
-| Y to X -3 dB bandwidth into 3 pF and 1 kOhm to 0.95 V | ≥ 60 | 196 | 265 | 347 | MHz | extracted core |
-| V_X - V_Y at I_X = 0, mean -/+ 3 sigma, at each Y point | -15 to 15 | -7.73 | -7.7 to 8.31 | 9.34 | mV | extracted core |
-| I_Z + I_X, mean -/+ 3 sigma, at each end of the Y and Z ranges and I_X at -0.8, 0 and +0.8 mA | -50 to 50 | -28.4 | -25.2 to 27.2 | 29.7 | uA | extracted core |
-| Loop phase margin into 3 pF, Middlebrook loop-gain bench | ≥ 45 | 65.4 | 69.5 | 71.5 | deg | extracted core |
-| Supply current within 10% of final after supply ramp and after enable, the later of the two | ≤ 2 | 0.711 | 0.711 | 0.887 | us | extracted core |
-| Test-mode gain reading against the normal-mode current gain | -2 to 2 | -0.105 | -0.0227 | 0.0297 | % | extracted core |
-| Quiescent supply current, normal mode, I_X = 0 | ≤ 4 |  | 3.69 |  | mA | extracted core |
-| Whole circuit at 1 MHz, worst \|I_Z + I_X\| | ≤ 50 | 10.3 | 10.3 | 26.4 | uA | extracted core |
-| Whole circuit at 1 MHz, worst \|V_X - V_Y\| | ≤ 15 | 0.931 | 0.931 | 1.95 | mV | extracted core |
-| Verilog-A model against transistors, \|Z_X\| at 10 MHz | -20 to 20 | -9.84 | -9.25 | -8.47 | % | model |
+| \|Z_X\| at 10 MHz, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.3 | 15.9 | 21.1 | ohm | extracted core |
+| Y to X -3 dB bandwidth into 3 pF and 1 kOhm to 0.95 V | ≥ 60 | 194 | 260 | 340 | MHz | extracted core |
+| V_X - V_Y at I_X = 0, mean -/+ 3 sigma, at each Y point | -15 to 15 | -6.03 | -6.03 to 6.32 | 7.01 | mV | extracted core |
+| I_Z + I_X, mean -/+ 3 sigma, at each end of the Y and Z ranges and I_X at -0.8, 0 and +0.8 mA | -50 to 50 | -23.8 | -23.4 to 23.3 | 27.9 | uA | extracted core |
+| Loop phase margin into 3 pF, Middlebrook loop-gain bench | ≥ 45 | 66.2 | 69.6 | 70.5 | deg | extracted core |
+| Supply current within 10% of final after supply ramp and after enable, the later of the two | ≤ 2 | 0.702 | 0.702 | 0.843 | us | extracted core |
+| Test-mode gain reading against the normal-mode current gain | -2 to 2 | -0.0565 | -0.0142 | 0.0209 | % | extracted core |
+| Quiescent supply current, normal mode, I_X = 0 | ≤ 4 |  | 3.82 |  | mA | extracted core |
+| Whole circuit at 1 MHz, worst \|I_Z + I_X\| | ≤ 50 | 12.6 | 12.6 | 25.6 | uA | extracted core |
+| Whole circuit at 1 MHz, worst \|V_X - V_Y\| | ≤ 15 | 0.929 | 0.929 | 1.95 | mV | extracted core |
+| Verilog-A model against transistors, \|Z_X\| at 10 MHz | -20 to 20 | -11.7 | -10.9 | -9.44 | % | model |
 | Self-checking bench and reset test in Icarus, failed checks | ≤ 0 |  | 0 |  |  | RTL, routed netlist |
 | Worst setup slack at the slow and fast library corners, 5% derate | ≥ 0 |  | 3.15 |  | ns | RTL, routed netlist |
 | Worst hold slack at the slow and fast library corners, 5% derate | ≥ 0 |  | 0.85 |  | ns | RTL, routed netlist |
 | Routing, DRC and antenna violations and unrouted nets after the flow | ≤ 0 |  | 0 |  |  | RTL, routed netlist |
-| Fifth-order Butterworth ladder from four conveyors, -3 dB frequency (stretch) | 1.455 to 1.545 |  | 1.48 |  | MHz | model |
+| Fifth-order Butterworth ladder from four conveyors, -3 dB frequency (stretch) | 1.455 to 1.545 |  | 1.49 |  | MHz | model |
 | V_X - V_Y at I_X = 0 without mismatch, the systematic share of the offset budget | -4 to 4 | -0.536 | -0.536 to 0.57 | 1.02 | mV | extracted core |
-| I_Z + I_X in normal mode with VTREF at 0 V, without mismatch | -50 to 50 | -6.05 | -3.92 to 4.08 | 6.23 | uA | extracted core |
-| \|Z_X\| at 10 MHz with the core extracted from its layout, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.3 | 15.7 | 20.5 | ohm | extracted core |
-| Phase margin of the nfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 72.9 | 74.4 | 74.9 | deg | schematic |
-| Phase margin of the pfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 78 | 80 | 80 | deg | schematic |
+| I_Z + I_X in normal mode with VTREF at 0 V, without mismatch | -50 to 50 | -5.31 | -3.32 to 1.94 | 3.31 | uA | extracted core |
+| Loop phase margin with 10 pF at X instead of 3 pF, worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and +0.8 mA | ≥ 45 | 53.1 | 54 | 55.9 | deg | extracted core |
+| Vector error \|I_Z/I_X + 1\| of the Z copy at 1.5 MHz, worst of I_X at -0.8, 0 and +0.8 mA | ≤ 3 | 0.768 | 0.768 | 1.38 | % | extracted core |
+| Vector error \|I_Z/I_X + 1\| of the Z copy at 10 MHz, worst of I_X at -0.8, 0 and +0.8 mA (not met: in signoff/pending) | ≤ 8 | 7.23 | 8.67 | 10 | % | extracted core |
+| \|Z_X\| at 10 MHz with the core extracted from its layout, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.4 | 15.9 | 20.9 | ohm | extracted core |
+| Phase margin of the nfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 53.6 | 55.4 | 55.4 | deg | schematic |
+| Phase margin of the pfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 56.2 | 61 | 61 | deg | schematic |
 | Phase margin of the replica loop that sets the pfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 82 | 82 | 88.9 | deg | schematic |
-| Phase margin of the replica loop that sets the nfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 70.7 | 75.6 | 78.6 | deg | schematic |
+| Phase margin of the replica loop that sets the nfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 70.8 | 75.6 | 78.5 | deg | schematic |
 | Phase margin of the follower's balance servo, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 90.5 | 91.4 | 92.6 | deg | schematic |
 | Smallest V_DS - V_dsat over the core and bias devices that must stay saturated (switches and slew boosts excepted), over the Y, X and Z ranges | ≥ 0 | 8.64 | 35.5 | 36.7 | mV | schematic |
 | V_DS of the input cascode Mic above its V_dsat, at Y = 1.1 V and I_X = +0.8 mA | ≥ 0 | 26.6 | 240 | 496 | mV | schematic |
@@ -87,7 +90,7 @@ The crossings of the ranges (ss and ff at 1.62 V and 85 °C, tt with high and lo
 
 ## Curves
 
-All curves are at tt, drawn by `doc/plots.py` from the bench runs of `make plots` on commit dbe4cb6.
+The curves are drawn by `doc/plots.py`: those at tt from the bench runs of `make plots` on commit a8fb558, and the phase margin against load at three corners from `make pmload` on commit 67f878c (the same circuit and benches).
 
 ![|Z_X| against frequency](datasheet_zx.png)
 
@@ -99,11 +102,28 @@ Into 3 pF and 1 kΩ the transistors peak by about 0.6 dB near 25 MHz and fall th
 
 ![Z copy error](datasheet_zcopy.png)
 
-Without mismatch the Z copy error stays within −3.9 to +4.1 µA over the whole I_X range at the ends of the Y and Z ranges. Mismatch adds a spread of about 7 µA (1σ), which sets the zcopy row.
+Without mismatch the Z copy error stays within −3.3 to +1.9 µA over the whole I_X range at the ends of the Y and Z ranges (zsweep at tt). Mismatch adds a spread of about 7 µA (1σ), which sets the zcopy row.
+
+![Z copy error over frequency](datasheet_zac.png)
+
+The Z copy over frequency (zac bench: AC current out of X with 3 pF at X, Y at 0.95 V, Z into 250 Ω to 0.9 V, at I_X = −0.8, 0 and +0.8 mA):
+
+| Figure | ss_cold | tt | ff_hot | Project limit |
+|---|---|---|---|---|
+| Vector error \|I_Z/I_X + 1\| at 1.5 MHz | 0.84 % | 0.77 % | 1.38 % | ≤ 3 % |
+| Vector error at 10 MHz | 7.23 % | 8.67 % | 10.0 % | ≤ 8 %, not met at tt and ff_hot (pending) |
+| Phase lag of the copy at 10 MHz | 3.2° | 4.4° | 5.3° | |
+| Lowest frequency with 10 % error | 12.4 MHz | 11.1 MHz | 9.99 MHz | |
+
+These are from the whole conveyor with the core extracted (CI run of commit 0ca979a). About 6 to 9 % of the error at 10 MHz is the follower's error current, which charges the output-stage gates and returns to X through the follower's diode path, so the Z mirrors never see it; it grows with frequency as ω·C_AB/g_mo. Where the copy must hold better than 8 % at 10 MHz, keep the signal below about 9 MHz.
+
+![Phase margin against load at X](datasheet_pm_load.png)
+
+The loop's phase margin falls with the capacitance at X, most at I_X = −0.8 mA, where the crossover moves onto the output pole. With 10 pF the worst margin is 53.1° (ff_hot, project row phase_margin_10p), and 45° holds up to 16.4 pF at ff_hot, 16.9 pF at tt and 22.2 pF at ss_cold. A probe, pad or cable of more than about 15 pF at X wants an isolating series resistor between the X pin and that load.
 
 ## Model
 
-The model gives V_X = G0·V_Y + V_os − I_X·Z_X(s), with Z_X(s) = 2·(g_AB + s·C_AB)/(gm·gmo), and I_Z = −β·I_X + I_os − g_z·(V_Z − V_Z0), plus the Y and Z pin capacitances. Its parameters come from small-signal and DC runs of the extracted core at each corner (`benches/model.py`), never from the |Z_X| figure it is judged on. The README's Model section lists how each parameter is measured and their values at the three corners.
+The model gives V_X = G0·V_Y + V_os − I_X·Z_X(s), with Z_X(s) = 2·(g_AB + s·C_AB)/(gm·gmo), and I_Z = −β·H(s)·(1 − s·C_AB/gmo)·I_X + I_os − g_z·(V_Z − V_Z0), with the Z mirrors' response H(s) = (1 + s·tz)/(1 + s·tp1 + s²·tp2), plus the Y and Z pin capacitances. The factor (1 − s·C_AB/gmo) is the follower's error current, which reaches X without passing the output stage. On the zac bench at tt the model gives 8.24 % at 10 MHz against 8.67 % for the transistors. Its parameters come from small-signal and DC runs of the extracted core at each corner (`benches/model.py`), never from the |Z_X| figure it is judged on. The README's Model section lists how each parameter is measured and their values at the three corners.
 
 ## Application example: fifth-order Butterworth low-pass
 
@@ -115,4 +135,4 @@ A doubly terminated fifth-order Butterworth ladder (C–L–C–L–C, 200 Ω te
 
 ![ccii_core layout](ccii_core_layout.png)
 
-The drawn core is 434 × 299 µm. Mi and Mf form one common-centroid cell, the output devices are interdigitated with their Z copies, and X (force) and XS (sense) run as separate wires joined only at the top cell's X pin. The drawn core passes DRC with zero errors and matches its schematic in LVS.
+The drawn core is 495 × 299 µm. Mi and Mf form one common-centroid cell, the output devices are interdigitated with their Z copies, and X (force) and XS (sense) run as separate wires joined only at the top cell's X pin. The drawn core passes DRC with zero errors and matches its schematic in LVS.
