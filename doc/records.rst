@@ -7,23 +7,25 @@ included.
 Fresh machine
 -------------
 
-``.ci/run`` on a clean clone of commit 0ca979a, 2026-12-24, started as
+``.ci/run`` on a clean clone of commit a26a95f, 2026-12-24, started as
 ``env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin
-HOME=$(mktemp -d) CI=true bash .ci/run``: 139 tests passed; SIGNOFF PASS for
-core and schematic, SIGNOFF OPEN for alconvey with only the pending row
-zac_10meg failing; 6 minutes 8 seconds on 8 cores. Its python3 was Debian's
-(/usr/bin/python3, 3.13.5). This machine's Debian python3 had no matplotlib
-when the session began; python3-pytest, python3-numpy and python3-matplotlib
-were installed with the same apt-get line that ``.ci/run`` runs, before this
-run, so this run did not itself exercise that step.
+HOME=$(mktemp -d) CI=true bash .ci/run`` after python3-pytest, python3-numpy
+and python3-matplotlib had been removed with apt-get, so that Debian's
+python3 (/usr/bin/python3, 3.13.5, externally managed) could not import
+them. ``.ci/run`` installed the three from Debian's packages, then 139 tests
+passed; SIGNOFF PASS for core and schematic, SIGNOFF OPEN for alconvey with
+only the pending row zac_10meg failing; exit status 0, 7 minutes 15 seconds
+on 8 cores. The CI run of commit 0ca979a, whose figures the documents give,
+ran the same way with the packages already present (6 minutes 8 seconds);
+the commits between them change documents only.
 
-``make tt`` on a clean clone of commit 67f878c with the Makefile of commit
-a8fb558, started as ``env -i PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:
-/usr/bin:/sbin:/bin make tt`` (no HOME, PDK_ROOT or FLOW_HOME): netlists, the
-flow, the model, the layout and its extraction, then the function bench at
-tt, 58 seconds, with I_Z + I_X at most 12.6 uA and V_X - V_Y at most
-0.93 mV. Before the Makefile's defaults, the same command stopped in xschem
-(no home folder) and then in Magic (the kit looked for under the home
+``make tt`` on a clean clone of commit a26a95f, started as ``env -i
+PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin make tt``
+(no HOME, PDK_ROOT or FLOW_HOME): netlists, the flow, the model, the layout
+and its extraction, then the function bench at tt, 71 seconds, exit status 0,
+with I_Z + I_X at most 12.6 uA and V_X - V_Y at most 0.93 mV. Before the
+Makefile's defaults (commit a8fb558), the same command stopped in xschem (no
+home folder) and then in Magic (which looked for the kit under the home
 folder).
 
 Z path at 10 MHz
