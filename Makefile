@@ -90,9 +90,10 @@ doc/ccii_core_layout.png: build/gds/ccii_core.gds layout/render.py
 
 # the datasheet's plots from bench runs at tt, outside CI (plots/alconvey_plots.toml)
 plots: netlist model layout extracted
-# signoff sim exits 1 when a row is missed, as zac_10meg is (signoff/pending); any other failure stops here
+# signoff sim exits 1 when a row is missed, as zac_10meg is (signoff/pending); a miss of any other row
+# stops here, and a run that failed otherwise leaves curves missing, on which doc/plots.py fails
 	signoff sim plots/alconvey_plots.toml model filter zsweep zac --corner tt -j $(JOBS) --out build/plots >build/plots.log 2>&1 \
-	  || grep -q '^row zac_10meg, missed' build/plots.log || { cat build/plots.log; exit 1; }
+	  || ! grep '^row .*, missed' build/plots.log | grep -qv '^row zac_10meg,' || { cat build/plots.log; exit 1; }
 	python3 doc/plots.py build/plots/spec
 
 # the datasheet's phase margin against the load at X, 3 to 50 pF at every CI corner, outside CI

@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import numpy
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 TOP = ROOT / "cells" / "alconvey.spice"
@@ -196,24 +198,6 @@ def read_raw(log, counts):
     return values
 
 
-def solve3(matrix, vector):
-    """x of a 3 by 3 linear system, by Cramer's rule; a singular system raises."""
-    def det(m):
-        return (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
-                - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
-                + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
-    whole = det(matrix)
-    if whole == 0 or not math.isfinite(whole):
-        raise ValueError("singular fit of the Z copy's response")
-    out = []
-    for column in range(3):
-        m = [row[:] for row in matrix]
-        for row in range(3):
-            m[row][column] = vector[row]
-        out.append(det(m) / whole)
-    return out
-
-
 def fit_copy(copies, beta, frequencies=COPY_FREQUENCIES):
     """tz, tp1 and tp2 of H = (1 + s*tz)/(1 + s*tp1 + s^2*tp2), least squares on H = copy/beta.
 
@@ -222,18 +206,16 @@ def fit_copy(copies, beta, frequencies=COPY_FREQUENCIES):
     """
     rows, rhs = [], []
     for k, frequency in enumerate(frequencies):
-        omega = 2 * math.pi * frequency
         h = complex(copies[2 * k], copies[2 * k + 1]) / beta
         a, b = h.real, h.imag
-        # unknowns scaled to ns so that the normal equations stay well conditioned
-        w = omega * 1e-9
-        rows.append([-w * b, -w * w * a, 0.0])
-        rhs.append(1 - a)
-        rows.append([w * a, -w * w * b, -w])
-        rhs.append(-b)
-    normal = [[sum(r[i] * r[j] for r in rows) for j in range(3)] for i in range(3)]
-    right = [sum(r[i] * v for r, v in zip(rows, rhs)) for i in range(3)]
-    tp1, tp2, tz = solve3(normal, right)
+        # unknowns in ns so that the columns are of one size
+        w = 2 * math.pi * frequency * 1e-9
+        rows += [[-w * b, -w * w * a, 0.0], [w * a, -w * w * b, -w]]
+        rhs += [1 - a, -b]
+    solution, _, rank, _ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(rhs), rcond=None)
+    if rank < 3 or not numpy.all(numpy.isfinite(solution)):
+        raise ValueError("the Z copy's response cannot be fitted")
+    tp1, tp2, tz = (float(value) for value in solution)
     params = {"tp1": tp1 * 1e-9, "tp2": tp2 * 1e-18, "tz": tz * 1e-9}
     if params["tp1"] < 0 or params["tp2"] < 0:
         raise ValueError(f"tp1 = {params['tp1']:.4g}, tp2 = {params['tp2']:.4g}: an unstable Z copy")
@@ -443,8 +425,8 @@ def main():
     print(f"tz_ns = {params['tz'] * 1e9:.4g}")
     print(f"tp1_ns = {params['tp1'] * 1e9:.4g}")
     print(f"tp2_ns2 = {params['tp2'] * 1e18:.4g}")
-    for frequency, index in zip(COPY_FREQUENCIES, range(0, 2 * len(COPY_FREQUENCIES), 2)):
-        measured = complex(*raw_copy[index:index + 2]) / params["beta"]
+    for k, frequency in enumerate(COPY_FREQUENCIES):
+        measured = complex(raw_copy[2 * k], raw_copy[2 * k + 1]) / params["beta"]
         fitted = copy_response(params, frequency)
         print(f"copy_{frequency / 1e6:g}meg_fit_err_pct = {100 * abs(fitted - measured):.3g}")
     print(f"ios_ua = {params['iz_offset'] * 1e6:.4g}")

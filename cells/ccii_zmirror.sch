@@ -104,7 +104,7 @@ C {lab_pin.sym} 220 370 0 0 {name=lrn1d lab=rn_tail}
 C {lab_pin.sym} 180 400 0 0 {name=lrn1g lab=vbn}
 C {lab_pin.sym} 220 430 0 0 {name=lrn1s lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=lrn1b lab=VSS}
-T {40 uA tail: the loop crosses near 40 MHz, so the fold gates follow at 10 MHz} 260 380 0 0 0.2 0.2 {}
+T {40 uA tail: the loop crosses at 17 to 21 MHz, so the fold gates follow to about 10 MHz} 260 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MRN2 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lrn2d lab=rn_ref}
 C {lab_pin.sym} -20 300 0 0 {name=lrn2g lab=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 220 870 0 0 {name=lrp1d lab=rp_tail}
 C {lab_pin.sym} 180 900 0 0 {name=lrp1g lab=vbn}
 C {lab_pin.sym} 220 930 0 0 {name=lrp1s lab=VSS}
 C {lab_pin.sym} 220 900 0 0 {name=lrp1b lab=VSS}
-T {40 uA tail: the loop crosses near 40 MHz, so the fold gates follow at 10 MHz} 260 880 0 0 0.2 0.2 {}
+T {40 uA tail: the loop crosses at 17 to 21 MHz, so the fold gates follow to about 10 MHz} 260 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MRP2 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=lrp2d lab=rp_ref}
 C {lab_pin.sym} -20 800 0 0 {name=lrp2g lab=X}

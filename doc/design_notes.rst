@@ -290,7 +290,10 @@ Z copy lagging at 10 MHz
    half carried the wrong current and the error rose to 19.4, 12.2 and
    25.7 % (schematic, on attempt 2 with 30 uA tails). Dropped. Ideal copies
    of the Miller capacitor currents into the sense nodes moved the error by
-   -0.1 to +3.6 %: those currents are not the missing share.
+   -0.1 to +3.6 %: those currents are not the missing share, and real
+   copies (Rz and Cc units from A and B into the sense nodes) on the first
+   Z path raised the error to 37.7 % at tt, because they load sense nodes
+   that are not held at 10 MHz.
 
    The row zac_10meg stays pending at the best figures of attempt 2. Below
    8 % at ff_hot needs the output stage's gate charge cut (shorter Mo1, Mo2
@@ -340,6 +343,13 @@ IREF mirrors in triode
 
 Core layout
 -----------
+
+Fold mirror rows off centre
+   Mm2 and Mm3 at 18 fingers each gave nine drain stripes a device in the
+   two rows of their array, and ABBA over nine stripes puts the centroids of
+   the two devices 0.9 stripe pitches apart. At 20 fingers of 18 um (the same
+   360/1 um) each row holds ten stripes, and the second row is the first
+   with the devices swapped, so the pair is common-centroid again.
 
 Generated cells with the same name
    Two different pfets (10/0.5 um by 65 and 20/0.5 um by 25) got the same
@@ -441,6 +451,22 @@ Planted fault on one side only
    moves both B-side Miller units to A1 in both). Two Cc1 units in both
    moved C_AB from 6.07 to 7.23 pF and Z_X at 10 MHz from 15.7 to 18.1 ohm
    at tt, which no row catches, so the planted fault moves the B units.
+
+Build
+-----
+
+Make with only PATH set
+   ``make tt`` in a shell with only PATH set stopped at once in xschem,
+   which needs a home folder, and then in Magic, whose start-up file looks
+   for the kit under the home folder unless PDK_ROOT is in the environment.
+   The Makefile now exports PDK_ROOT, PDK and FLOW_HOME with the defaults of
+   ``.ci/run``, and a home folder under build/ when the shell has none.
+
+Plots stopped by a pending row
+   ``signoff sim`` exits 1 when a row is missed, so ``make plots`` stopped
+   once the zac bench joined it, because zac_10meg is missed (and pending).
+   The target now stops when its log shows a miss of any other row, and
+   the plot script fails on a missing or short curve.
 
 Mode logic
 ----------

@@ -928,6 +928,8 @@ foreach k {7 21} { trunk $mc2 sense_n [sx MC2_0 $k] CC }
 gtrunk $mc2 pc_bias 11 bottom CC
 set x [expr {[D MC2_0 xr] + $gap}]
 
+# Mm2/Mm3: ABBA over ten stripes a row, the second row the first with the devices swapped, so the
+# pfet fold pair is common-centroid (an odd stripe count a row would leave it off centre)
 set pattern [abba [expr {[fingers Mm2] / 2}] fold_p out_p]
 lassign [array_rows 2 $pattern VDD] nf mmrows
 set mm23 [blocks MM23_ array [model Mm2] [finger_w Mm2] [gate_l Mm2] $nf 1 $x $current {VDD fold_p out_p} $mmrows rp]

@@ -74,6 +74,14 @@ def test_fit_copy_recovers_the_response():
     assert fitted["tp2"] == pytest.approx(COPY["tp2"], rel=1e-6)
 
 
+def test_fit_copy_refuses_too_few_frequencies():
+    # one frequency gives two equations for three unknowns
+    one = (10e6,)
+    h = 0.999 * model.copy_response(COPY, 10e6)
+    with pytest.raises(ValueError, match="cannot be fitted"):
+        model.fit_copy([h.real, h.imag], 0.999, frequencies=one)
+
+
 def test_fit_copy_refuses_an_unstable_response():
     with pytest.raises(ValueError, match="unstable"):
         model.fit_copy(copy_values(response={"tz": 0.0, "tp1": -3e-9, "tp2": 9e-18}), 0.999)
