@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {0.46 mA quiescent, 1.2 mA at I_X = +0.8 mA; area set by the Mm1 copy match} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mo2 L=0.8 W=108 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mo2 L=0.8 W=108 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l5 lab=X}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 20 330 0 0 {name=l7 lab=VSS}

@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 -550 0 0 {name=lm1g lab=A}
 C {lab_pin.sym} 20 -520 0 0 {name=lm1d lab=sense_p}
 C {lab_pin.sym} 20 -550 0 0 {name=lm1b lab=VDD}
 T {exact copy of Mo1} 60 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -350 0 0 {name=Mm4 L=0.8 W=108 nf=9 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -350 0 0 {name=Mm4 L=0.8 W=108 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -380 0 0 {name=lm4d lab=sense_n}
 C {lab_pin.sym} -20 -350 0 0 {name=lm4g lab=B}
 C {lab_pin.sym} 20 -320 0 0 {name=lm4s lab=VSS}

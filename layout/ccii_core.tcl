@@ -47,8 +47,8 @@ array set size {
     Cs    {cap_mim_m3_1 30 30}
     Mo1   {pfet_01v8_lvt 288  1    16}
     Mm1   {pfet_01v8_lvt 288  1    16}
-    Mo2   {nfet_01v8_lvt 108  0.8  9}
-    Mm4   {nfet_01v8_lvt 108  0.8  9}
+    Mo2   {nfet_01v8_lvt 108  0.8  8}
+    Mm4   {nfet_01v8_lvt 108  0.8  8}
     Mn    {nfet_01v8_lvt 40   0.5  4}
     Mp    {pfet_01v8_lvt 44   0.5  4}
     Mo1r  {pfet_01v8_lvt 7.2  1    1}
@@ -840,17 +840,17 @@ tspan CA XS $xk
 set x [expr {[D MIF xr] + $gap}]
 lappend ties1 [expr {$x - 1.2}]
 
-# Mo2 and its Z copy Mm4: odd finger counts, so each keeps one end finger and there are
-# no dummies (they would hang on X and sense_n)
-set stripes [list X VSS]
-foreach net [abba [expr {[fingers Mo2] / 2}] sense_n X] { lappend stripes $net VSS }
-lappend stripes sense_n
-set nf [expr {[llength $stripes] - 1}]
-plain_dev MO2 [model Mo2] [finger_w Mo2] [gate_l Mo2] $nf 1 $x $band(B1) {VSS X sense_n} [list $stripes] B
+# Mo2 and its Z copy Mm4: ABBA, dummies on VSS at the row ends. B rises straight to its
+# track in CB through the gap between Mfc2 and Mic2, so it has no track in CA.
+set pattern [abba [expr {[fingers Mo2] / 2}] X sense_n]
+lassign [array_rows 1 $pattern VSS] nf morows
+array_dev MO2 [model Mo2] [finger_w Mo2] [gate_l Mo2] $nf 1 $x $band(B1) {VSS X sense_n} $morows B
 foreach k {1 9 17} { trunk MO2 VSS [sx MO2 $k] C0 }
-foreach k {5 13} { trunk MO2 X [sx MO2 $k] CA }
+foreach k {8 10} { trunk MO2 X [sx MO2 $k] CA }
 foreach k {3 15} { trunk MO2 sense_n [sx MO2 $k] CA }
-gtrunk MO2 B 10 top CA
+gtrunk MO2 B 4 top CB
+# an empty track in CA between sense_n and the fold tracks
+set tnext(CA) [expr {$tnext(CA) + 1.0}]
 set x [expr {[D MO2 xr] + $gap}]
 lappend ties1 [expr {$x - 1.2}]
 
@@ -1010,7 +1010,8 @@ set x [resistor Rsb $x $current VDD sb {VDD CB sb CB}]
 
 set y2 [rail_y $band(B2) bottom]
 railtie $y2 [expr {$x - 1.0}] VSS CA
-foreach net {X sense_p sense_n Z B XS vbt rn rp abp rn_res enb} {
+# Z takes the last lane, so its link has one neighbour
+foreach net {X sense_p sense_n vbt XS rn rp abp rn_res enb Z} {
     link_later $net $x [expr {$x + 18}] CA CB
 }
 set x [expr {$x + 20}]
@@ -1036,7 +1037,7 @@ set nf [expr {[fingers Mb1c] / 2}]
 set stripes [alternate $nf P1 A]
 plain_dev PC1 [model Mb1c] [finger_w Mb1c] [gate_l Mb1c] $nf 2 $x $current {P1 A} [list $stripes $stripes] vbpc
 foreach k {4 36} { trunk PC1 P1 [sx PC1 $k] CC }
-foreach k {9 31} { trunk PC1 A [sx PC1 $k] CB }
+foreach k {9 31} { trunk PC1 A [sx PC1 $k] CC }
 gtrunk PC1 vbpc 20 top CC
 set x [expr {[D PC1 xr] + $gap}]
 railtie [rail_y $band(B3) top] [expr {$x - 1.9}] VDD CC
@@ -1049,13 +1050,15 @@ gtrunk PC7 vbpc 20 top CC
 set x [expr {[D PC7 xr] + $gap}]
 
 set x [small Mpd $x $current VDD vbpr vbpr {VDD CC vbpr CC}]
+# A from CB up to CC beside PC7
+link_later A [D PC7 xr] [D Mpd xl] CB CC
 set x [small Mre $x $current VDD vbpr en {VDD CC vbpr CC en CC}]
 set x [small Mbc $x $current VDD vcg vbpr {VDD CC vcg CB vbpr CC}]
 set x [small Mbr $x $current VDD Pr vbpr {VDD CC Pr CC vbpr CC}]
 set x [small Mbrc $x $current Pr vbt vbpc {Pr CC vbt CB vbpc CC}]
-set x [small Mca $x $current VDD A en {VDD CC A CB en CC}]
+set x [small Mca $x $current VDD A en {VDD CC A CC en CC}]
 set low [list [lindex $current 0] [expr {[lindex $current 1] - 1.5}]]
-set x [small Mp $x $low A B abp {A CB B CB abp CB}]
+set x [small Mp $x $low A B abp {A CC B CB abp CB}]
 welltie Mp A
 set x [small Mpr $x $low ar dp abp {ar CC dp CB abp CB}]
 welltie Mpr ar
@@ -1081,7 +1084,8 @@ set x [small Mservo_off $x $current VDD servo en {VDD CC servo CB en CC}]
 
 set y3 [rail_y $band(B3) top]
 railtie $y3 [expr {$x - 1.0}] VDD CC
-foreach net {X sense_p sense_n Z A rp rn pc_bias en abp vbpr VDD servo} {
+# VDD keeps Z's link off rp
+foreach net {X sense_p sense_n Z VDD rp rn pc_bias en abp vbpr servo} {
     link_later $net $x [expr {$x + 18}] CB CC
 }
 set x [expr {$x + 20}]
