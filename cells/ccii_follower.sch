@@ -275,7 +275,7 @@ C {lab_pin.sym} 920 3330 0 0 {name=l233 lab=servo_out}
 C {lab_pin.sym} 920 3300 0 0 {name=l234 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 3300 0 0 {name=Mservo L=2 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 3270 0 0 {name=l235 lab=VDD}
-C {lab_pin.sym} 1180 3300 0 0 {name=l236 lab=servo_gate}
+C {lab_pin.sym} 1180 3300 0 0 {name=l236 lab=servo_filt}
 C {lab_pin.sym} 1220 3330 0 0 {name=l237 lab=D}
 C {lab_pin.sym} 1220 3300 0 0 {name=l238 lab=VDD}
 T {about 50 uA, covers the replica's spread} 1240 3280 0 0 0.2 0.2 {}
@@ -294,7 +294,7 @@ C {lab_pin.sym} 1180 3000 0 0 {name=l250 lab=en}
 C {lab_pin.sym} 1220 3030 0 0 {name=l251 lab=servo_out}
 C {lab_pin.sym} 1220 3000 0 0 {name=l252 lab=VDD}
 T {keeps Mservo off in power-down, when X must float} 1240 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3300 0 0 {name=Cs W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3300 0 0 {name=Cs W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1500 3270 0 0 {name=l239 lab=servo_out}
 C {lab_pin.sym} 1500 3330 0 0 {name=l240 lab=VDD}
 T {servo's dominant pole, well below the main loop} 1520 3280 0 0 0.2 0.2 {}
@@ -302,3 +302,11 @@ C {capa.sym} 2700 2700 0 0 {name=Cw10 value=10f}
 C {lab_pin.sym} 2700 2670 0 0 {name=l241 lab=D}
 C {lab_pin.sym} 2700 2730 0 0 {name=l242 lab=VSS}
 T {estimated wire loads} 0 2760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4800 3300 0 0 {name=Rsf W=0.35 L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 4800 3270 0 0 {name=lrsf0 lab=servo_gate}
+C {lab_pin.sym} 4800 3330 0 0 {name=lrsf1 lab=servo_filt}
+C {lab_pin.sym} 4780 3300 0 0 {name=lrsf2 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 3300 0 0 {name=Csf W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5000 3270 0 0 {name=lcsf0 lab=servo_filt}
+C {lab_pin.sym} 5000 3330 0 0 {name=lcsf1 lab=VDD}
+T {second servo pole near 0.4 MHz, so the servo no longer answers the 1.5 MHz swing in phase} 4800 3200 0 0 0.2 0.2 {}

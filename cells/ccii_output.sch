@@ -23,7 +23,7 @@ T {each replica loop leaves the cell through a port pair, so a probe can break i
 T {output pair} -40 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mo1 L=1 W=288 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ag}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
 T {0.46 mA quiescent, 1.2 mA at I_X = +0.8 mA; area set by the Mm1 copy match} 40 -20 0 0 0.2 0.2 {}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 2420 1100 0 0 {name=l122 lab=VSS}
 T {about 1.9 pF: dominant pole of the loop, AC ground for Mn} 2440 1080 0 0 0.2 0.2 {}
 
 T {compensation} -40 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 650 0 0 {name=Rz1 W=1.41 L=8 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 650 0 0 {name=Rz1 W=1.41 L=4 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 620 0 0 {name=l123 lab=A}
 C {lab_pin.sym} 0 680 0 0 {name=l124 lab=A1}
 C {lab_pin.sym} -20 650 0 0 {name=l125 lab=VSS}
@@ -261,3 +261,8 @@ C {lab_pin.sym} 2100 1380 0 0 {name=l169 lab=VSS}
 C {capa.sym} 2200 1350 0 0 {name=Cw11 value=5f}
 C {lab_pin.sym} 2200 1320 0 0 {name=l170 lab=br}
 C {lab_pin.sym} 2200 1380 0 0 {name=l171 lab=VSS}
+C {sky130_fd_pr/res_high_po_5p73.sym} 5400 0 0 0 {name=Ro1 W=5.73 L=2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 -30 0 0 {name=lro10 lab=A}
+C {lab_pin.sym} 5400 30 0 0 {name=lro11 lab=ag}
+C {lab_pin.sym} 5380 0 0 0 {name=lro12 lab=VSS}
+T {Mo1 sees A about 0.3 ns after its copy Mm1 does, so the copy leads by the share of the follower's error current} 5440 -20 0 0 0.2 0.2 {}

@@ -105,49 +105,49 @@ C {lab_pin.sym} 180 400 0 0 {name=lrn1g lab=vbn}
 C {lab_pin.sym} 220 430 0 0 {name=lrn1s lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=lrn1b lab=VSS}
 T {40 uA tail: the loop crosses at 17 to 21 MHz, so the fold gates follow to about 10 MHz} 260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MRN2 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MRN2 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lrn2d lab=rn_ref}
 C {lab_pin.sym} -20 300 0 0 {name=lrn2g lab=X}
 C {lab_pin.sym} 20 330 0 0 {name=lrn2s lab=rn_tail}
 C {lab_pin.sym} 20 300 0 0 {name=lrn2b lab=VSS}
 T {weak inversion, room for X at 1.1 V} 60 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MRN3 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MRN3 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=lrn3d lab=rn_sense}
 C {lab_pin.sym} 380 300 0 0 {name=lrn3g lab=sense_p}
 C {lab_pin.sym} 420 330 0 0 {name=lrn3s lab=rn_tail}
 C {lab_pin.sym} 420 300 0 0 {name=lrn3b lab=VSS}
 T {matches MRN2} 460 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MRN4 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=MRN4 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=lrn4s lab=VDD}
 C {lab_pin.sym} -20 200 0 0 {name=lrn4g lab=rn_ref}
 C {lab_pin.sym} 20 230 0 0 {name=lrn4d lab=rn_ref}
 C {lab_pin.sym} 20 200 0 0 {name=lrn4b lab=VDD}
 T {low V_SG for input headroom} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRN5 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=MRN5 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=lrn5s lab=VDD}
 C {lab_pin.sym} 380 200 0 0 {name=lrn5g lab=rn_sense}
 C {lab_pin.sym} 420 230 0 0 {name=lrn5d lab=rn_sense}
 C {lab_pin.sym} 420 200 0 0 {name=lrn5b lab=VDD}
 T {matches MRN4} 460 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MRN6 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MRN6 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=lrn6s lab=VDD}
 C {lab_pin.sym} 780 200 0 0 {name=lrn6g lab=rn_ref}
 C {lab_pin.sym} 820 230 0 0 {name=lrn6d lab=rn_fold}
 C {lab_pin.sym} 820 200 0 0 {name=lrn6b lab=VDD}
 T {1:1 mirror} 860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MRN7 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MRN7 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=lrn7d lab=rn_fold}
 C {lab_pin.sym} 780 400 0 0 {name=lrn7g lab=rn_fold}
 C {lab_pin.sym} 820 430 0 0 {name=lrn7s lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=lrn7b lab=VSS}
 T {1:1 mirror} 860 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MRN8 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=MRN8 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=lrn8s lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=lrn8g lab=rn_sense}
 C {lab_pin.sym} 1220 230 0 0 {name=lrn8d lab=rn_out}
 C {lab_pin.sym} 1220 200 0 0 {name=lrn8b lab=VDD}
 T {1:1 mirror} 1260 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MRN9 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=MRN9 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=lrn9d lab=rn_out}
 C {lab_pin.sym} 1180 400 0 0 {name=lrn9g lab=rn_fold}
 C {lab_pin.sym} 1220 430 0 0 {name=lrn9s lab=VSS}
@@ -161,49 +161,49 @@ C {lab_pin.sym} 180 900 0 0 {name=lrp1g lab=vbn}
 C {lab_pin.sym} 220 930 0 0 {name=lrp1s lab=VSS}
 C {lab_pin.sym} 220 900 0 0 {name=lrp1b lab=VSS}
 T {40 uA tail: the loop crosses at 17 to 21 MHz, so the fold gates follow to about 10 MHz} 260 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MRP2 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=MRP2 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=lrp2d lab=rp_ref}
 C {lab_pin.sym} -20 800 0 0 {name=lrp2g lab=X}
 C {lab_pin.sym} 20 830 0 0 {name=lrp2s lab=rp_tail}
 C {lab_pin.sym} 20 800 0 0 {name=lrp2b lab=VSS}
 T {weak inversion, room for X at 1.1 V} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MRP3 L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 800 0 0 {name=MRP3 L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=lrp3d lab=rp_sense}
 C {lab_pin.sym} 380 800 0 0 {name=lrp3g lab=sense_n}
 C {lab_pin.sym} 420 830 0 0 {name=lrp3s lab=rp_tail}
 C {lab_pin.sym} 420 800 0 0 {name=lrp3b lab=VSS}
 T {matches MRP2} 460 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MRP4 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MRP4 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=lrp4s lab=VDD}
 C {lab_pin.sym} -20 700 0 0 {name=lrp4g lab=rp_ref}
 C {lab_pin.sym} 20 730 0 0 {name=lrp4d lab=rp_ref}
 C {lab_pin.sym} 20 700 0 0 {name=lrp4b lab=VDD}
 T {low V_SG for input headroom} 60 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MRP5 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 700 0 0 {name=MRP5 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=lrp5s lab=VDD}
 C {lab_pin.sym} 380 700 0 0 {name=lrp5g lab=rp_sense}
 C {lab_pin.sym} 420 730 0 0 {name=lrp5d lab=rp_sense}
 C {lab_pin.sym} 420 700 0 0 {name=lrp5b lab=VDD}
 T {matches MRP4} 460 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 700 0 0 {name=MRP6 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 700 0 0 {name=MRP6 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 670 0 0 {name=lrp6s lab=VDD}
 C {lab_pin.sym} 780 700 0 0 {name=lrp6g lab=rp_ref}
 C {lab_pin.sym} 820 730 0 0 {name=lrp6d lab=rp_fold}
 C {lab_pin.sym} 820 700 0 0 {name=lrp6b lab=VDD}
 T {1:1 mirror} 860 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MRP7 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MRP7 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=lrp7d lab=rp_fold}
 C {lab_pin.sym} 780 900 0 0 {name=lrp7g lab=rp_fold}
 C {lab_pin.sym} 820 930 0 0 {name=lrp7s lab=VSS}
 C {lab_pin.sym} 820 900 0 0 {name=lrp7b lab=VSS}
 T {1:1 mirror} 860 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=MRP8 L=1 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=MRP8 L=0.5 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=lrp8s lab=VDD}
 C {lab_pin.sym} 1180 700 0 0 {name=lrp8g lab=rp_sense}
 C {lab_pin.sym} 1220 730 0 0 {name=lrp8d lab=rp_out}
 C {lab_pin.sym} 1220 700 0 0 {name=lrp8b lab=VDD}
 T {1:1 mirror} 1260 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MRP9 L=1 W=20 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=MRP9 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=lrp9d lab=rp_out}
 C {lab_pin.sym} 1180 900 0 0 {name=lrp9g lab=rp_fold}
 C {lab_pin.sym} 1220 930 0 0 {name=lrp9s lab=VSS}
@@ -261,3 +261,16 @@ C {lab_pin.sym} 1780 850 0 0 {name=lzn1 lab=enb}
 C {lab_pin.sym} 1820 880 0 0 {name=lzn2 lab=VSS}
 C {lab_pin.sym} 1820 850 0 0 {name=lzn3 lab=VSS}
 T {nfet fold off while disabled} 1860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 1100 0 0 {name=Csp1 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4400 1070 0 0 {name=lcsp10 lab=sense_p}
+C {lab_pin.sym} 4400 1130 0 0 {name=lcsp11 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 1100 0 0 {name=Csp2 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4600 1070 0 0 {name=lcsp20 lab=sense_p}
+C {lab_pin.sym} 4600 1130 0 0 {name=lcsp21 lab=VSS}
+T {X-node charge replica: the regulation loops hold sense_p and sense_n at V_X, so these take the X node's own charging current out of the copy} 4400 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 1300 0 0 {name=Csn1 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4400 1270 0 0 {name=lcsn10 lab=sense_n}
+C {lab_pin.sym} 4400 1330 0 0 {name=lcsn11 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 1300 0 0 {name=Csn2 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4600 1270 0 0 {name=lcsn20 lab=sense_n}
+C {lab_pin.sym} 4600 1330 0 0 {name=lcsn21 lab=VSS}
