@@ -1,4 +1,5 @@
 # Alconvey build, benches and sign-off
+SHELL := /bin/bash
 
 # the same defaults as .ci/run; Magic's start-up file and the flow read them from the environment
 PDK_ROOT ?= /opt/pdk
@@ -90,10 +91,11 @@ doc/ccii_core_layout.png: build/gds/ccii_core.gds layout/render.py
 
 # the datasheet's plots from bench runs at tt, outside CI (plots/alconvey_plots.toml)
 plots: netlist model layout extracted
-# signoff sim exits 1 when a row is missed, as zac_10meg is (signoff/pending); a miss of any other row
-# stops here, and a run that failed otherwise leaves curves missing, on which doc/plots.py fails
-	signoff sim plots/alconvey_plots.toml model filter zsweep zac --corner tt -j $(JOBS) --out build/plots >build/plots.log 2>&1 \
-	  || ! grep '^row .*, missed' build/plots.log | grep -qv '^row zac_10meg,' || { cat build/plots.log; exit 1; }
+# signoff sim exits 1 when a row is missed; a miss of a row that is not on signoff/pending stops here,
+# and a run that failed otherwise leaves curves missing, on which doc/plots.py fails
+	signoff sim plots/alconvey_plots.toml model filter zsweep zac zswing --corner tt -j $(JOBS) --out build/plots >build/plots.log 2>&1 \
+	  || ! grep '^row .*, missed' build/plots.log | sed 's/^row \([^,]*\),.*/alconvey:spec:\1/' \
+	    | grep -qvxFf <(cut -d' ' -f1 signoff/pending) || { cat build/plots.log; exit 1; }
 	python3 doc/plots.py build/plots/spec
 
 # the datasheet's phase margin against the load at X, 3 to 50 pF at every CI corner, outside CI
@@ -128,16 +130,17 @@ mismatch: netlist model layout extracted
 	    || { cat $$log; exit 1; }; \
 	  grep '^row' $$log; done; done
 
-# the whole circuit's short benches at the crossings of the ranges, outside CI; figures go in doc/records.rst
-CROSSING_CORNERS := ss_hot_low ff_hot_low tt_passives_high tt_passives_low
-CROSSING_BENCHES := zx bw loop offset zcopy startup
+# the whole circuit's short benches at the crossings of the ranges, outside CI; figures go in doc/records.rst.
+# A missed row is a figure to record, so only a run that gave no value stops the target.
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high tt_cold tt_passives_high tt_passives_low
+CROSSING_BENCHES := zx bw loop offset zcopy startup zac zswing zsine
 
 crossings: netlist model layout extracted
 	@mkdir -p build
 	@set -e; for corner in $(CROSSING_CORNERS); do \
 	  log=build/crossings_$$corner.log; \
 	  signoff sim crossings/alconvey_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/crossings >$$log 2>&1 \
-	    || { cat $$log; exit 1; }; \
+	    || { grep -q '^row' $$log && ! grep -q 'not measured' $$log; } || { cat $$log; exit 1; }; \
 	  grep '^row' $$log; done
 
 clean:

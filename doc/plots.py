@@ -86,6 +86,19 @@ def zac(runs):
            "Z copy error over frequency, 3 pF at X, tt", "datasheet_zac.png", small=True)
 
 
+def zswing(runs):
+    """Vector error of the Z copy against frequency with X moving into 3.3 kohm."""
+    data = curve(runs / "zswing" / "tt" / "zswing", columns=4)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.loglog(data[:, 0], data[:, 1], label="Y driven, X into 3.3 kohm")
+    axes.axhline(8, color="grey", linestyle=":", label="8 % at 1.5 MHz")
+    axes.axvline(1.5e6, color="grey", linestyle="--")
+    axes.set_xlim(1e4, 1e8)
+    axes.set_ylim(0.1, 100)
+    finish(figure, axes, "frequency (Hz)", "|I_Z/I_X + 1| (%)",
+           "Z copy error with X swinging, tt", "datasheet_zswing.png", small=True)
+
+
 def ladder(runs):
     data = curve(runs / "filter" / "tt" / "filter_response.dat", columns=4)
     figure, axes = plt.subplots(figsize=SIZE)
@@ -122,6 +135,7 @@ def main():
     bandwidth(runs)
     zcopy(runs)
     zac(runs)
+    zswing(runs)
     ladder(runs)
 
 
