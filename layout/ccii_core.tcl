@@ -44,9 +44,12 @@ array set size {
     Rsa   {res_high_po_0p35 0.35 50 2}
     Rsb   {res_high_po_0p35 0.35 50 2}
     Mservo_off {pfet_01v8     1    0.15 1}
-    Cs    {cap_mim_m3_1 30 30}
+    Cs    {cap_mim_m3_1 20 20}
+    Rsf   {res_high_po_0p35 0.35 400 8}
+    Csf   {cap_mim_m3_1 22 22}
     Mo1   {pfet_01v8_lvt 288  1    16}
     Mm1   {pfet_01v8_lvt 288  1    16}
+    Ro1   {res_high_po_5p73 5.73 2}
     Mo2   {nfet_01v8_lvt 108  0.8  8}
     Mm4   {nfet_01v8_lvt 108  0.8  8}
     Mn    {nfet_01v8_lvt 40   0.5  4}
@@ -75,7 +78,7 @@ array set size {
     Mcn   {nfet_01v8_lvt 15   15   1}
     Mca   {pfet_01v8_lvt 2    0.35 1}
     Mcb   {nfet_01v8_lvt 2    0.15 1}
-    Rz1   {res_high_po_1p41 1.41 8}
+    Rz1   {res_high_po_1p41 1.41 4}
     Rz2   {res_high_po_1p41 1.41 2}
     Cc1   {cap_mim_m3_1 24 24}
     Cc2a  {cap_mim_m3_1 24 24}
@@ -92,23 +95,23 @@ array set size {
     Cpa   {cap_mim_m3_1 29.7 29.7}
     Cpb   {cap_mim_m3_1 29.7 29.7}
     MRN1  {nfet_01v8_lvt 40   2    4}
-    MRN2  {nfet_01v8_lvt 80   1    8}
-    MRN3  {nfet_01v8_lvt 80   1    8}
-    MRN4  {pfet_01v8_lvt 40   1    4}
-    MRN5  {pfet_01v8_lvt 40   1    4}
-    MRN6  {pfet_01v8_lvt 40   1    4}
-    MRN7  {nfet_01v8_lvt 20   1    4}
-    MRN8  {pfet_01v8_lvt 40   1    4}
-    MRN9  {nfet_01v8_lvt 20   1    4}
+    MRN2  {nfet_01v8_lvt 40   0.5  4}
+    MRN3  {nfet_01v8_lvt 40   0.5  4}
+    MRN4  {pfet_01v8_lvt 20   0.5  2}
+    MRN5  {pfet_01v8_lvt 20   0.5  2}
+    MRN6  {pfet_01v8_lvt 20   0.5  2}
+    MRN7  {nfet_01v8_lvt 10   0.5  2}
+    MRN8  {pfet_01v8_lvt 20   0.5  2}
+    MRN9  {nfet_01v8_lvt 10   0.5  2}
     MRP1  {nfet_01v8_lvt 40   2    4}
-    MRP2  {nfet_01v8_lvt 80   1    8}
-    MRP3  {nfet_01v8_lvt 80   1    8}
-    MRP4  {pfet_01v8_lvt 40   1    4}
-    MRP5  {pfet_01v8_lvt 40   1    4}
-    MRP6  {pfet_01v8_lvt 40   1    4}
-    MRP7  {nfet_01v8_lvt 20   1    4}
-    MRP8  {pfet_01v8_lvt 40   1    4}
-    MRP9  {nfet_01v8_lvt 20   1    4}
+    MRP2  {nfet_01v8_lvt 40   0.5  4}
+    MRP3  {nfet_01v8_lvt 40   0.5  4}
+    MRP4  {pfet_01v8_lvt 20   0.5  2}
+    MRP5  {pfet_01v8_lvt 20   0.5  2}
+    MRP6  {pfet_01v8_lvt 20   0.5  2}
+    MRP7  {nfet_01v8_lvt 10   0.5  2}
+    MRP8  {pfet_01v8_lvt 20   0.5  2}
+    MRP9  {nfet_01v8_lvt 10   0.5  2}
     MB1   {pfet_01v8_lvt 4    2    1}
     MB2   {pfet_01v8_lvt 10   0.5  1}
     MB3   {nfet_01v8_lvt 10   2    1}
@@ -116,13 +119,18 @@ array set size {
     Mzn   {nfet_01v8_lvt 2    0.15 1}
 }
 
+# Side of each sense-node MIM unit (um), two units on sense_p and two on sense_n. Bands 1 and 4
+# leave room for units up to 27 um.
+set sense_cap_side 22.6
+foreach name {Csp1 Csp2 Csn1 Csn2} { set size($name) [list cap_mim_m3_1 $sense_cap_side $sense_cap_side] }
+
 # rows of the big arrays
 set rows(PA) 5
 set rows(TAIL) 4
 
 # Floorplan: bands of devices (bottom, height) and routing channels between them
 set y 1
-foreach {kind name height} {chan C0 10 band B1 50 chan CA 37 band B2 32 chan CB 42 band B3 36 chan CC 26 band B4 58 chan CD 10} {
+foreach {kind name height} {chan C0 10 band B1 50 chan CA 37 band B2 32 chan CB 42 band B3 36 chan CC 29.5 band B4 58 chan CD 10} {
     set ${kind}($name) [list $y $height]
     set y [expr {$y + $height + ($name in {C0 B4} ? 1 : 0)}]
 }
@@ -327,6 +335,42 @@ proc dummy_to_stripe {name j i} {
         } else {
             hbar metal1 $y [expr {[fx $name $i] - $hl}] [expr {$x + 0.115}] 0.23
         }
+    }
+}
+
+# Gates of an interdigitated pair on two nets. Each run of fingers of one device gets its
+# own straps, and the runs of a net are joined by a metal2 bar on that net's side of the row.
+# nets maps each drain net to its gate net and side.
+proc split_gates {name j stripes source nets} {
+    global dev
+    lassign [used $stripes] first last
+    set runs {}
+    for {set i $first} {$i <= $last} {incr i} {
+        set pair [lrange $stripes $i [expr {$i + 1}]]
+        set drain [lindex [lsearch -all -inline -not -exact $pair $source] 0]
+        set gate [dict get $nets $drain]
+        if {[llength $runs] && [lindex $runs end 0] eq $gate} {
+            lset runs end 2 $i
+        } else {
+            lappend runs [list $gate $i $i]
+        }
+    }
+    foreach run $runs {
+        lassign $run gate a b
+        lassign $gate net side
+        gstrap $name $j top $a $b
+        gstrap $name $j bottom $a $b
+        for {set i $a} {$i <= $b} {incr i} { via1h [fx $name $i] [pady $name $j $side] $net }
+        if {![info exists span($net)]} { set span($net) [list $side $a $b] }
+        lset span($net) 2 $b
+    }
+    foreach net [array names span] {
+        lassign $span($net) side a b
+        set y [pady $name $j $side]
+        set x1 [expr {[fx $name $a] - 0.25}]
+        set x2 [expr {[fx $name $b] + 0.25}]
+        hbar metal2 $y $x1 $x2 0.4 $net
+        set dev($name,gbar,$net) [list $y $x1 $x2]
     }
 }
 
@@ -731,6 +775,29 @@ proc resistor {name xl band bot top dirs} {
     return [expr {$cx + $hx + $::gap}]
 }
 
+# Single-segment resistor beside an array row, wired to two of its gate bars without a
+# channel: the first net's bar runs straight to the lower terminal, the second one's bar
+# steps down to the upper terminal.
+proc gate_resistor {name xl row low high} {
+    global dev size
+    lassign $size($name) type w l
+    set cell [gen "$type $w $l 1" sky130::sky130_fd_pr__$type w $w l $l nx 1 guard 1]
+    set hx [expr {$w / 2.0 + 0.83}]
+    set t [expr {$l / 2.0 + 1.0}]
+    lassign $dev($row,gbar,$low) ylow
+    lassign $dev($row,gbar,$high) yhigh x1 x2
+    set cx [expr {round(($xl + $hx) * 100) / 100.0}]
+    set cy [expr {$ylow + $t}]
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    foreach net [list $low $high] y [list $ylow [expr {$cy + $t}]] {
+        via1v $cx $y 0.3 $net
+    }
+    hbar metal2 $ylow [lindex $dev($row,gbar,$low) 2] [expr {$cx + 0.3}] 0.4 $low
+    hbar metal2 $yhigh $x2 [expr {$cx + 0.2}] 0.4 $high
+    vbar metal2 $cx [expr {$cy + $t - 0.3}] $yhigh 0.4 $high
+    return [expr {$cx + $hx + $::gap}]
+}
+
 # MIM capacitor: both plates rise or fall to one channel.
 # The top plate leaves through a metal4 tongue, the bottom one through metal3 on its right margin.
 proc mim {name xl band top bot ch} {
@@ -890,6 +957,8 @@ set x [mim Cc2a $x $band(B1) B1 X CA]
 set x [mim Cc2b $x $band(B1) B1 X CA]
 set x [mim Cpa $x $band(B1) rp sense_n CA]
 set x [mim Cpb $x $band(B1) rp sense_n CA]
+set x [mim Csn1 $x $band(B1) sense_n VSS CA]
+set x [mim Csn2 $x $band(B1) sense_n VSS CA]
 set xend1 [expr {$x - $gap + 2}]
 set y [rail $band(B1) bottom 4 $xend1]
 foreach xt $ties1 { railtie $y $xt VSS C0 }
@@ -912,13 +981,22 @@ link VDD [expr {$x - 1.0}] CC CD
 
 set pattern [abba [expr {[fingers Mo1] / 2}] X sense_p]
 lassign [array_rows 1 $pattern VDD] nf morows
-array_dev MO1 [model Mo1] [finger_w Mo1] [gate_l Mo1] $nf 1 $x $current {VDD X sense_p} $morows A
+mos MO1 [model Mo1] [finger_w Mo1] [gate_l Mo1] $nf 1 $x $current
+set dev(MO1,slots) {VDD X sense_p}
+set stripes [lindex $morows 0]
+sdrow MO1 0 $stripes
+split_gates MO1 0 $stripes VDD {X {ag top} sense_p {A bottom}}
+dummy MO1 0 0 0
+dummy MO1 0 [expr {$nf - 1}] [expr {$nf - 1}]
 foreach k {3 15 31} { trunk MO1 VDD [sx MO1 $k] CD }
 foreach k {6 22} { trunk MO1 X [sx MO1 $k] CC }
 foreach k {10 26} { trunk MO1 sense_p [sx MO1 $k] CC }
-gtrunk MO1 A 17 bottom CC
+gtrunk MO1 A 13 bottom CC
 set x [expr {[D MO1 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
+
+# Ro1 beside the row: its A end on the level of the A bar, its ag end up to the ag bar
+set x [gate_resistor Ro1 $x MO1 A ag]
 
 set nf [expr {[fingers Mc2] / 2}]
 set stripes [alternate $nf fold_p sense_n]
@@ -951,7 +1029,11 @@ set x [expr {[D MC3_0 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
 set x [small Mcp $x $current VDD VDD abp {VDD CD abp CC}]
 set x [mim Cn $x $current rn sense_p CC]
+set x [mim Csp1 $x $current sense_p VSS CC]
+set x [mim Csp2 $x $current sense_p VSS CC]
 set x [mim Cs $x $current servo VDD CC]
+set x [resistor Rsf $x $current servo servo_filt {servo CC servo_filt CC}]
+set x [mim Csf $x $current servo_filt VDD CC]
 set xend4 [expr {$x - $gap + 2}]
 set y [rail $band(B4) top 4 $xend4]
 foreach xt $ties4 { railtie $y $xt VDD CD }
@@ -1025,6 +1107,7 @@ foreach side {N P} {
     set x [small MR${side}7 $x $current VSS ${loop}_fold ${loop}_fold [list VSS CA ${loop}_fold CB]]
     set x [small MR${side}9 $x $current VSS $loop ${loop}_fold [list VSS CA $loop CB ${loop}_fold CB]]
 }
+set xcd $x
 set x [mim Cd $x $current D XS CB]
 set xend2 [expr {$x - $gap + 2}]
 rail $band(B2) bottom 2 $xend2
@@ -1079,7 +1162,7 @@ set x [small Mse $x $current VDD vsense en {VDD CC vsense CB en CC}]
 set x [small Mkp $x $current VDD vkick vsense {VDD CC vkick CB vsense CB}]
 set x [small Msla $x $current sa ns ns {sa CB ns CB}]
 set x [small Mslb $x $current sb servo ns {sb CB servo CB ns CB}]
-set x [small Mservo $x $current VDD D servo {VDD CC D CB servo CB}]
+set x [small Mservo $x $current VDD D servo_filt {VDD CC D CB servo_filt CC}]
 set x [small Mservo_off $x $current VDD servo en {VDD CC servo CB en CC}]
 
 set y3 [rail_y $band(B3) top]
@@ -1099,6 +1182,8 @@ foreach side {N P} {
 }
 set x [expr {$x + 2}]
 set xr3 $x
+# VSS for the sense capacitors' bottom plates, from CA up to CC past the end of band 3
+link_later VSS $xr3 [expr {$xcd - 1.0}] CA CC
 rail $band(B3) top 2 [expr {[D Mca xr] + 1.5}]
 rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
 

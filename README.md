@@ -77,7 +77,9 @@ The testbench `benches/ccii_mode_tb.sv` runs in Icarus on the RTL and on the flo
 
 ![ccii_core layout](doc/ccii_core_layout.png)
 
-The core is 495 × 299 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes).
+The core is 478 × 303 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes).
+
+Mo1 and Mm1 share one row but not one gate. Their fingers are strapped in runs of one device, Mm1's runs are joined on A by a metal2 bar below the row and Mo1's on ag by a bar above it, and Ro1 stands beside the row between the two bars, so ag has no channel track. The sense-node capacitors are two MIM units on sense_p beside Cn and two on sense_n beside Cpa and Cpb, with their bottom plates on VSS. Their side is set by `sense_cap_side` in the script, and units of up to 27 µm fit without moving anything else. The servo's filter (Rsf in eight 50 µm segments and Csf) follows Cs at the end of the pfet band.
 
 Magic extracts every finger as its own transistor. The models configuration simulates that netlist with each transistor's fingers merged back into one instance (`make extracted`, `layout/merge_fingers.py`), because ngspice sets up a thousand single-finger instances about ten times slower. The merge keeps every capacitor, and at tt Z_X differs by 0.1% from the unmerged netlist.
 
