@@ -261,16 +261,28 @@ C {lab_pin.sym} 1780 850 0 0 {name=lzn1 lab=enb}
 C {lab_pin.sym} 1820 880 0 0 {name=lzn2 lab=VSS}
 C {lab_pin.sym} 1820 850 0 0 {name=lzn3 lab=VSS}
 T {nfet fold off while disabled} 1860 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 1100 0 0 {name=Csp1 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4400 1070 0 0 {name=lcsp10 lab=sense_p}
-C {lab_pin.sym} 4400 1130 0 0 {name=lcsp11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 1100 0 0 {name=Csp2 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4600 1070 0 0 {name=lcsp20 lab=sense_p}
-C {lab_pin.sym} 4600 1130 0 0 {name=lcsp21 lab=VSS}
-T {X-node charge replica: the regulation loops hold sense_p and sense_n at V_X, so these take the X node's own charging current out of the copy} 4400 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 1300 0 0 {name=Csn1 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4400 1270 0 0 {name=lcsn10 lab=sense_n}
-C {lab_pin.sym} 4400 1330 0 0 {name=lcsn11 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 1300 0 0 {name=Csn2 W=22.6 L=22.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4600 1270 0 0 {name=lcsn20 lab=sense_n}
-C {lab_pin.sym} 4600 1330 0 0 {name=lcsn21 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 1100 0 0 {name=Mxb L=0.5 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 1070 0 0 {name=lxbd lab=VDD}
+C {lab_pin.sym} 4380 1100 0 0 {name=lxbg lab=X}
+C {lab_pin.sym} 4420 1130 0 0 {name=lxbs lab=xbuf}
+C {lab_pin.sym} 4420 1100 0 0 {name=lxbb lab=VSS}
+T {X-charge replica: a follower of X drives Cxn and Cxp into the fold outputs, so the charge that the copies take from the X node comes back to Z from the supply, not from X} 4440 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 1300 0 0 {name=Mxs L=2 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 1270 0 0 {name=lxsd lab=xbuf}
+C {lab_pin.sym} 4380 1300 0 0 {name=lxsg lab=vbn}
+C {lab_pin.sym} 4420 1330 0 0 {name=lxss lab=VSS}
+C {lab_pin.sym} 4420 1300 0 0 {name=lxsb lab=VSS}
+T {40 uA, above the replica's peak current for 0.15 V at 10 MHz} 4440 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1100 0 0 {name=Cxn1 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4800 1070 0 0 {name=lcxn10 lab=out_n}
+C {lab_pin.sym} 4800 1130 0 0 {name=lcxn11 lab=xbuf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1100 0 0 {name=Cxn2 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5000 1070 0 0 {name=lcxn20 lab=out_n}
+C {lab_pin.sym} 5000 1130 0 0 {name=lcxn21 lab=xbuf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1300 0 0 {name=Cxp1 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4800 1270 0 0 {name=lcxp10 lab=out_p}
+C {lab_pin.sym} 4800 1330 0 0 {name=lcxp11 lab=xbuf}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1300 0 0 {name=Cxp2 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5000 1270 0 0 {name=lcxp20 lab=out_p}
+C {lab_pin.sym} 5000 1330 0 0 {name=lcxp21 lab=xbuf}
+T {bottom plates on the follower's output; 3.5 pF a fold, sized on the extracted core} 4800 1200 0 0 0.2 0.2 {}
