@@ -301,6 +301,94 @@ Z copy lagging at 10 MHz
    copy of the follower's error current into Z, which changes the
    follower's loop.
 
+Where the copy error comes from
+   With ammeters in the schematic core (tt, I_X = 0), the copy error splits
+   into what the output stage supplies but the pin never sees, and what the
+   folds add. In zac at 10 MHz the follower draws -1.0-8.2j % of I_X from
+   XS through Rd, the Miller capacitors +0.7+1.9j % (their current returns
+   through the follower, so the two partly cancel), and the nfet fold
+   over-copies +2.4+1.5j %. With Y driven and X into 3.3 kohm at 1.5 MHz
+   (zswing), the follower draws +23j % and the Miller capacitors +11j %,
+   while the sense nodes' own capacitance (Cn, Cpa/Cpb, the copies' drains)
+   already takes -22.5j % back out of the copy; the net is -6.1+13.7j %.
+   The real part there is the balance servo, which still answers at
+   1.5 MHz: it pushes 4.2 % (tt) and 6.2 % (ss_cold) of I_X into D in phase,
+   and that current leaves through Rd into X. Under the 10 MHz sine of zsine
+   the X swing and the follower's lag nearly cancel in quadrature, and what
+   is left is in phase (+6.2 % of the fundamental at tt): the tail node S
+   moves with Y, and the tail current changes by 6+7j % of I_X at 10 MHz
+   because the replica that holds it constant (vbt) tracks only to a few
+   MHz. That change can only come out of Mf, so it crosses Rd into X.
+
+X-node charge in the copy
+   The copy carried the current that charges the X node itself. Two MIM
+   units on each of sense_p and sense_n (22.6 um, 2.1 pF a node, to VSS)
+   now take that charge back out: the regulation loops hold both nodes at
+   V_X, so the copies charge them exactly as Mo1 and Mo2 charge X. A
+   capacitor on X itself would not do, because its current comes from the
+   output stage and is copied too. On the schematic at tt, 2 pF a node took
+   the quadrature error at 1.5 MHz from +13.7 to +1.3 %. They cost about
+   1 point at 10 MHz in zac, since above the loops' crossover the sense
+   nodes are not held and the replicas take some of the copy. The units
+   track the Miller capacitors over the corners (both MIM); the junction
+   and gate share of C_X (output drains, Mf's gate, the amplifiers' inputs,
+   about a third) moves with the process corner instead.
+
+   Capacitors from the regulation amplifiers' tails (which follow X) into
+   the fold outputs did the same job without passing the loops, but they
+   loaded the amplifiers: zac at 10 MHz rose from 7.1 to 8.3 % at tt.
+
+Servo answering at 1.5 MHz
+   The servo's in-phase current set a real error of -6 to -9 % at 1.5 MHz.
+   A second pole (Rsf, 400 kohm of res_high_po, into Csf, 1 pF, ahead of
+   Mservo's gate) with the integrator capacitor cut from 30 to 20 um keeps
+   the servo's margin at 63 deg or more (zloop) and takes the follower's
+   in-phase share at 1.5 MHz to -0.1 to +1.9 % (ss_cold to ff_hot). What
+   real part is left, -1.1 to -4.2 %, is the loops' own lag on the replica
+   current at the sense nodes. The copy settles after enable a little faster than before
+   (2.40 against 2.63 us at ss_cold, schematic), because the smaller
+   integrator raises the servo's crossover.
+
+Follower's error current into Z
+   The share that the follower draws from XS is the current that charges
+   A and B, about s C_AB V_A, so the copy lags the pin by C_AB/g_mo (1.2 ns
+   at tt). Three attempts, schematic core, worst of the three bias points,
+   against 6.52, 5.45 and 7.69 % (tt, ss_cold, ff_hot) before:
+
+   Attempt 1: a 0.6 pF MIM from A into a 5 uA nfet diode, mirrored eight
+   times into sense_p, with a matched cascoded pfet source for its DC. The
+   copy of s C V_A lagged 28 deg at 10 MHz (the diode node's pole near
+   18 MHz), so it added an in-phase over-copy: 5.68, 5.47 and 5.97 %, and
+   the zsine peak rose from 104 to 152 uA at tt. More diode current
+   (20 uA, three times mirrored) kept the same lag. Dropped.
+
+   Attempt 2: Mo1's gate behind a resistor Ro1, so that the copy Mm1 sees
+   A ahead of Mo1 by Ro1 times Mo1's gate capacitance. That lead is class
+   AB and costs no current or matching. It also delays the main loop:
+   400 ohm (with 200 ohm on Mo2) gave 5.11 % at tt and 5.49 % at ff_hot,
+   but the loop kept only 35 deg with 10 pF at X. A shorter nulling
+   resistor Rz1 (L 4 um, 1.2 kohm) wins back 5 to 8 deg, and Ro1 of 186 ohm
+   (res_high_po 5.73 x 2 um) holds 47.6 deg with 10 pF. With the other
+   changes of this note and the regulation amplifiers at half size: 5.99,
+   5.91 and 6.75 %. This is the design.
+
+   Attempt 3: attempts 1 and 2 together gave no more than attempt 2
+   (5.50 % at tt with Ro1 of 300 ohm), and Mo1, Mm1 and Mo1r at L 0.8 um
+   (same W/L) gave 5.56 and 6.17 % (tt, ff_hot) but zcopy's mean + 3 sigma
+   rose from 32.3 to 35.3 uA at tt (schematic, 30 samples).
+
+Regulation amplifiers at half size
+   The amplifiers' mirrors (40/1 and 20/1 um) put poles near 80 MHz into
+   loops that cross at 17 to 21 MHz. Every device but the tails at half W
+   and half L (same W/L, same current) raised the nfet and pfet loops'
+   margins from 55 and 61 deg to 63 and 70 deg at tt, and the zsine peak
+   fell from 103 to 93 uA. Cutting Cn or Cpa/Cpb with that margin lowered
+   the folds' in-phase over-copy but also the sense nodes' capacitance,
+   which now belongs to the X-charge replica, so zswing rose by 2 to 4
+   points. Both stay as they were. zcopy's mean + 3 sigma at tt moved from
+   31.7 to 32.3 uA (schematic, 30 samples), from the smaller mirrors'
+   offset.
+
 Bias generator
 --------------
 
