@@ -34,23 +34,77 @@ def ladder_values(r_term=R_TERM):
             "l": l2 * r_term / OMEGA0}
 
 
-def lossy_ladder_gain(frequency, values, r_loss, r_term=R_TERM):
-    """Output over source voltage of the ladder whose inductors have r_loss across them."""
-    s = 2j * math.pi * frequency
-    admittance = {name: s * values[name] for name in ("c1", "c3", "c5")}
-    series = 1 / (1 / (s * values["l"]) + 1 / r_loss)
+def shunt(admittance):
+    return [[1, 0], [admittance, 1]]
 
-    # chain matrices from source resistor to load
+
+def series(impedance):
+    return [[1, impedance], [0, 1]]
+
+
+def ladder_gain(inductor, capacitors, r_term=R_TERM):
+    """Output over source voltage of the ladder: source resistor, C1, inductor, C3, inductor, C5
+    and the load, with the inductor's chain matrix and the capacitors' admittances given."""
     def product(a, b):
         return [[a[0][0] * b[0][0] + a[0][1] * b[1][0], a[0][0] * b[0][1] + a[0][1] * b[1][1]],
                 [a[1][0] * b[0][0] + a[1][1] * b[1][0], a[1][0] * b[0][1] + a[1][1] * b[1][1]]]
 
-    chain = [[1, r_term], [0, 1]]
-    for element in (("shunt", admittance["c1"]), ("series", series), ("shunt", admittance["c3"]),
-                    ("series", series), ("shunt", admittance["c5"] + 1 / r_term)):
-        kind, value = element
-        chain = product(chain, [[1, 0], [value, 1]] if kind == "shunt" else [[1, value], [0, 1]])
+    c1, c3, c5 = capacitors
+    chain = series(r_term)
+    for matrix in (shunt(c1), inductor, shunt(c3), inductor, shunt(c5 + 1 / r_term)):
+        chain = product(chain, matrix)
     return 1 / chain[0][0]
+
+
+def lossy_ladder_gain(frequency, values, r_loss, r_term=R_TERM):
+    """Output over source voltage of the ladder whose inductors have r_loss across them."""
+    s = 2j * math.pi * frequency
+    inductor = series(1 / (1 / (s * values["l"]) + 1 / r_loss))
+    return ladder_gain(inductor, [s * values[name] for name in ("c1", "c3", "c5")], r_term)
+
+
+def copy_terms(frequency, params):
+    """g and y of the model's Z current, I_Z = -g*I_X - y*V_X, as its Verilog-A source builds it."""
+    s = 2j * math.pi * frequency
+    response = params["beta"] * model.copy_response(params, frequency)
+    tin = params["cab"] / params["gmo"]
+    return response * (1 - s * tin), response * s * (params["cxz"] - s * tin * params["cx"])
+
+
+def inductor_matrix(frequency, element, params):
+    """Chain matrix from node a to node b of the simulated inductor on two model conveyors."""
+    s = 2j * math.pi * frequency
+    copy, swing = copy_terms(frequency, params)
+    resistance, inductance = model.series_rl(params)
+    z_x = resistance + s * inductance
+    c_float = element["c_float"]
+    c_node = params["cz"] + params["cy"]
+
+    def x_voltage(vy, v_end, r_end):
+        # the follower behind Z_X, with cx at X and the resistor to v_end
+        return (params["gain"] * vy + z_x * v_end / r_end) / (1 + s * params["cx"] * z_x + z_x / r_end)
+
+    def drawn(va, vb):
+        # B copies its X current through R_SENSE into c; A's X current through R_LOSS is copied into b
+        xb = x_voltage(va, vb, element["r_sense"])
+        ix_b = (xb - vb) / element["r_sense"]
+        vc = (-copy * ix_b - swing * xb + s * c_float * vb) / (s * (c_float + c_node) + params["gz"])
+        xa = x_voltage(vc, va, element["r_loss"])
+        ix_a = (xa - va) / element["r_loss"]
+        iz_a = -copy * ix_a - swing * xa
+        from_a = -ix_a + s * params["cy"] * va
+        from_b = -ix_b + s * c_float * (vb - vc) - iz_a + (s * params["cz"] + params["gz"]) * vb
+        return from_a, from_b
+
+    y11, y21 = drawn(1, 0)
+    y12, y22 = drawn(0, 1)
+    return [[-y22 / y21, -1 / y21], [-(y11 * y22 - y12 * y21) / y21, -y11 / y21]]
+
+
+def conveyor_ladder_gain(frequency, element, params):
+    s = 2j * math.pi * frequency
+    inductor = inductor_matrix(frequency, element, params)
+    return ladder_gain(inductor, [s * element[name] for name in ("c1", "c3", "c5")], element["r_term"])
 
 
 def corner_frequency(gain, low=1e4, high=2e7):
@@ -68,31 +122,42 @@ def corner_frequency(gain, low=1e4, high=2e7):
     return math.sqrt(low * high)
 
 
-def prewarp(r_loss, r_term=R_TERM):
-    """Scale k for every L and C (divided by k) that puts the lossy ladder's -3 dB point at F0."""
-    values = ladder_values(r_term)
-    low, high = 0.5, 2.0
+def prewarp(corner, low=0.5, high=2.0):
+    """Scale k for every L and C (divided by k) that puts corner(k), a -3 dB frequency, at F0."""
     for _ in range(50):
         k = math.sqrt(low * high)
-        scaled = {name: value / k for name, value in values.items()}
-        if corner_frequency(lambda f: lossy_ladder_gain(f, scaled, r_loss, r_term)) < F0:
+        if corner(k) < F0:
             low = k
         else:
             high = k
     return math.sqrt(low * high)
 
 
-def design(params):
-    """Element values of the conveyor ladder for the model parameters."""
+def scaled_elements(k, params):
+    """The ladder's elements for a scale k; the integrating node also carries B's Z and A's Y
+    capacitance to ground, so they come off the floating capacitor."""
     values = ladder_values()
     r_loss = INDUCTOR_Q * OMEGA0 * values["l"]
-    k = prewarp(r_loss)
-    # the integrating node also carries B's Z and A's Y capacitance to ground
-    c_float = values["l"] / k / (r_loss * R_SENSE) - params["cz"] - params["cy"]
-    if c_float <= 0:
-        raise ValueError("the conveyor's Z and Y capacitance exceed the integrating capacitor")
-    return {"prewarp": k, "r_term": R_TERM, "r_loss": r_loss, "r_sense": R_SENSE, "c_float": c_float,
+    return {"prewarp": k, "r_term": R_TERM, "r_loss": r_loss, "r_sense": R_SENSE,
+            "c_float": values["l"] / k / (r_loss * R_SENSE) - params["cz"] - params["cy"],
             "c1": values["c1"] / k, "c3": values["c3"] / k, "c5": values["c5"] / k}
+
+
+def design(params):
+    """Element values of the conveyor ladder for the model parameters.
+
+    The scale k is found on the ladder of model conveyors, not on the ideal one, because each
+    copy's share of X's own swing (cxz) and A's and B's pin capacitance draw part of the
+    inductor current from the integrating node's swing, about Q times the inductor voltage,
+    and so lower F0 by a few percent.
+    """
+    def corner(k):
+        element = scaled_elements(k, params)
+        if element["c_float"] <= 0:
+            raise ValueError("the conveyor's Z and Y capacitance exceed the integrating capacitor")
+        return corner_frequency(lambda f: conveyor_ladder_gain(f, element, params))
+
+    return scaled_elements(prewarp(corner), params)
 
 
 # Kit devices. A calibration run at the corner gives the kit's resistance per square and the

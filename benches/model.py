@@ -23,6 +23,14 @@ MODULE = "alconvey_ccii"
 # stage and the mirrors see the same gate voltages at A and B, so the ratio of the Z current to
 # the X current over frequency is the mirrors' transfer alone (the follower's own current goes to
 # XS). It is fitted to beta*(1 + s*tz)/(1 + s*tp1 + s^2*tp2) at these frequencies.
+# C_X comes from the last run of that deck, with A and B held at AC ground and X driven at 1 MHz:
+# the output stage then carries no signal current, so the X current only charges the node.
+# The share of X's own charging current that still reaches Z, C_XZ, needs the loop closed and is
+# read from the Z current with X unloaded and Y driven at 1 MHz. With the joint open the
+# follower's XS side draws nothing, while with X and Y moving together it draws more than twice
+# C_X again through Rd, and the sense nodes carry the regulation loops' compensation capacitors as
+# well as the replicas. The balance servo moves this share below about 2 MHz, so C_XZ holds
+# near 1 MHz only.
 AC_FREQUENCY = 1e6
 LOW_FREQUENCY = 10e3
 COPY_FREQUENCIES = (2e6, 5e6, 10e6, 20e6)
@@ -66,8 +74,12 @@ Vx xac 0 dc 0 ac 0
 Cxs XS xsac 1
 Vxs xsac 0 dc 0 ac 1
 
-* ngspice names the core's inner node A xcore.a once flattened, so a source can reach it
+* ngspice names the core's inner nodes A and B xcore.a and xcore.b once flattened, so a source
+* can reach them; the holding capacitors stay negligible until the X drive
 Ia 0 xcore.a dc 0 ac 0
+Cha xcore.a abhold 1e-21
+Chb xcore.b abhold 1e-21
+Vab abhold 0 dc 0 ac 0
 
 * Y from 50 ohm and Z into 250 ohm, as in the zx bench
 Vsig ysrc 0 {VY}
@@ -114,6 +126,16 @@ ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
 let ar = real(v(xcore.a))
 let ai = imag(v(xcore.a))
 echo "raw a_a $&ar $&ai"
+
+* X drive with A, B and XS at AC ground
+alter @ia[acmag] = 0
+alter cha = 1
+alter chb = 1
+alter @vx[acmag] = 1
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let xr = real(i(vx))
+let xi = imag(i(vx))
+echo "raw x_x $&xr $&xi"
 .endc
 .end
 """
@@ -165,13 +187,23 @@ ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
 let zr = real(i(vz))
 let zi = imag(i(vz))
 echo "raw z_z_low $&zr $&zi"
+
+* Z current per volt at X, with X unloaded and Y driven
+alter @vz[acmag] = 0
+alter @vsig[acmag] = 1
+alter cxl = 1e-21
+ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}
+let zx = i(vz)/v(x)
+let zr = real(zx)
+let zi = imag(zx)
+echo "raw z_x $&zr $&zi"
 .endc
 .end
 """
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RAW = {"beta": 1, "copy_hf": 2 * len(COPY_FREQUENCIES), "a_xs": 2, "x_xs": 2, "a_a": 2,
-       "vy": 3, "vx": 3, "iz": 3, "y_y": 2, "z_z": 2, "z_z_low": 2}
+       "x_x": 2, "z_x": 2, "vy": 3, "vx": 3, "iz": 3, "y_y": 2, "z_z": 2, "z_z_low": 2}
 
 
 def read_raw(log, counts):
@@ -228,6 +260,23 @@ def copy_response(params, frequency):
     return (1 + s * params["tz"]) / (1 + s * params["tp1"] + s * s * params["tp2"])
 
 
+def x_node(x_current, z_current, copy, frequency=AC_FREQUENCY):
+    """cx from the X current per volt with A, B and XS held, cxz from the Z current per volt at
+    X with X unloaded.
+
+    The X drive pushes s*cx into X, so I_X = -s*cx. With I_X = 0 the model gives
+    I_Z = -beta*H(s)*(s*cxz - s^2*tin*cx)*V_X, whose second term is real, so cxz is the
+    imaginary part of -I_Z/(beta*H*V_X) over omega; beta, tz, tp1 and tp2 are in copy.
+    """
+    omega = 2 * math.pi * frequency
+    cx = -complex(*x_current).imag / omega
+    if not cx > 0:
+        raise ValueError(f"cx = {cx:.4g}: the X drive charged no capacitance")
+    response = copy["beta"] * copy_response(copy, frequency)
+    cxz = -(complex(*z_current) / response).imag / omega
+    return {"cx": cx, "cxz": cxz}
+
+
 def fit(raw, frequency=AC_FREQUENCY):
     """Model parameters from the raw small-signal and DC values."""
     omega = 2 * math.pi * frequency
@@ -256,6 +305,7 @@ def fit(raw, frequency=AC_FREQUENCY):
 
     params["beta"] = raw["beta"][0]
     params.update(fit_copy(raw["copy_hf"], params["beta"]))
+    params.update(x_node(raw["x_x"], raw["z_x"], params, frequency))
     params["iz_offset"] = iz[1]
     params["vz0"] = VZ
     params["gz"] = -raw["z_z_low"][0]
@@ -331,6 +381,7 @@ def parameters(where=None, with_raw=False):
 
 # the bench decks, each with the figure that it prints
 FIGURES = {"zx": "zx_10meg_ohm", "bw": "f3db_mhz", "zcopy": "ierr_ua"}
+ZSWING = ("err_100k_pct", "err_800k_pct", "err_1m5_pct")
 
 
 def bench_deck(bench, includes, params=""):
@@ -353,8 +404,8 @@ def read_figure(log, name):
 
 
 def bench_figures(includes, folder, prefix):
-    """|Z_X| at 10 MHz, Y-to-X bandwidth, the Z copy over frequency and its gain, each in its
-    bench's conditions."""
+    """|Z_X| at 10 MHz, Y-to-X bandwidth, the Z copy over frequency, with X swinging, and its
+    gain, each in its bench's conditions."""
     figures = {}
     for bench in ("zx", "bw"):
         log = simulate(bench_deck(bench, includes), folder, f"{prefix}_{bench}")
@@ -367,6 +418,13 @@ def bench_figures(includes, folder, prefix):
     log = simulate(bench_deck("zac", includes), folder, f"{prefix}_zac")
     for name in ("err_1m5_pct", "err_10meg_pct", "phase_10meg_deg"):
         figures[f"zac_{name}"] = read_figure(log, name)
+    # the Z copy with X swinging into a filter resistor
+    log = simulate(bench_deck("zswing", includes), folder, f"{prefix}_zswing")
+    for name in ZSWING:
+        figures[f"zswing_{name}"] = read_figure(log, name)
+    curve = pathlib.Path(folder) / "zswing"
+    if curve.is_file():
+        curve.rename(pathlib.Path(folder) / f"{prefix}_zswing_curve.dat")
     errors = []
     for sign in (-1, 1):
         deck = bench_deck("zcopy", includes, f"vy={VY} ix={sign * IX_STEP:g} vz={VZ}")
@@ -412,6 +470,9 @@ def main():
     for name in ("err_1m5_pct", "err_10meg_pct", "phase_10meg_deg"):
         print(f"model_zac_{name} = {model['zac_' + name]:.4g}")
         print(f"transistor_zac_{name} = {transistor['zac_' + name]:.4g}")
+    for name in ZSWING:
+        print(f"model_zswing_{name} = {model['zswing_' + name]:.4g}")
+        print(f"transistor_zswing_{name} = {transistor['zswing_' + name]:.4g}")
     print(f"gm_ms = {params['gm'] * 1e3:.4g}")
     print(f"gmo_ms = {params['gmo'] * 1e3:.4g}")
     print(f"cab_pf = {params['cab'] * 1e12:.4g}")
@@ -433,6 +494,8 @@ def main():
     print(f"gz_us = {params['gz'] * 1e6:.4g}")
     print(f"cy_pf = {params['cy'] * 1e12:.4g}")
     print(f"cz_pf = {params['cz'] * 1e12:.4g}")
+    print(f"cx_pf = {params['cx'] * 1e12:.4g}")
+    print(f"cxz_pf = {params['cxz'] * 1e12:.4g}")
 
 
 if __name__ == "__main__":

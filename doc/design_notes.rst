@@ -513,3 +513,17 @@ Z capacitance of the conveyor at the integrating node
    parameters. The error grows with R_loss, so the fix is
    a low termination (200 ohm), a low Q, and a floating capacitor reduced by
    the model's C_Z + C_Y. F0 is then 1.480 MHz on the model at tt.
+
+The copy's share of X's swing in the ladder
+   Each conveyor's copy also carries s C_XZ V_X. In B this acts as C_XZ
+   across R_sense and adds C_XZ/C to the inductor's loss. In A it is drawn
+   from node b in proportion to the integrating node's swing, which is about
+   Q times the inductor voltage, just as the C_Z + C_Y share is. With C_XZ
+   at 1.76 pF (schematic, tt) and the scale found on ideal conveyors, F0 fell
+   to 1.452 MHz. Taking the first-order term out of the floating capacitor
+   and raising R_loss to match brought it only to 1.455 MHz, because node b's
+   share does not depend on the floating capacitor. The scale is therefore
+   found on the ladder of model conveyors (follower gain, Z_X with C_X, the
+   copy with H(s), C_AB/gmo and C_XZ, the pin capacitances and g_z), solved
+   as chain matrices. F0 is then 1.499 MHz on the model at tt (scale
+   1.159).

@@ -29,11 +29,16 @@ module alconvey_ccii(y, x, z, vss);
   parameter real gz = 4e-6 from [0:inf);
   parameter real vz0 = 0.9;
 
+  // X node: the capacitance that the output stage charges, and the share of its charging current
+  // that the copy still carries once the sense-node replicas have taken theirs
+  parameter real cx = 3.8e-12 from [0:inf);
+  parameter real cxz = 1.8e-12;
+
   // pin capacitances
   parameter real cy = 0.2e-12 from [0:inf);
   parameter real cz = 1.2e-12 from [0:inf);
 
-  real rx, lx, tin, istage;
+  real rx, lx, tin, ioutput, istage;
 
   analog begin
     rx = 2.0*gab/(gm*gmo);
@@ -43,12 +48,15 @@ module alconvey_ccii(y, x, z, vss);
     // balance servo nulls the resistive share at DC)
     tin = cab/gmo;
 
-    // V_X = G0*V_Y + V_os - I_X*Z_X, where I(x, follower) is -I_X
+    // V_X = G0*V_Y + V_os - I_o*Z_X, with the output-stage current I_o = I_X + s*cx*V_X,
+    // so I(x, follower) is -I_o
     V(follower, vss) <+ gain*V(y, vss) + offset;
     V(x, follower) <+ rx*I(x, follower) + lx*ddt(I(x, follower));
+    I(x, vss) <+ cx*ddt(V(x, vss));
 
-    // output-stage current I_X - I_in, through the mirrors' response into V(zc)
-    istage = -I(x, follower) + tin*ddt(I(x, follower));
+    // copied current (1 - s*tin)*I_o - s*(cx - cxz)*V_X, through the mirrors' response into V(zc)
+    ioutput = -I(x, follower);
+    istage = ioutput - tin*ddt(ioutput) - (cx - cxz)*ddt(V(x, vss));
     I(zd) <+ V(zd) - ddt(V(zc));
     I(zc) <+ V(zc) + tp1*V(zd) + tp2*ddt(V(zd)) - istage;
 

@@ -31,23 +31,80 @@ def test_corner_frequency_out_of_range_fails():
         ladder.corner_frequency(lambda f: 1.0)
 
 
-def test_prewarp_is_one_without_loss_and_raises_the_ladder_with_loss():
-    assert ladder.prewarp(LOSSLESS) == pytest.approx(1.0, rel=1e-6)
+def lossy_corner(r_loss):
     values = ladder.ladder_values()
-    r_loss = 10 * ladder.OMEGA0 * values["l"]
-    k = ladder.prewarp(r_loss)
+
+    def corner(k):
+        scaled = {name: value / k for name, value in values.items()}
+        return ladder.corner_frequency(lambda f: ladder.lossy_ladder_gain(f, scaled, r_loss))
+    return corner
+
+
+def test_prewarp_is_one_without_loss_and_raises_the_ladder_with_loss():
+    assert ladder.prewarp(lossy_corner(LOSSLESS)) == pytest.approx(1.0, rel=1e-6)
+    r_loss = 10 * ladder.OMEGA0 * ladder.ladder_values()["l"]
+    k = ladder.prewarp(lossy_corner(r_loss))
     assert k > 1.05
-    scaled = {name: value / k for name, value in values.items()}
-    f3db = ladder.corner_frequency(lambda f: ladder.lossy_ladder_gain(f, scaled, r_loss))
-    assert f3db == pytest.approx(ladder.F0, rel=1e-6)
+    assert lossy_corner(r_loss)(k) == pytest.approx(ladder.F0, rel=1e-6)
+
+
+# model conveyors without any fault: unity follower and copy, nothing at the pins, Z_X = 0
+IDEAL = {"gain": 1.0, "beta": 1.0, "tz": 0.0, "tp1": 0.0, "tp2": 0.0, "gm": 10e-3, "gmo": 5e-3,
+         "gab": 0.0, "cab": 0.0, "cx": 0.0, "cxz": 0.0, "cz": 0.0, "cy": 0.0, "gz": 0.0}
+# as the model bench fits them at tt
+TYPICAL = dict(IDEAL, gain=0.9964, beta=0.9995, tz=7.36e-9, tp1=6.35e-9, tp2=7.44e-18, gm=11e-3,
+               gmo=4.86e-3, gab=9.5e-6, cab=5.6e-12, cx=3.8e-12, cxz=1.8e-12, cz=0.85e-12,
+               cy=0.17e-12, gz=2.6e-6)
+
+
+def test_ideal_conveyor_inductor_is_the_lossy_inductor():
+    element = ladder.scaled_elements(1.0, IDEAL)
+    inductance = element["r_loss"] * element["r_sense"] * element["c_float"]
+    for frequency in (1e5, 1.5e6, 5e6):
+        s = 2j * math.pi * frequency
+        matrix = ladder.inductor_matrix(frequency, element, IDEAL)
+        expected = ladder.series(1 / (1 / (s * inductance) + 1 / element["r_loss"]))
+        for row, expected_row in zip(matrix, expected):
+            assert row == pytest.approx(expected_row, rel=1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("cxz", [2e-12, -2e-12])
+def test_copy_share_of_the_x_swing_acts_across_the_sense_resistor(cxz):
+    # With ideal conveyors but cxz, B's copy adds -s*cxz*V_a at the integrating node, so the
+    # current drawn from a is (1 + cxz/C + 1/(s*C*R_SENSE))*(V_a - V_b)/R_LOSS
+    params = dict(IDEAL, cxz=cxz)
+    element = ladder.scaled_elements(1.0, params)
+    frequency = 1.5e6
+    s = 2j * math.pi * frequency
+    matrix = ladder.inductor_matrix(frequency, element, params)
+    c_float, r_loss, r_sense = element["c_float"], element["r_loss"], element["r_sense"]
+    y11 = (1 + cxz / c_float + 1 / (s * c_float * r_sense)) / r_loss
+    # chain matrix D = -y11/y21 and B = -1/y21
+    assert matrix[1][1] / matrix[0][1] == pytest.approx(y11, rel=1e-9)
 
 
 def test_design_takes_the_pin_capacitance_off_the_floating_capacitor():
-    plain = ladder.design({"cz": 0.0, "cy": 0.0})
-    loaded = ladder.design({"cz": 1e-12, "cy": 0.5e-12})
+    plain = ladder.scaled_elements(1.1, IDEAL)
+    loaded = ladder.scaled_elements(1.1, dict(IDEAL, cz=1e-12, cy=0.5e-12))
     assert plain["c_float"] - loaded["c_float"] == pytest.approx(1.5e-12, rel=1e-9)
     with pytest.raises(ValueError):
-        ladder.design({"cz": 1e-6, "cy": 0.0})
+        ladder.design(dict(IDEAL, cz=1e-6))
+
+
+def test_design_puts_the_model_ladder_at_f0_and_follows_cxz():
+    element = ladder.design(TYPICAL)
+    f3db = ladder.corner_frequency(lambda f: ladder.conveyor_ladder_gain(f, element, TYPICAL))
+    assert f3db == pytest.approx(ladder.F0, rel=1e-6)
+    # the copy's share of the swing lowers the ladder, so the scale rises with it
+    assert ladder.design(dict(TYPICAL, cxz=0.0))["prewarp"] < element["prewarp"]
+    assert ladder.design(dict(TYPICAL, cxz=3.6e-12))["prewarp"] > element["prewarp"]
+
+
+def test_design_without_a_parameter_fails():
+    params = dict(TYPICAL)
+    del params["cxz"]
+    with pytest.raises(KeyError):
+        ladder.design(params)
 
 
 KIT_LOG = """
