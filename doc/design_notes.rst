@@ -321,22 +321,38 @@ Where the copy error comes from
    MHz. That change can only come out of Mf, so it crosses Rd into X.
 
 X-node charge in the copy
-   The copy carried the current that charges the X node itself. Two MIM
-   units on each of sense_p and sense_n (22.6 um, 2.1 pF a node, to VSS)
-   now take that charge back out: the regulation loops hold both nodes at
-   V_X, so the copies charge them exactly as Mo1 and Mo2 charge X. A
-   capacitor on X itself would not do, because its current comes from the
-   output stage and is copied too. On the schematic at tt, 2 pF a node took
-   the quadrature error at 1.5 MHz from +13.7 to +1.3 %. They cost about
-   1 point at 10 MHz in zac, since above the loops' crossover the sense
-   nodes are not held and the replicas take some of the copy. The units
-   track the Miller capacitors over the corners (both MIM); the junction
-   and gate share of C_X (output drains, Mf's gate, the amplifiers' inputs,
-   about a third) moves with the process corner instead.
+   The copy carried the current that charges the X node itself (the
+   Miller capacitors, the output drains, the amplifiers' inputs, the test
+   load, wiring). A capacitor on X cannot take it back out, because its own
+   current comes from the output stage and is copied too. Three ways were
+   tried, the last on the extracted core with the other changes of this
+   section in place (zac at 10 MHz, zswing at 1.5 MHz, zsine positive peak;
+   tt, ss_cold, ff_hot):
+
+   Sense-node replicas: two MIM units on each of sense_p and sense_n to
+   VSS, which the regulation loops hold at V_X, so the copies charge them
+   as Mo1 and Mo2 charge X. 22.6 um units gave 8.01/7.81/9.12 %,
+   9.86/10.74/11.62 % and 124/140/112 uA; 0.87 pF more a node took zswing
+   to 4.76/5.93/6.23 % but zac to 8.61/8.89/9.63 % and zsine to
+   130/143/123 uA. Above the loops' crossover the sense nodes are not held,
+   so the replicas take part of the copy at 10 MHz, and the loops' lag on
+   the replica current leaves a real error of 1 to 4 % at 1.5 MHz.
 
    Capacitors from the regulation amplifiers' tails (which follow X) into
-   the fold outputs did the same job without passing the loops, but they
-   loaded the amplifiers: zac at 10 MHz rose from 7.1 to 8.3 % at tt.
+   the fold outputs: no loop in the way, but they load the tails, and zac
+   at 10 MHz rose from 7.1 to 8.3 % at tt (schematic).
+
+   A follower of X (Mxb, 10/0.5 um LVT on a 40 uA sink) driving 3.5 pF into
+   each fold output (out_n, out_p): the charge comes from the supply, the
+   fold outputs are cascode sources with no loop behind them, and zac with
+   X held sees nothing but the extra load on those nodes.
+   9.92/8.60/11.41 %, 4.85/5.69/6.42 % and 75/99/57 uA (ideal elements
+   added to the extracted core). The 10 MHz copy loses 1.4 to 1.6 points,
+   because 3.5 pF on a cascode source of about 120 ohm takes a share of the
+   fold current, but the full-scale sine is cut by a third, because the
+   replica follows X at 10 MHz and at full swing. This is the design: it
+   meets zswing, and zsine at two corners, while zac_10meg misses with or
+   without it.
 
 Servo answering at 1.5 MHz
    The servo's in-phase current set a real error of -6 to -9 % at 1.5 MHz.
@@ -384,8 +400,8 @@ Regulation amplifiers at half size
    margins from 55 and 61 deg to 63 and 70 deg at tt, and the zsine peak
    fell from 103 to 93 uA. Cutting Cn or Cpa/Cpb with that margin lowered
    the folds' in-phase over-copy but also the sense nodes' capacitance,
-   which now belongs to the X-charge replica, so zswing rose by 2 to 4
-   points. Both stay as they were. zcopy's mean + 3 sigma at tt moved from
+   which already takes part of X's charge out of the copy, so zswing rose
+   by 2 to 4 points. Both stay as they were. zcopy's mean + 3 sigma at tt moved from
    31.7 to 32.3 uA (schematic, 30 samples), from the smaller mirrors'
    offset.
 
