@@ -94,6 +94,12 @@ array set size {
     Cn    {cap_mim_m3_1 44 44}
     Cpa   {cap_mim_m3_1 29.7 29.7}
     Cpb   {cap_mim_m3_1 29.7 29.7}
+    Cxn1  {cap_mim_m3_1 29.7 29.7}
+    Cxn2  {cap_mim_m3_1 29.7 29.7}
+    Cxp1  {cap_mim_m3_1 29.7 29.7}
+    Cxp2  {cap_mim_m3_1 29.7 29.7}
+    Mxb   {nfet_01v8_lvt 10   0.5  2}
+    Mxs   {nfet_01v8_lvt 40   2    4}
     MRN1  {nfet_01v8_lvt 40   2    4}
     MRN2  {nfet_01v8_lvt 40   0.5  4}
     MRN3  {nfet_01v8_lvt 40   0.5  4}
@@ -118,11 +124,6 @@ array set size {
     Mzp   {pfet_01v8_lvt 2    0.35 1}
     Mzn   {nfet_01v8_lvt 2    0.15 1}
 }
-
-# Side of each sense-node MIM unit (um), two units on sense_p and two on sense_n. Bands 1 and 4
-# leave room for units up to 27 um.
-set sense_cap_side 22.6
-foreach name {Csp1 Csp2 Csn1 Csn2} { set size($name) [list cap_mim_m3_1 $sense_cap_side $sense_cap_side] }
 
 # rows of the big arrays
 set rows(PA) 5
@@ -842,7 +843,7 @@ snap internal
 cellname rename (UNNAMED) ccii_core
 load ccii_core
 
-# Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror, replica resistors
+# Band 1: tail array, input pair, Mo2/Mm4, the n-side Z mirror and its replica capacitors, replica resistors
 
 # Mb2 with the B sink Mb3 and the replica Mb2r: one drain stripe is two fingers, and the
 # odd finger of a net takes the left dummy of a row
@@ -946,6 +947,11 @@ gtrunk Mc6 vbnc 10 top CA
 set x [expr {[D Mc6 xr] + $gap}]
 lappend ties1 [expr {$x - 1.2}]
 
+# X-charge replica into out_n, right after Mc6 so the out_n track stays short. The top plates
+# take out_n because the bottom plates carry the plate-to-substrate capacitance.
+set x [mim Cxn1 $x $band(B1) out_n xbuf CA]
+set x [mim Cxn2 $x $band(B1) out_n xbuf CA]
+
 # class-AB replica resistors, Mun and Mcn, Miller and Z-mirror regulation capacitors
 set x [resistor Rp $x $band(B1) rp_res abp {rp_res CA abp CA}]
 set x [resistor Rn $x $band(B1) abn rn_res {abn CA rn_res CA}]
@@ -957,13 +963,11 @@ set x [mim Cc2a $x $band(B1) B1 X CA]
 set x [mim Cc2b $x $band(B1) B1 X CA]
 set x [mim Cpa $x $band(B1) rp sense_n CA]
 set x [mim Cpb $x $band(B1) rp sense_n CA]
-set x [mim Csn1 $x $band(B1) sense_n VSS CA]
-set x [mim Csn2 $x $band(B1) sense_n VSS CA]
 set xend1 [expr {$x - $gap + 2}]
 set y [rail $band(B1) bottom 4 $xend1]
 foreach xt $ties1 { railtie $y $xt VSS C0 }
 
-# Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror, loop capacitors Mcp, Cn and Cs
+# Band 4: Mb1/Mb7 array, Mo1/Mm1, the p-side Z mirror and its replica capacitors, loop capacitors Mcp, Cn and Cs
 
 set current $band(B4)
 set x 6
@@ -1027,10 +1031,10 @@ foreach k {7 21} { trunk $mc3 Z [sx MC3_0 $k] CC }
 gtrunk $mc3 pc_bias 11 bottom CC
 set x [expr {[D MC3_0 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
+set x [mim Cxp1 $x $current out_p xbuf CC]
+set x [mim Cxp2 $x $current out_p xbuf CC]
 set x [small Mcp $x $current VDD VDD abp {VDD CD abp CC}]
 set x [mim Cn $x $current rn sense_p CC]
-set x [mim Csp1 $x $current sense_p VSS CC]
-set x [mim Csp2 $x $current sense_p VSS CC]
 set x [mim Cs $x $current servo VDD CC]
 set x [resistor Rsf $x $current servo servo_filt {servo CC servo_filt CC}]
 set x [mim Csf $x $current servo_filt VDD CC]
@@ -1103,11 +1107,15 @@ foreach side {N P} {
     set sense [expr {$side eq "N" ? "sense_p" : "sense_n"}]
     set x [small MR${side}1 $x $current VSS ${loop}_tail vbn [list VSS CA ${loop}_tail CA vbn CA]]
     set x [small MR${side}2 $x $current ${loop}_tail ${loop}_ref X [list ${loop}_tail CA ${loop}_ref CB X CB]]
+    # the X follower beside the last gate on X, so its gate adds no X track
+    if {$side eq "P"} {
+        set x [small Mxb $x $current xbuf VDD X {xbuf CA VDD CB X CB}]
+        set x [small Mxs $x $current VSS xbuf vbn {VSS CA xbuf CA vbn CA}]
+    }
     set x [small MR${side}3 $x $current ${loop}_tail ${loop}_sense $sense [list ${loop}_tail CA ${loop}_sense CB $sense CB]]
     set x [small MR${side}7 $x $current VSS ${loop}_fold ${loop}_fold [list VSS CA ${loop}_fold CB]]
     set x [small MR${side}9 $x $current VSS $loop ${loop}_fold [list VSS CA $loop CB ${loop}_fold CB]]
 }
-set xcd $x
 set x [mim Cd $x $current D XS CB]
 set xend2 [expr {$x - $gap + 2}]
 rail $band(B2) bottom 2 $xend2
@@ -1182,8 +1190,8 @@ foreach side {N P} {
 }
 set x [expr {$x + 2}]
 set xr3 $x
-# VSS for the sense capacitors' bottom plates, from CA up to CC past the end of band 3
-link_later VSS $xr3 [expr {$xcd - 1.0}] CA CC
+# xbuf from CA up to CC below the Cxp units
+link_later xbuf [D MC3_0 xr] [D Mcp xl] CA CC
 rail $band(B3) top 2 [expr {[D Mca xr] + 1.5}]
 rail $band(B3) top [expr {[D Mpr xr] + 1.5}] $xr3
 

@@ -77,9 +77,9 @@ The testbench `benches/ccii_mode_tb.sv` runs in Icarus on the RTL and on the flo
 
 ![ccii_core layout](doc/ccii_core_layout.png)
 
-The core is 478 × 303 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes).
+The core is 492 × 303 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes) and on the fold outputs out_n and out_p, because the bottom plate carries nearly all of a unit's capacitance to the substrate.
 
-Mo1 and Mm1 share one row but not one gate. Their fingers are strapped in runs of one device, Mm1's runs are joined on A by a metal2 bar below the row and Mo1's on ag by a bar above it, and Ro1 stands beside the row between the two bars, so ag has no channel track. The sense-node capacitors are two MIM units on sense_p beside Cn and two on sense_n beside Cpa and Cpb, with their bottom plates on VSS. Their side is set by `sense_cap_side` in the script, and units of up to 27 µm fit without moving anything else. The servo's filter (Rsf in eight 50 µm segments and Csf) follows Cs at the end of the pfet band.
+Mo1 and Mm1 share one row but not one gate. Their fingers are strapped in runs of one device, Mm1's runs are joined on A by a metal2 bar below the row and Mo1's on ag by a bar above it, and Ro1 stands beside the row between the two bars, so ag has no channel track. The X-charge replica has two MIM units on out_n right after Mc6 and two on out_p right after Mc3, so each fold output's track ends at its last unit. Their bottom plates are on xbuf, which has one track in CA and one in CC joined by a metal3 link below the Cxp units. The follower Mxb and its bias Mxs stand in the small-nfet band just after MRP2, so Mxb's gate takes X from the track that MRP2 already uses. The servo's filter (Rsf in eight 50 µm segments and Csf) follows Cs at the end of the pfet band.
 
 Magic extracts every finger as its own transistor. The models configuration simulates that netlist with each transistor's fingers merged back into one instance (`make extracted`, `layout/merge_fingers.py`), because ngspice sets up a thousand single-finger instances about ten times slower. The merge keeps every capacitor, and at tt Z_X differs by 0.1% from the unmerged netlist.
 
