@@ -271,3 +271,68 @@ runs.
        the follower's current at X: 8.24 % against 8.67 % at tt.
      - project rows zac_1m5 (met) and zac_10meg (pending); model bench
        figures model_zac_* beside transistor_zac_*
+
+Review of the Z-path change
+---------------------------
+
+The landed core was simulated again with ammeters and with X moving as a
+circuit moves it: driven by Y into resistive loads, and under a full-scale
+10 MHz sine. The figures of the fixes are from the extracted core of commit
+3a16fd2 at tt, ss_cold and ff_hot (``signoff sim``), unless the line says
+otherwise. Cases J2, J4, J6, J7 and J9 of the same review are open and
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - J1
+     - The follower's error current leaves D through Rd into XS and so
+       reaches X without passing Mo1 or Mo2: +1.3+10.1j % of I_X at tt and
+       +2.2+12.0j % at ff_hot (zac's conditions). zac at 10 MHz gave 8.67,
+       7.23 and 10.0 % against 8 %.
+     - critical
+     - Mo1's gate behind Ro1 (186 ohm), so its copy Mm1 sees A earlier and
+       copies the follower's share back in; a larger Ro1 costs the loop
+       too much with 10 pF at X (35 deg at 400 ohm). The regulation
+       amplifiers at half size (loop margins 62 and 64 deg) and Mo2/Mm4
+       centred (J5). Not met: 9.90, 8.39 and 11.39 % with the X-charge
+       replica of J8, which loads the fold outputs. Three recorded
+       attempts (design notes, Follower's error current into Z); the row
+       stays pending.
+     - project row zac_10meg (pending), zac_1m5 (met), phase_margin_10p
+   * - J3
+     - A 10 MHz sine of +/-0.82 mA at X left a one-sided peak |I_Z + I_X|
+       of 110 to 146 uA; the copy settled slowly after enable.
+     - major
+     - The X-charge replica of J8 follows X at full swing and takes the
+       peak to 77, 101 and 67 uA. What is left is in phase: the follower's
+       tail current moves with Y at 10 MHz and leaves through Rd, and the
+       class-AB stage rectifies the rest (design notes). The copy settles
+       within 5 uA in 2.26, 2.99 and 2.49 us after EN.
+     - project row zsine_10meg (pending at tt and ss_cold); settling in the
+       records and the datasheet
+   * - J5
+     - Mo2 and Mm4 were one row of 18 fingers with odd counts, centroids
+       2.06 um apart and no dummies.
+     - major
+     - Eight fingers each, drawn ABBA with a VSS dummy at each end like
+       Mo1/Mm1; A and B drawn shorter (424 to 301 fF and 172 to 114 fF of
+       wiring).
+     - layout, LVS of the core (signoff/core.toml)
+   * - J8
+     - The copy carried the current that charges the X node itself:
+       20.0, 21.6 and 20.5 % at 1.5 MHz with X into 3.3 kohm.
+     - critical
+     - A follower of X (Mxb on a 40 uA sink) drives 3.5 pF into each fold
+       output, so the X node's charge reaches Z from the supply and cancels
+       there. Replicas on the sense nodes were tried first and cost the
+       10 MHz copy more. The balance servo gets a second pole near 0.4 MHz,
+       so it no longer answers the swing in phase. 4.57, 5.43 and 6.07 %.
+       The model has C_X and the copy's share C_XZ.
+     - project row zswing_1m5 (met); model bench figures model_zswing_*
