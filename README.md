@@ -90,7 +90,7 @@ Magic extracts every finger as its own transistor. The models configuration simu
     V_X = G0·V_Y + V_os − I_o·Z_X(s),   Z_X(s) = 2·(g_AB + s·C_AB) / (gm·gmo),   I_o = I_X + s·C_X·V_X
     I_Z = −β·H(s)·[(1 − s·C_AB/gmo)·I_o − s·(C_X − C_XZ)·V_X] + I_os − g_z·(V_Z − V_Z0),   H(s) = (1 + s·tz) / (1 + s·tp1 + s²·tp2)
 
-with I_X and I_Z positive out of the pin, plus a capacitance at Y and one at Z. I_o is the output-stage current, which also charges the X node's own capacitance C_X (the Miller capacitors, the output drains, the test switch and wiring), so C_X loads the follower as the real node does. H(s) is the response of the drain-regulated Z mirrors, and (1 − s·C_AB/gmo) takes out the follower's error current, which charges A and B and returns to X through the follower's diode path without passing the output stage, so the mirrors never copy it. The sense-node replicas take most of the X node's charge back out of the copy, and C_XZ is what is left: with I_X = 0 the copy still carries I_Z ≈ −s·C_XZ·V_X. A positive C_XZ means the copy carries too much. For example, at tt and 1.5 MHz with X swinging into 3.3 kΩ, a C_XZ of 1.8 pF alone gives a copy error of 5.6 %. The follower's error current (gm/2)·V_X charges the admittance of A and B, whose voltage moves the output stage, so Z_X is a small resistance 2·g_AB/(gm·gmo) in series with an inductance 2·C_AB/(gm·gmo). The transistors show this form: |Z_X| rises ten to eleven times from 1 to 10 MHz.
+with I_X and I_Z positive out of the pin, plus a capacitance at Y and one at Z. I_o is the output-stage current, which also charges the X node's own capacitance C_X (the Miller capacitors, the output drains, the test switch and wiring), so C_X loads the follower as the real node does. H(s) is the response of the drain-regulated Z mirrors, and (1 − s·C_AB/gmo) takes out the follower's error current, which charges A and B and returns to X through the follower's diode path without passing the output stage, so the mirrors never copy it. The X-charge replica (a follower of X driving the fold outputs) takes most of the X node's charge back out of the copy, and C_XZ is what is left: with I_X = 0 the copy still carries I_Z ≈ −s·C_XZ·V_X. A positive C_XZ means the copy carries too much. For example, at tt and 1.5 MHz with X swinging into 3.3 kΩ, a C_XZ of 1.8 pF alone gives a copy error of 5.6 %. The follower's error current (gm/2)·V_X charges the admittance of A and B, whose voltage moves the output stage, so Z_X is a small resistance 2·g_AB/(gm·gmo) in series with an inductance 2·C_AB/(gm·gmo). The transistors show this form: |Z_X| rises ten to eleven times from 1 to 10 MHz.
 
 The parameters come from runs of the extracted core at each corner (`benches/model.py`). The X–XS joint is shorted for DC through a large inductor, so the operating point is the closed loop's, and in AC both sides are held at ground through large capacitors. At 1 MHz, XS and then A are driven one at a time.
 
@@ -108,38 +108,25 @@ The parameters come from runs of the extracted core at each corner (`benches/mod
 | cx | X current over ω, A, B and XS held at AC ground so the output stage carries no signal | open joint, X driven, at 1 MHz |
 | cxz | −I_Z/(β·H·V_X) over ω with no X current, Z held | closed loop, X unloaded, Y driven, at 1 MHz |
 
-C_XZ cannot come from the open joint. There the follower's XS side is held and draws nothing, while in the closed loop X and Y move together and the XS side draws more than twice C_X again through Rd, which the output stage supplies. The sense nodes also carry the regulation loops' compensation capacitors (Cn, Cpa and Cpb) beside the replicas. On the schematic at tt the open-joint run sees 11.7 pF on the sense nodes against a C_X of 3.8 pF, which would give a C_XZ of −7.7 pF and a zswing error of 24 % at 1.5 MHz instead of the transistors' 4.4 %. C_XZ also depends on frequency, because the balance servo nulls the Rd current at low frequency. With X unloaded the transistors give −10 pF at 10 kHz, +1.8 pF at 1 MHz, 0 at 4.5 MHz and −2.4 pF at 19 MHz (schematic, tt). The model holds the 1 MHz value, so it follows the copy with X swinging near 1.5 MHz but not below 1 MHz, where the servo shapes the error.
+C_XZ cannot come from the open joint. There the follower's XS side is held and draws nothing, while in the closed loop X and Y move together and the XS side draws current through Rd, which the output stage supplies and the mirrors copy. C_XZ also depends on frequency, because the balance servo nulls the Rd current at low frequency, so the model holds the 1 MHz value: it follows the copy with X swinging near 1.5 MHz but not below 1 MHz, where the servo shapes the error.
 
-The `model` bench runs these, then runs the zx, bw, zac, zswing and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters with the misfit of H(s) at each fit frequency, and for the record the bandwidth, the Z copy over frequency, the Z copy with X swinging (`model_zswing_*` and `transistor_zswing_*`, at 100 kHz, 800 kHz and 1.5 MHz) and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`, as the stretch filter does. From the model bench in CI (commit 0ca979a), identical to `signoff sim signoff/alconvey.toml model` at each corner:
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| \|Z_X\| at 10 MHz, transistors | 15.93 Ω | 11.28 Ω | 21.09 Ω |
-| \|Z_X\| at 10 MHz, model | 14.20 Ω | 10.21 Ω | 18.62 Ω |
-| zx_err_pct | −10.9 % | −9.44 % | −11.7 % |
-| gm, gmo | 11.04, 4.868 mS | 12.48, 6.852 mS | 9.708, 4.478 mS |
-| C_AB, g_AB | 6.054 pF, 8.94 µS | 6.934 pF, 7.06 µS | 6.411 pF, 21.96 µS |
-| tz, tp1, tp2 | 6.87 ns, 6.02 ns, 8.73 ns² | 7.23 ns, 6.34 ns, 8.97 ns² | 6.37 ns, 5.54 ns, 9.61 ns² |
-| Y→X bandwidth, transistors and model | 260.1, 297.1 MHz | 339.7, 351.6 MHz | 193.8, 258.9 MHz |
-| Z copy error at 10 MHz (zac), transistors and model | 8.67, 8.24 % | 7.23, 7.17 % | 10.0, 9.42 % |
-| −dI_Z/dI_X over ±0.8 mA, transistors and model | 0.99965, 0.99967 | 0.99966, 0.99956 | 0.99933, 0.99970 |
-
-The model reads 9 to 12 % low at every corner. Between 1 and 10 MHz the apparent C_AB of the transistors grows by about 6% and gm·gmo falls by about 3%, which a single inductance cannot follow.
-
-The table above predates C_X and C_XZ. The core with the sense-node replicas was run on its schematic only, since its layout was not yet drawn again (`signoff sim signoff/alconvey.toml model --schematic --corner C`):
+The `model` bench runs these, then runs the zx, bw, zac, zswing and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters with the misfit of H(s) at each fit frequency, and for the record the bandwidth, the Z copy over frequency, the Z copy with X swinging (`model_zswing_*` and `transistor_zswing_*`, at 100 kHz, 800 kHz and 1.5 MHz) and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`, as the stretch filter does. From `signoff sim signoff/alconvey.toml model` at each corner on the extracted core of commit 3a16fd2:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| \|Z_X\| at 10 MHz, transistors and model | 13.9, 13.3 Ω | 9.91, 9.64 Ω | 18.47, 17.37 Ω |
-| zx_err_pct | −4.31 % | −2.76 % | −5.98 % |
-| C_X, C_XZ | 3.83, 1.76 pF | 4.29, 2.09 pF | 3.40, 2.37 pF |
-| Y→X bandwidth, transistors and model | 240.2, 205.6 MHz | 335.9, 234.1 MHz | 176.4, 185.7 MHz |
-| Z copy error at 10 MHz (zac), transistors and model | 5.99, 6.87 % | 5.88, 6.85 % | 6.88, 7.65 % |
-| Z copy error with X swinging (zswing) at 1.5 MHz, transistors and model | 4.41, 5.32 % | 5.45, 6.57 % | 5.74, 7.05 % |
-| same at 800 kHz | 6.93, 2.84 % | 9.32, 3.50 % | 5.96, 3.76 % |
-| same at 100 kHz | 2.62, 0.36 % | 2.73, 0.45 % | 2.36, 0.47 % |
+| \|Z_X\| at 10 MHz, transistors and model | 15.8, 14.3 Ω | 11.12, 10.27 Ω | 20.89, 18.77 Ω |
+| zx_err_pct | −9.48 % | −7.65 % | −10.13 % |
+| gm, gmo | 11.04, 4.869 mS | 12.47, 6.86 mS | 9.705, 4.479 mS |
+| C_AB, g_AB | 6.075 pF, 8.96 µS | 6.957 pF, 7.12 µS | 6.431 pF, 22.0 µS |
+| tz, tp1, tp2 | 6.77 ns, 6.28 ns, 3.41 ns² | 7.57 ns, 7.10 ns, 4.41 ns² | 5.85 ns, 5.39 ns, 3.87 ns² |
+| C_X, C_XZ | 4.29, 1.95 pF | 4.75, 2.21 pF | 3.86, 2.69 pF |
+| Y→X bandwidth, transistors and model | 229.7, 191.9 MHz | 311.1, 219.9 MHz | 173.7, 172.7 MHz |
+| Z copy error at 10 MHz (zac), transistors and model | 9.90, 8.36 % | 8.39, 7.44 % | 11.39, 9.58 % |
+| Z copy error with X swinging (zswing) at 1.5 MHz, transistors and model | 4.57, 5.36 % | 5.43, 6.37 % | 6.07, 7.44 % |
+| same at 800 kHz | 6.87, 2.86 % | 9.14, 3.40 % | 6.09, 3.97 % |
+| same at 100 kHz | 2.95, 0.36 % | 3.13, 0.43 % | 2.59, 0.50 % |
 
-Below 1 MHz the model misses most of the zswing error, because it has no balance servo. Z_X is a plain R–L, so C_X and the bench's 3 pF resonate with L_X at 120 to 150 MHz and the model's Y→X response peaks by 13 to 17 dB where the transistors peak by less than 1 dB. With C_X the model's bandwidth reads low at tt and ss_cold (by 30 % at ss_cold) and 5 % high at ff_hot. Only zx_err_pct is held to a limit.
+The model reads 8 to 10 % low on |Z_X|. Between 1 and 10 MHz the apparent C_AB of the transistors grows and gm·gmo falls a little, which a single inductance cannot follow. Below 1 MHz the model misses most of the zswing error, because it has no balance servo. Z_X is a plain R–L, so C_X and the bench's 3 pF resonate with L_X above 100 MHz, and the model's Y→X response peaks far higher than the transistors' (13 to 17 dB against under 1 dB on the schematic). Its bandwidth reads 16 % low at tt, 29 % low at ss_cold and within 1 % at ff_hot. Only zx_err_pct is held to a limit.
 
 ## Results
 
