@@ -358,12 +358,14 @@ Servo answering at 1.5 MHz
    The servo's in-phase current set a real error of -6 to -9 % at 1.5 MHz.
    A second pole (Rsf, 400 kohm of res_high_po, into Csf, 1 pF, ahead of
    Mservo's gate) with the integrator capacitor cut from 30 to 20 um keeps
-   the servo's margin at 63 deg or more (zloop) and takes the follower's
+   the servo's margin at 62.8 deg or more (zloop, schematic) and takes the follower's
    in-phase share at 1.5 MHz to -0.1 to +1.9 % (ss_cold to ff_hot). What
    real part is left, -1.1 to -4.2 %, is the loops' own lag on the replica
-   current at the sense nodes. The copy settles after enable a little faster than before
-   (2.40 against 2.63 us at ss_cold, schematic), because the smaller
-   integrator raises the servo's crossover.
+   current at the sense nodes. On the schematic the copy settles after enable a little faster
+   than before (2.40 against 2.63 us at ss_cold), because the smaller
+   integrator raises the servo's crossover. On the extracted core it
+   settles later at tt and ss_cold (2.26 and 2.99 us against 1.50 and
+   2.38 us); that was not traced.
 
 Follower's error current into Z
    The share that the follower draws from XS is the current that charges
@@ -392,6 +394,36 @@ Follower's error current into Z
    (5.50 % at tt with Ro1 of 300 ohm), and Mo1, Mm1 and Mo1r at L 0.8 um
    (same W/L) gave 5.56 and 6.17 % (tt, ff_hot) but zcopy's mean + 3 sigma
    rose from 32.3 to 35.3 uA at tt (schematic, 30 samples).
+
+Full-scale sine at 10 MHz
+   The zsine bench (Y sin(0.95 V, 0.15 V, 10 MHz) from 50 ohm, X into
+   187 ohm and 3 pF, Z held) peaked at +127.7/-39.1, +145.8/-70.0 and
+   +110.8/-50.7 uA (tt, ss_cold, ff_hot) against 75 uA. On the schematic at
+   tt the error's fundamental was +6.2 % of I_X in phase, with 33 uA of
+   second and 15 uA of third harmonic. Three attempts:
+
+   Attempt 1: the capacitor-and-mirror copy of the follower's error current
+   (see above) rotated the fundamental onto the second harmonic's peak:
+   152 uA at tt (schematic). Dropped.
+
+   Attempt 2: the sense-node replicas of the X node's charge, with Ro1,
+   the servo's second pole and the smaller amplifiers: 124, 140 and 112 uA
+   on the extracted core, and 130, 143 and 123 uA with replicas large
+   enough for zswing. The replicas work through the regulation loops, which
+   do not hold the sense nodes at 10 MHz.
+
+   Attempt 3: the follower-driven replica into the fold outputs, which
+   follows X at 10 MHz and full swing: 77.1, 100.6 and 67.1 uA (extracted
+   core, commit 3a16fd2), and the second harmonic at tt fell from 35 to
+   17 uA (schematic). Mo1, Mm1 and Mo1r at L 0.8 um would take another 4 uA
+   off at tt but cost zcopy its margin. This is the design.
+
+   What is left is mostly in phase. The tail node S follows Y, and at
+   10 MHz the tail current changes by 6+7j % of I_X (schematic, tt), because
+   the replica that holds it constant (vbt) drives 5.6 pF of tail gates and
+   tracks only to a few megahertz. Mi's current is held by the loop, so the
+   change comes out of Mf and crosses Rd into X. The row stays pending; a
+   faster tail replica also bears on the noise of review case J9.
 
 Regulation amplifiers at half size
    The amplifiers' mirrors (40/1 and 20/1 um) put poles near 80 MHz into

@@ -95,6 +95,112 @@ commit 4b1e937 (before) and 0ca979a (after):
      - 434 x 299 um
      - 495 x 299 um, 0.148 mm2
 
+Z copy with X moving
+--------------------
+
+The Z copy before the change (extracted core of commit d24634b) and after it
+(extracted core of commit 3a16fd2), each from ``signoff sim
+signoff/alconvey.toml zac zswing zsine --corner C``. zswing drives Y and
+loads X with 3.3 kohm to 0.95 V, Z held at 0.95 V; zsine drives Y with
+sin(0.95 V, 0.15 V, 10 MHz) into 187 ohm and 3 pF at X, Z held at 0.9 V, and
+its settling time is from EN rising until |I_Z + I_X| stays within 5 uA of
+its value just before the sine starts (I_X = 0). The design notes (Z
+mirrors) give every attempt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Before: tt / ss_cold / ff_hot
+     - After: tt / ss_cold / ff_hot
+   * - zac at 1.5 MHz (3 %)
+     - 0.77 / 0.84 / 1.38 %
+     - 0.97 / 1.28 / 1.47 %
+   * - zac at 10 MHz (8 %)
+     - 8.67 / 7.23 / 10.0 %
+     - 9.90 / 8.39 / 11.39 % (pending)
+   * - zswing at 1.5 MHz (8 %)
+     - 19.96 / 21.59 / 20.51 %
+     - 4.57 / 5.43 / 6.07 %
+   * - zswing at 800 kHz
+     - 11.06 / 11.85 / 11.16 %
+     - 6.87 / 9.14 / 6.09 %
+   * - zswing at 100 kHz
+     - 2.00 / 2.01 / 1.93 %
+     - 2.95 / 3.13 / 2.59 %
+   * - zsine peak |I_Z + I_X| (75 uA)
+     - +127.9/-39.4, +145.4/-70.5, +110.9/-50.9 uA
+     - +77.1/-55.1, +100.6/-46.5, +59.2/-67.1 uA (pending at tt and
+       ss_cold)
+   * - settling after EN
+     - 1.50 / 2.38 / 2.51 us
+     - 2.26 / 2.99 / 2.49 us
+
+The settling times before the change were measured by the same bench on the
+same commit. The copy now settles later at tt and ss_cold on the extracted
+core, although on the schematic the smaller servo integrator made it
+settle earlier (2.40 against 2.63 us at ss_cold); the cause on the
+extracted core was not isolated, and the settling was not shortened. At the
+crossings (``make crossings`` on commit 3a16fd2, extracted core, no
+mismatch; every other row of that target was met at every crossing, the
+smallest loop margin with 10 pF being 45.06 deg at tt -40 C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - zac 1.5 MHz
+     - zac 10 MHz
+     - zswing 1.5 MHz
+     - zsine peak
+     - settling
+   * - ss 1.62 V 85 C
+     - 1.79 %
+     - 11.27 %
+     - 5.30 %
+     - 95.4 uA
+     - 2.26 us
+   * - ff 1.62 V 85 C
+     - 2.11 %
+     - 11.88 %
+     - 2.81 %
+     - 76.4 uA
+     - 2.37 us
+   * - ff 1.98 V -40 C
+     - 0.85 %
+     - 8.72 %
+     - 5.29 %
+     - 65.7 uA
+     - 2.16 us
+   * - tt -40 C
+     - 0.84 %
+     - 8.68 %
+     - 6.76 %
+     - 81.1 uA
+     - 1.76 us
+   * - tt, passives high
+     - 0.94 %
+     - 9.76 %
+     - 4.65 %
+     - 75.4 uA
+     - 2.59 us
+   * - tt, passives low
+     - 1.21 %
+     - 10.16 %
+     - 8.43 % (over 8 %, listed)
+     - 77.2 uA
+     - 1.50 us
+
+Before the change the review gave zac at 10 MHz as 10.3, 10.6, 7.4 and
+7.3 % at the first four crossings.
+
+Supply current with mismatch (``signoff sim`` of the iq bench with 30
+fixed-seed samples at tt, extracted core of commit 3a16fd2, through a
+temporary configuration with a 30-sample row): nominal 3.879 mA, samples
+3.653 to 4.083 mA, mean 3.873 mA, sigma 0.118 mA, mean + 3 sigma 4.23 mA,
+5 of 30 samples above 4 mA. The nominal row is met; the spread is review
+case J7, open in ``signoff/pending``.
+
 Phase margin against load
 -------------------------
 
