@@ -204,9 +204,10 @@ case J7, open in ``signoff/pending``.
 Phase margin against load
 -------------------------
 
-``make pmload`` on commit 67f878c, 2026-12-24 (the loop bench at each load,
+``make pmload`` on commit a131ada, 2026-12-25 (the loop bench at each load,
 worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and +0.8 mA, core extracted;
-2 minutes on 3 cores):
+about 2 minutes on 4 cores). Mo1's gate resistor costs margin at large loads:
+on commit 67f878c, before it, 45 deg held up to 22.2, 16.9 and 16.4 pF.
 
 .. list-table::
    :header-rows: 1
@@ -216,45 +217,45 @@ worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and +0.8 mA, core extracted;
      - tt
      - ff_hot
    * - 3 pF
-     - 70.5 deg
-     - 69.6 deg
-     - 66.2 deg
+     - 65.8 deg
+     - 65.7 deg
+     - 62.7 deg
    * - 5 pF
-     - 64.8 deg
-     - 64.3 deg
-     - 62.0 deg
+     - 59.8 deg
+     - 59.2 deg
+     - 58.4 deg
    * - 7 pF
-     - 61.1 deg
-     - 59.7 deg
-     - 58.1 deg
-   * - 10 pF
      - 55.9 deg
-     - 54.0 deg
-     - 53.1 deg
+     - 54.3 deg
+     - 54.5 deg
+   * - 10 pF
+     - 52.0 deg
+     - 49.1 deg
+     - 49.4 deg
    * - 15 pF
-     - 50.0 deg
-     - 46.9 deg
-     - 46.4 deg
+     - 47.8 deg
+     - 43.1 deg
+     - 42.7 deg
    * - 20 pF
-     - 46.1 deg
-     - 41.8 deg
-     - 41.5 deg
-   * - 30 pF
-     - 41.1 deg
-     - 35.2 deg
-     - 34.9 deg
-   * - 40 pF
+     - 43.8 deg
      - 37.8 deg
+     - 37.7 deg
+   * - 30 pF
+     - 37.7 deg
      - 30.9 deg
-     - 30.6 deg
+     - 30.8 deg
+   * - 40 pF
+     - 33.8 deg
+     - 26.4 deg
+     - 26.2 deg
    * - 50 pF
-     - 35.5 deg
-     - 28.0 deg
-     - 27.6 deg
+     - 31.1 deg
+     - 23.3 deg
+     - 23.0 deg
    * - largest load for 45 deg
-     - 22.2 pF
-     - 16.9 pF
-     - 16.4 pF
+     - 18.5 pF
+     - 13.4 pF
+     - 13.3 pF
 
 Extraction against the schematics
 ---------------------------------
@@ -394,12 +395,13 @@ Model beside the transistors
 ----------------------------
 
 The model bench (``signoff run signoff/alconvey.toml`` in the CI run of
-commit 0ca979a, 2026-12-24) also runs the bandwidth, Z copy and zac benches
-on the model and on the transistors, with the core extracted. Only Z_X at
-10 MHz is judged (row model_zx); the other figures are recorded here. The
-model's Z copy has the mirrors' response fitted from the open-joint run at
-2, 5, 10 and 20 MHz (never from zac), and the follower's error current at X
-from its loop parameters.
+commit a131ada, 2026-12-25) also runs the bandwidth, Z copy, zac and zswing
+benches on the model and on the transistors, with the core extracted. Only
+Z_X at 10 MHz is judged (row model_zx); the other figures are recorded here.
+The model's Z copy has the mirrors' response fitted from the open-joint run
+at 2, 5, 10 and 20 MHz (never from zac), the follower's error current at X
+from its loop parameters, C_X from the open-joint run with A, B and XS held,
+and C_XZ from the closed loop with X unloaded at 1 MHz (never from zswing).
 
 .. list-table::
    :header-rows: 1
@@ -409,54 +411,66 @@ from its loop parameters.
      - tt
      - ff_hot
    * - abs(Z_X) at 10 MHz, transistors / model
-     - 11.28 / 10.21 ohm (-9.44 %)
-     - 15.93 / 14.20 ohm (-10.9 %)
-     - 21.09 / 18.62 ohm (-11.7 %)
+     - 11.12 / 10.27 ohm (-7.65 %)
+     - 15.80 / 14.30 ohm (-9.48 %)
+     - 20.89 / 18.77 ohm (-10.13 %)
    * - Y to X bandwidth, 3 pF and 1 kohm, transistors / model
-     - 339.7 / 351.6 MHz
-     - 260.1 / 297.1 MHz
-     - 193.8 / 258.9 MHz
+     - 311.1 / 219.9 MHz
+     - 229.7 / 191.9 MHz
+     - 173.7 / 172.7 MHz
    * - Z copy gain -dI_Z/dI_X, transistors / model
-     - 0.99966 / 0.99956
-     - 0.99965 / 0.99967
-     - 0.99933 / 0.99970
+     - 0.99920 / 0.99917
+     - 0.99941 / 0.99947
+     - 0.99921 / 0.99960
    * - zac error at 1.5 MHz, transistors / model
-     - 0.84 / 0.40 %
-     - 0.77 / 0.65 %
-     - 1.38 / 0.84 %
+     - 1.28 / 0.85 %
+     - 0.97 / 1.04 %
+     - 1.47 / 1.23 %
    * - zac error at 10 MHz, transistors / model
-     - 7.23 / 7.17 %
-     - 8.67 / 8.24 %
-     - 10.0 / 9.42 %
+     - 8.39 / 7.44 %
+     - 9.90 / 8.36 %
+     - 11.39 / 9.58 %
    * - zac copy lag at 10 MHz, transistors / model
-     - 3.2 / 2.7 deg
-     - 4.4 / 3.6 deg
-     - 5.3 / 4.2 deg
+     - 4.8 / 3.9 deg
+     - 5.6 / 4.5 deg
+     - 6.5 / 5.2 deg
+   * - zswing error at 1.5 MHz, transistors / model
+     - 5.43 / 6.37 %
+     - 4.57 / 5.36 %
+     - 6.07 / 7.44 %
+   * - zswing error at 800 kHz, transistors / model
+     - 9.14 / 3.40 %
+     - 6.87 / 2.86 %
+     - 6.09 / 3.97 %
+   * - zswing error at 100 kHz, transistors / model
+     - 3.13 / 0.43 %
+     - 2.95 / 0.36 %
+     - 2.59 / 0.50 %
+   * - C_X, C_XZ
+     - 4.75, 2.21 pF
+     - 4.29, 1.95 pF
+     - 3.86, 2.69 pF
    * - mirror response tz, tp1, tp2
-     - 7.23 ns, 6.34 ns, 8.97 ns2
-     - 6.87 ns, 6.02 ns, 8.73 ns2
-     - 6.37 ns, 5.54 ns, 9.61 ns2
-   * - largest misfit of the response at 2, 5, 10, 20 MHz
-     - 0.20 %
-     - 0.24 %
-     - 0.35 %
+     - 7.57 ns, 7.10 ns, 4.41 ns2
+     - 6.77 ns, 6.28 ns, 3.41 ns2
+     - 5.85 ns, 5.39 ns, 3.87 ns2
 
-The model has no capacitance at X beyond its series inductance, so with 3 pF
-at X it resonates near 190 MHz, where the transistors' own poles damp the
-response. Its bandwidth therefore reads high, by 14 % at tt and by 34 % at
-ff_hot, and the model should not be used above a few tens of megahertz. At
-1.5 MHz the model's copy error is below the transistors' by up to 0.5 points:
-below about 3 MHz the transistors' error has a floor of about 0.5 % at
-I_X = -0.8 and +0.8 mA, the copy gain at those bias points, which the model's
-single beta, read about I_X = 0, does not follow.
+The largest misfit of the mirrors' response at the four fit frequencies is
+0.47 % at tt. The model has no balance servo, so below 1 MHz it misses most
+of the copy error with X swinging. With C_X its series inductance resonates
+with the 3 pF load above 100 MHz, so its bandwidth reads low at tt and
+ss_cold; it should not be used above a few tens of megahertz.
 
 Stretch filter
 --------------
 
 The fifth-order Butterworth ladder from four conveyor models (filter bench,
-CI run of commit 0ca979a) has its -3 dB point at 1.488 MHz at tt, 0.8 %
-below 1.5 MHz, against 1.500 MHz for the ideal LC ladder of the same
-terminations. With the model's flat copy (CI run of commit 4b1e937) it was
+CI run of commit a131ada, the model with C_X and C_XZ from the drawn core of
+that commit) has its -3 dB point at 1.4993 MHz at tt, against 1.4999 MHz for
+the ideal LC ladder of the same terminations. Its elements are prewarped on
+a ladder of model conveyors (scale 1.169, floating capacitor 43.8 pF, loss
+resistor 3.24 kohm). Before the model had C_X (CI run of commit 0ca979a) it
+was 1.488 MHz, and with the model's flat copy (CI run of commit 4b1e937)
 1.480 MHz. The row gates nothing. The design notes (section Stretch filter)
 explain the design and why the first ladders, analysed before any was
 simulated, fell short.

@@ -130,27 +130,29 @@ The model reads 8 to 10 % low on |Z_X|. Between 1 and 10 MHz the apparent C_AB o
 
 ## Results
 
-`.ci/run` on a clean clone of commit 0ca979a on 2026-12-24, with an empty HOME, gave SIGNOFF PASS for `signoff/core.toml` (the drawn core: zero DRC errors, LVS match, zx_core) and `signoff/schematic.toml` (the project's rows that read device parameters), and SIGNOFF OPEN for `signoff/alconvey.toml` (every row of the specification and the project's own), whose only failing row is zac_10meg, on the pending list. The main figures, worst over tt, ss_cold and ff_hot, from that run:
+`.ci/run` on a clean clone of commit a131ada on 2026-12-25, with an empty HOME, gave SIGNOFF PASS for `signoff/core.toml` (the drawn core: zero DRC errors, LVS match, zx_core) and `signoff/schematic.toml` (the project's rows that read device parameters), and SIGNOFF OPEN for `signoff/alconvey.toml` (every row of the specification and the project's own), whose failing rows zac_10meg and zsine_10meg are on the pending list; 155 tests passed, exit status 0, about 9 minutes on 8 cores. The main figures, worst over tt, ss_cold and ff_hot, from that run:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 21.1 Ω (ff_hot) | extracted core |
-| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 194 MHz (ff_hot) | extracted core |
-| V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −6.03 to 7.01 mV | extracted core |
-| I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −23.8 to 27.9 µA | extracted core |
-| Loop phase margin (loop) | ≥ 45° | 66.2° (ff_hot) | extracted core |
-| Loop phase margin with 10 pF at X (project row phase_margin_10p) | ≥ 45° | 53.1° (ff_hot) | extracted core |
-| Start-up settling (startup) | ≤ 2 µs | 0.843 µs (ss_cold) | extracted core |
+| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 20.9 Ω (ff_hot) | extracted core |
+| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 174 MHz (ff_hot) | extracted core |
+| V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −8.41 to 8.66 mV | extracted core |
+| I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −25.2 to 21.7 µA | extracted core |
+| Loop phase margin (loop) | ≥ 45° | 62.7° (ff_hot) | extracted core |
+| Loop phase margin with 10 pF at X (project row phase_margin_10p) | ≥ 45° | 49.1° (tt) | extracted core |
+| Start-up settling (startup) | ≤ 2 µs | 0.839 µs (ss_cold) | extracted core |
 | Test-mode gain error (tmgain) | ±2 % | −0.057 % (ss_cold) | extracted core |
-| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.82 mA | extracted core |
-| Whole circuit at 1 MHz, \|I_Z + I_X\| and \|V_X − V_Y\| (func) | ≤ 50 µA, ≤ 15 mV | 25.6 µA, 1.95 mV | extracted core |
-| Z copy vector error at 1.5 MHz (project row zac_1m5) | ≤ 3 % | 1.38 % (ff_hot) | extracted core |
-| Z copy vector error at 10 MHz (project row zac_10meg) | ≤ 8 % | 10.0 % (ff_hot), 8.67 % (tt): not met, pending | extracted core |
-| Model against transistors, \|Z_X\| at 10 MHz (model) | ±20 % | −11.7 % (ff_hot) | model |
+| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.88 mA | extracted core |
+| Whole circuit at 1 MHz, \|I_Z + I_X\| and \|V_X − V_Y\| (func) | ≤ 50 µA, ≤ 15 mV | 36.1 µA (ss_cold), 1.95 mV | extracted core |
+| Z copy vector error at 1.5 MHz (project row zac_1m5) | ≤ 3 % | 1.47 % (ff_hot) | extracted core |
+| Z copy vector error at 10 MHz (project row zac_10meg) | ≤ 8 % | 11.4 % (ff_hot), 9.90 % (tt), 8.39 % (ss_cold): not met, pending | extracted core |
+| Z copy with Y driven and X into 3.3 kΩ, 1.5 MHz (project row zswing_1m5) | ≤ 8 % | 6.07 % (ff_hot) | extracted core |
+| Peak Z copy error under a 10 MHz sine of ±0.82 mA (project row zsine_10meg) | ≤ 75 µA | 101 µA (ss_cold), 77.1 µA (tt): not met, pending; 67.1 µA at ff_hot | extracted core |
+| Model against transistors, \|Z_X\| at 10 MHz (model) | ±20 % | −10.1 % (ff_hot) | model |
 | Mode logic failures, setup and hold slack, violations (logic, flow) | 0, ≥ 0, ≥ 0, 0 | 0, 3.15 ns, 0.85 ns, 0 | RTL, routed netlist |
-| Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.488 MHz (tt) | model |
+| Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.499 MHz (tt) | model |
 
-zac_10meg stays open after three recorded attempts (`doc/design_notes.rst`, Z copy lagging at 10 MHz): about 6 to 9 % of the error at 10 MHz is the follower's error current, which reaches X without passing the output stage. The datasheet has every row at each corner with its source. The 300-sample mismatch runs and the crossings of the ranges are recorded in `doc/records.rst`; they predate this Z path and are repeated once the whole IP is drawn.
+zac_10meg and zsine_10meg stay open after three recorded attempts each (`doc/design_notes.rst`, Z mirrors). At 10 MHz the copy leads the output stage through Mo1's gate resistor by part of the follower's error current, as far as the loop margin with 10 pF at X allows, and the X-charge replica that meets zswing costs 1.4 to 1.6 points there. Under the full-scale sine the tail current moving with Y and the class-AB second harmonic are left. The copy's error with X swinging peaks between 200 kHz and 1 MHz (8.3 % at tt and 11.5 % at ss_cold near 450 kHz), where the balance servo still answers. The datasheet has every row at each corner with its source. The crossings of the ranges are recorded in `doc/records.rst` for this core; the 300-sample mismatch runs there predate it and are repeated once the whole IP is drawn. The supply current with 30 mismatch samples at tt is 3.87 ± 0.12 mA (1σ), with 5 of 30 samples above 4 mA (review case J7, pending).
 
 ## Tools
 

@@ -28,7 +28,7 @@ The core (follower, class-AB output stage and Z mirrors) is drawn and extracted.
 | Y and X | 0.8 to 1.1 V |
 | Z | 0.7 to 1.1 V |
 | I_X, I_Z | ±0.8 mA |
-| Load at X | 3 pF for every characteristic below, with any resistive load that keeps I_X in range; the loop keeps 45° of phase margin up to 16.4 pF at the worst corner (see the curve) |
+| Load at X | 3 pF for every characteristic below, with any resistive load that keeps I_X in range; the loop keeps 45° of phase margin up to 13.3 pF at the worst corner (see the curve) |
 | IREF | 20 µA |
 
 The characteristics are given at three corners: ss_cold (ss, 1.62 V, −40 °C, passives high), tt (tt, 1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, passives low).
@@ -50,47 +50,49 @@ In the gain test the tester forces Y at two levels and reads the current gain as
 Min and max are taken over ss_cold, tt and ff_hot and, where a row has several bias points, over the points. Rows with mismatch give the mean ∓ 3σ of 30 fixed-seed samples at each point; `doc/records.rst` has the same rows with 300 samples. The source says what was simulated: "extracted core" is the whole conveyor with the core extracted from its layout and the other cells as schematics, "schematic" is the leaf schematics, "model" is the Verilog-A model with its parameters taken from the extracted core at the same corner, and "RTL, routed netlist" is the mode logic. A row marked "not met" is on the project's pending list with its best figure and the reason in the design notes.
 
 <!-- characteristics: written by doc/datasheet.py -->
-Every figure comes from `.ci/run` on a clean clone of commit 0ca979a on 2026-12-24 with an empty HOME, which runs `signoff run` on `signoff/alconvey.toml` (SIGNOFF OPEN: the row zac_10meg is pending), `signoff/core.toml` and `signoff/schematic.toml` (each SIGNOFF PASS).
+`.ci/run` on a clean clone of commit a131ada on 2026-12-25 with an empty HOME
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| \|Z_X\| at 10 MHz, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.3 | 15.9 | 21.1 | ohm | extracted core |
-| Y to X -3 dB bandwidth into 3 pF and 1 kOhm to 0.95 V | ≥ 60 | 194 | 260 | 340 | MHz | extracted core |
-| V_X - V_Y at I_X = 0, mean -/+ 3 sigma, at each Y point | -15 to 15 | -6.03 | -6.03 to 6.32 | 7.01 | mV | extracted core |
-| I_Z + I_X, mean -/+ 3 sigma, at each end of the Y and Z ranges and I_X at -0.8, 0 and +0.8 mA | -50 to 50 | -23.8 | -23.4 to 23.3 | 27.9 | uA | extracted core |
-| Loop phase margin into 3 pF, Middlebrook loop-gain bench | ≥ 45 | 66.2 | 69.6 | 70.5 | deg | extracted core |
-| Supply current within 10% of final after supply ramp and after enable, the later of the two | ≤ 2 | 0.702 | 0.702 | 0.843 | us | extracted core |
-| Test-mode gain reading against the normal-mode current gain | -2 to 2 | -0.0565 | -0.0142 | 0.0209 | % | extracted core |
-| Quiescent supply current, normal mode, I_X = 0 | ≤ 4 |  | 3.82 |  | mA | extracted core |
-| Whole circuit at 1 MHz, worst \|I_Z + I_X\| | ≤ 50 | 12.6 | 12.6 | 25.6 | uA | extracted core |
-| Whole circuit at 1 MHz, worst \|V_X - V_Y\| | ≤ 15 | 0.929 | 0.929 | 1.95 | mV | extracted core |
-| Verilog-A model against transistors, \|Z_X\| at 10 MHz | -20 to 20 | -11.7 | -10.9 | -9.44 | % | model |
+| \|Z_X\| at 10 MHz, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.1 | 15.8 | 20.9 | ohm | extracted core |
+| Y to X -3 dB bandwidth into 3 pF and 1 kOhm to 0.95 V | ≥ 60 | 174 | 230 | 311 | MHz | extracted core |
+| V_X - V_Y at I_X = 0, mean -/+ 3 sigma, at each Y point | -15 to 15 | -8.41 | -8.41 to 7.86 | 8.66 | mV | extracted core |
+| I_Z + I_X, mean -/+ 3 sigma, at each end of the Y and Z ranges and I_X at -0.8, 0 and +0.8 mA | -50 to 50 | -25.2 | -20.7 to 21.3 | 21.7 | uA | extracted core |
+| Loop phase margin into 3 pF, Middlebrook loop-gain bench | ≥ 45 | 62.7 | 65.7 | 65.8 | deg | extracted core |
+| Supply current within 10% of final after supply ramp and after enable, the later of the two | ≤ 2 | 0.695 | 0.695 | 0.839 | us | extracted core |
+| Test-mode gain reading against the normal-mode current gain | -2 to 2 | -0.0566 | -0.0142 | 0.0206 | % | extracted core |
+| Quiescent supply current, normal mode, I_X = 0 | ≤ 4 |  | 3.88 |  | mA | extracted core |
+| Whole circuit at 1 MHz, worst \|I_Z + I_X\| | ≤ 50 | 8.24 | 8.24 | 36.1 | uA | extracted core |
+| Whole circuit at 1 MHz, worst \|V_X - V_Y\| | ≤ 15 | 0.936 | 0.936 | 1.95 | mV | extracted core |
+| Verilog-A model against transistors, \|Z_X\| at 10 MHz | -20 to 20 | -10.1 | -9.48 | -7.65 | % | model |
 | Self-checking bench and reset test in Icarus, failed checks | ≤ 0 |  | 0 |  |  | RTL, routed netlist |
 | Worst setup slack at the slow and fast library corners, 5% derate | ≥ 0 |  | 3.15 |  | ns | RTL, routed netlist |
 | Worst hold slack at the slow and fast library corners, 5% derate | ≥ 0 |  | 0.85 |  | ns | RTL, routed netlist |
 | Routing, DRC and antenna violations and unrouted nets after the flow | ≤ 0 |  | 0 |  |  | RTL, routed netlist |
-| Fifth-order Butterworth ladder from four conveyors, -3 dB frequency (stretch) | 1.455 to 1.545 |  | 1.49 |  | MHz | model |
+| Fifth-order Butterworth ladder from four conveyors, -3 dB frequency (stretch) | 1.455 to 1.545 |  | 1.5 |  | MHz | model |
 | V_X - V_Y at I_X = 0 without mismatch, the systematic share of the offset budget | -4 to 4 | -0.536 | -0.536 to 0.57 | 1.02 | mV | extracted core |
-| I_Z + I_X in normal mode with VTREF at 0 V, without mismatch | -50 to 50 | -5.31 | -3.32 to 1.94 | 3.31 | uA | extracted core |
-| Loop phase margin with 10 pF at X instead of 3 pF, worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and +0.8 mA | ≥ 45 | 53.1 | 54 | 55.9 | deg | extracted core |
-| Vector error \|I_Z/I_X + 1\| of the Z copy at 1.5 MHz, worst of I_X at -0.8, 0 and +0.8 mA | ≤ 3 | 0.768 | 0.768 | 1.38 | % | extracted core |
-| Vector error \|I_Z/I_X + 1\| of the Z copy at 10 MHz, worst of I_X at -0.8, 0 and +0.8 mA (not met: in signoff/pending) | ≤ 8 | 7.23 | 8.67 | 10 | % | extracted core |
-| \|Z_X\| at 10 MHz with the core extracted from its layout, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.4 | 15.9 | 20.9 | ohm | extracted core |
-| Phase margin of the nfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 53.6 | 55.4 | 55.4 | deg | schematic |
-| Phase margin of the pfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 56.2 | 61 | 61 | deg | schematic |
+| I_Z + I_X in normal mode with VTREF at 0 V, without mismatch | -50 to 50 | -6.01 | -3.52 to 2.18 | 3.73 | uA | extracted core |
+| Loop phase margin with 10 pF at X instead of 3 pF, worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and +0.8 mA | ≥ 45 | 49.1 | 49.1 | 52 | deg | extracted core |
+| Vector error \|I_Z/I_X + 1\| of the Z copy at 1.5 MHz, worst of I_X at -0.8, 0 and +0.8 mA | ≤ 3 | 0.975 | 0.975 | 1.47 | % | extracted core |
+| Vector error \|I_Z/I_X + 1\| of the Z copy at 10 MHz, worst of I_X at -0.8, 0 and +0.8 mA (not met: in signoff/pending) | ≤ 8 | 8.39 | 9.9 | 11.4 | % | extracted core |
+| Vector error \|I_Z/I_X + 1\| at 1.5 MHz with Y driven and X into 3.3 kOhm to 0.95 V, Z held at 0.95 V | ≤ 8 | 4.57 | 4.57 | 6.07 | % | extracted core |
+| Peak \|I_Z + I_X\| over the last two periods of a 10 MHz sine of +/-0.15 V at Y, X into 187 Ohm to 0.95 V with 3 pF, Z held at 0.9 V (not met: in signoff/pending) | ≤ 75 | 67.1 | 77.1 | 101 | uA | extracted core |
+| \|Z_X\| at 10 MHz with the core extracted from its layout, Y at 0.95 V, I_X = 0, 3 pF load | ≤ 25 | 11.2 | 15.8 | 20.7 | ohm | extracted core |
+| Phase margin of the nfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 62.2 | 63.6 | 63.6 | deg | schematic |
+| Phase margin of the pfet-fold drain regulation loop, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 64.1 | 69.8 | 69.8 | deg | schematic |
 | Phase margin of the replica loop that sets the pfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 82 | 82 | 88.9 | deg | schematic |
-| Phase margin of the replica loop that sets the nfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 70.8 | 75.6 | 78.5 | deg | schematic |
-| Phase margin of the follower's balance servo, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 90.5 | 91.4 | 92.6 | deg | schematic |
-| Smallest V_DS - V_dsat over the core and bias devices that must stay saturated (switches and slew boosts excepted), over the Y, X and Z ranges | ≥ 0 | 8.64 | 35.5 | 36.7 | mV | schematic |
+| Phase margin of the replica loop that sets the nfet gate of the class-AB pair, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 70.8 | 75.6 | 78.6 | deg | schematic |
+| Phase margin of the follower's balance servo, I_X at -0.8, 0 and +0.8 mA, Y at 0.8 and 1.1 V | ≥ 45 | 62.8 | 71.8 | 78.8 | deg | schematic |
+| Smallest V_DS - V_dsat over the core and bias devices that must stay saturated (switches and slew boosts excepted), over the Y, X and Z ranges | ≥ 0 | 8.67 | 35.5 | 36.7 | mV | schematic |
 | V_DS of the input cascode Mic above its V_dsat, at Y = 1.1 V and I_X = +0.8 mA | ≥ 0 | 26.6 | 240 | 496 | mV | schematic |
-| Mo1 quiescent current within 30% of its typical 0.490 mA, so it follows IREF | 0.343 to 0.637 | 0.44 | 0.487 | 0.503 | mA | schematic |
+| Mo1 quiescent current within 30% of its typical 0.490 mA, so it follows IREF | 0.343 to 0.637 | 0.44 | 0.488 | 0.504 | mA | schematic |
 <!-- end of characteristics -->
 
-The crossings of the ranges (ss and ff at 1.62 V and 85 °C, tt with high and low passives) were run outside CI, and every row held there too. Their figures are in `doc/records.rst`.
+The crossings of the ranges (ss and ff at 1.62 V and 85 °C, ff at 1.98 V and −40 °C, tt at −40 °C, tt with high and low passives) were run outside CI on the extracted core of commit 3a16fd2 (`make crossings`). Every row held there except the two Z-copy rows that are pending at the CI corners too (zac_10meg, 8.7 to 11.9 %; zsine_10meg, 65.7 to 95.4 µA) and zswing_1m5 with low passives at tt (8.43 %, listed in the pending file). Their figures are in `doc/records.rst`.
 
 ## Curves
 
-The curves are drawn by `doc/plots.py`: those at tt from the bench runs of `make plots` on commit a8fb558, and the phase margin against load at three corners from `make pmload` on commit 67f878c (the same circuit and benches).
+The curves are drawn by `doc/plots.py`: those at tt from the bench runs of `make plots` on commit a131ada, and the phase margin against load at three corners from `make pmload` on commit a131ada.
 
 ![|Z_X| against frequency](datasheet_zx.png)
 
@@ -110,26 +112,44 @@ The Z copy over frequency (zac bench: AC current out of X with 3 pF at X, Y at 0
 
 | Figure | ss_cold | tt | ff_hot | Project limit |
 |---|---|---|---|---|
-| Vector error \|I_Z/I_X + 1\| at 1.5 MHz | 0.84 % | 0.77 % | 1.38 % | ≤ 3 % |
-| Vector error at 10 MHz | 7.23 % | 8.67 % | 10.0 % | ≤ 8 %, not met at tt and ff_hot (pending) |
-| Phase lag of the copy at 10 MHz | 3.2° | 4.4° | 5.3° | |
-| Lowest frequency with 10 % error | 12.4 MHz | 11.1 MHz | 9.99 MHz | |
+| Vector error \|I_Z/I_X + 1\| at 1.5 MHz | 1.28 % | 0.97 % | 1.47 % | ≤ 3 % |
+| Vector error at 10 MHz | 8.39 % | 9.90 % | 11.39 % | ≤ 8 %, not met (pending) |
+| Phase lag of the copy at 10 MHz | 4.8° | 5.6° | 6.5° | |
 
-These are from the whole conveyor with the core extracted (CI run of commit 0ca979a). About 6 to 9 % of the error at 10 MHz is the follower's error current, which charges the output-stage gates and returns to X through the follower's diode path, so the Z mirrors never see it; it grows with frequency as ω·C_AB/g_mo. Where the copy must hold better than 8 % at 10 MHz, keep the signal below about 9 MHz.
+These are from the whole conveyor with the core extracted (CI run of commit a131ada; the phase lags from `signoff sim` of the same commit). Part of the error at 10 MHz is the follower's error current, which charges the output-stage gates and returns to X through the follower's diode path. Mo1's gate resistor lets the copy lead by part of it, but no more than the loop margin with 10 pF at X allows, and the X-charge replica's load on the fold outputs costs 1.4 to 1.6 points. The error passes 10 % at 10.1 MHz at tt and 8.7 MHz at ff_hot (zac bench, `signoff sim` of commit 3a16fd2).
+
+![Z copy error with X swinging](datasheet_zswing.png)
+
+With Y driven and X into 3.3 kΩ to 0.95 V (the load that a filter resistor presents, zswing bench, Z held at 0.95 V), X moves and the copy must not carry the current that charges the X node itself. A follower of X supplies that charge to the fold outputs, so it cancels in Z:
+
+| Figure | ss_cold | tt | ff_hot | Project limit |
+|---|---|---|---|---|
+| Vector error at 1.5 MHz | 5.43 % | 4.57 % | 6.07 % | ≤ 8 % |
+| Vector error at 450 kHz | 11.5 % | 8.33 % | 6.21 % | |
+| Vector error at 100 kHz | 3.13 % | 2.95 % | 2.59 % | |
+
+Between about 200 kHz and 1 MHz the balance servo still answers the swing, so the error peaks there (8.3 % at tt and 11.5 % at ss_cold near 450 kHz, from a temporary deck with the zswing bench's conditions on the extracted core of commit 3a16fd2, the same core as a131ada). Below 100 kHz the copy error is under 3.2 %.
+
+Under a full-scale sine the copy error is one-sided (zsine bench: Y sin(0.95 V, 0.15 V, 10 MHz) from 50 Ω, X into 187 Ω and 3 pF, about ±0.83 mA, Z held at 0.9 V), and the copy settles after enable:
+
+| Figure | ss_cold | tt | ff_hot | Project limit |
+|---|---|---|---|---|
+| Peak \|I_Z + I_X\| over two periods, positive / negative | +100.6 / −46.5 µA | +77.1 / −55.1 µA | +59.2 / −67.1 µA | ≤ 75 µA, not met at tt and ss_cold (pending) |
+| Time from EN rising until \|I_Z + I_X\| stays within 5 µA of final | 2.99 µs | 2.26 µs | 2.49 µs | |
 
 ![Phase margin against load at X](datasheet_pm_load.png)
 
-The loop's phase margin falls with the capacitance at X, most at I_X = −0.8 mA, where the crossover moves onto the output pole. With 10 pF the worst margin is 53.1° (ff_hot, project row phase_margin_10p), and 45° holds up to 16.4 pF at ff_hot, 16.9 pF at tt and 22.2 pF at ss_cold. A probe, pad or cable of more than about 15 pF at X wants an isolating series resistor between the X pin and that load.
+The loop's phase margin falls with the capacitance at X, most at I_X = −0.8 mA, where the crossover moves onto the output pole. With 10 pF the worst margin is 49.1° (tt, project row phase_margin_10p), and 45° holds up to 13.3 pF at ff_hot, 13.4 pF at tt and 18.5 pF at ss_cold (`make pmload`, commit a131ada). Before Mo1's gate resistor was added, 45° held up to 16.4 pF. A probe, pad or cable of more than about 12 pF at X wants an isolating series resistor between the X pin and that load.
 
 ## Model
 
-The model gives V_X = G0·V_Y + V_os − I_X·Z_X(s), with Z_X(s) = 2·(g_AB + s·C_AB)/(gm·gmo), and I_Z = −β·H(s)·(1 − s·C_AB/gmo)·I_X + I_os − g_z·(V_Z − V_Z0), with the Z mirrors' response H(s) = (1 + s·tz)/(1 + s·tp1 + s²·tp2), plus the Y and Z pin capacitances. The factor (1 − s·C_AB/gmo) is the follower's error current, which reaches X without passing the output stage. On the zac bench at tt the model gives 8.24 % at 10 MHz against 8.67 % for the transistors. Its parameters come from small-signal and DC runs of the extracted core at each corner (`benches/model.py`), never from the |Z_X| figure it is judged on. The README's Model section lists how each parameter is measured and their values at the three corners.
+The model gives V_X = G0·V_Y + V_os − I_o·Z_X(s), with Z_X(s) = 2·(g_AB + s·C_AB)/(gm·gmo) and the output-stage current I_o = I_X + s·C_X·V_X, and I_Z = −β·H(s)·[(1 − s·C_AB/gmo)·I_o − s·(C_X − C_XZ)·V_X] + I_os − g_z·(V_Z − V_Z0), with the Z mirrors' response H(s) = (1 + s·tz)/(1 + s·tp1 + s²·tp2), plus the Y and Z pin capacitances. The factor (1 − s·C_AB/gmo) is the follower's error current, which reaches X without passing the output stage, C_X is the X node's own capacitance and C_XZ the share of its charging current that the copy still carries after the X-charge replica (1.95 pF at tt). At tt the model gives 8.36 % against 9.90 % for the transistors on the zac bench at 10 MHz, and 5.36 % against 4.57 % on the zswing bench at 1.5 MHz; below 1 MHz it misses the balance servo's share. Its parameters come from small-signal and DC runs of the extracted core at each corner (`benches/model.py`), never from the figures it is judged on. The README's Model section lists how each parameter is measured and their values at the three corners.
 
 ## Application example: fifth-order Butterworth low-pass
 
 ![Butterworth ladder from four conveyors](datasheet_filter.png)
 
-A doubly terminated fifth-order Butterworth ladder (C–L–C–L–C, 200 Ω terminations) at 1.5 MHz is built from four conveyor models. Each series inductor is a floating simulated inductor of two conveyors: conveyor B senses the near port, drives a 200 Ω resistor into the far port and charges an integrating node, which a floating MIM capacitor ties to the far port, and conveyor A follows that node and drives a 3.2 kΩ resistor into the near port. This gives L = R_loss·R_sense·C with R_loss across it (Q = 10 at 1.5 MHz), so every ladder element is scaled by 1.12 to put the lossy ladder's −3 dB point back at 1.5 MHz, and the floating capacitor is reduced by the conveyor's Z and Y capacitance. Resistors are res_high_po and capacitors cap_mim_m3_1, sized at the corner from the kit's models. Above 2 MHz the response falls more slowly than the ideal ladder's, because the resistor across each inductor bypasses it.
+A doubly terminated fifth-order Butterworth ladder (C–L–C–L–C, 200 Ω terminations) at 1.5 MHz is built from four conveyor models. Each series inductor is a floating simulated inductor of two conveyors: conveyor B senses the near port, drives a 200 Ω resistor into the far port and charges an integrating node, which a floating MIM capacitor ties to the far port, and conveyor A follows that node and drives a 3.2 kΩ resistor into the near port. This gives L = R_loss·R_sense·C with R_loss across it (Q = 10 at 1.5 MHz), so every ladder element is prewarped (by 1.169 at tt) on a ladder of model conveyors to put the lossy ladder's −3 dB point back at 1.5 MHz (1.4993 MHz at tt, CI run of commit a131ada). Resistors are res_high_po and capacitors cap_mim_m3_1, sized at the corner from the kit's models. Above 2 MHz the response falls more slowly than the ideal ladder's, because the resistor across each inductor bypasses it.
 
 ## Layout
 
