@@ -27,10 +27,9 @@ MODULE = "alconvey_ccii"
 # the output stage then carries no signal current, so the X current only charges the node.
 # The share of X's own charging current that still reaches Z, C_XZ, needs the loop closed and is
 # read from the Z current with X unloaded and Y driven at 1 MHz. With the joint open the
-# follower's XS side draws nothing, while with X and Y moving together it draws more than twice
-# C_X again through Rd, and the sense nodes carry the regulation loops' compensation capacitors as
-# well as the replicas. The balance servo moves this share below about 2 MHz, so C_XZ holds
-# near 1 MHz only.
+# follower's XS side draws nothing, while with X and Y moving together it draws current through
+# Rd, and the regulation loops move the sense nodes and their compensation capacitors with X.
+# The balance servo moves this share below about 2 MHz, so C_XZ holds near 1 MHz only.
 AC_FREQUENCY = 1e6
 LOW_FREQUENCY = 10e3
 COPY_FREQUENCIES = (2e6, 5e6, 10e6, 20e6)

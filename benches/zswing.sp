@@ -39,13 +39,18 @@ let errdeg = 180/pi*ph(error)
 wrdata zswing errpct errdeg
 
 let e100k = 1e31
+let e450k = 1e31
 let e800k = 1e31
 let e1m5 = 1e31
 meas ac e100k find errpct at=100k
+meas ac e450k find errpct at=450k
 meas ac e800k find errpct at=800k
 meas ac e1m5 find errpct at=1.5meg
 if e100k lt 1e30
   echo "err_100k_pct = $&e100k"
+end
+if e450k lt 1e30
+  echo "err_450k_pct = $&e450k"
 end
 if e800k lt 1e30
   echo "err_800k_pct = $&e800k"

@@ -30,7 +30,7 @@ module alconvey_ccii(y, x, z, vss);
   parameter real vz0 = 0.9;
 
   // X node: the capacitance that the output stage charges, and the share of its charging current
-  // that the copy still carries once the sense-node replicas have taken theirs
+  // that the copy still carries once the X-charge replica has taken its own
   parameter real cx = 3.8e-12 from [0:inf);
   parameter real cxz = 1.8e-12;
 

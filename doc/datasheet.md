@@ -155,4 +155,4 @@ A doubly terminated fifth-order Butterworth ladder (C–L–C–L–C, 200 Ω te
 
 ![ccii_core layout](ccii_core_layout.png)
 
-The drawn core is 478 × 303 µm. Mi and Mf form one common-centroid cell, the output devices are interdigitated with their Z copies, and X (force) and XS (sense) run as separate wires joined only at the top cell's X pin. The drawn core passes DRC with zero errors and matches its schematic in LVS.
+The drawn core is 492 × 303 µm. Mi and Mf form one common-centroid cell, the output devices are interdigitated with their Z copies, and X (force) and XS (sense) run as separate wires joined only at the top cell's X pin. The drawn core passes DRC with zero errors and matches its schematic in LVS.
