@@ -342,6 +342,14 @@ X-node charge in the copy
    the fold outputs: no loop in the way, but they load the tails, and zac
    at 10 MHz rose from 7.1 to 8.3 % at tt (schematic).
 
+   C_X itself is 4.29, 4.75 and 3.86 pF (tt, ss_cold, ff_hot; the model
+   bench's open-joint run on the drawn core). The Miller capacitors Cc1 and
+   Cc2 (about 3.5 pF of MIM) move with the capacitor corner, the output
+   drains, Mf's gate and the amplifiers' inputs with the process corner, and
+   the wiring (about 0.5 pF) with the capacitor corner. The replica units
+   are MIM, so they track the Miller share and not the rest: the low-passive
+   crossing at tt leaves 8.43 % in zswing against 4.57 % at tt.
+
    A follower of X (Mxb, 10/0.5 um LVT on a 40 uA sink) driving 3.5 pF into
    each fold output (out_n, out_p): the charge comes from the supply, the
    fold outputs are cascode sources with no loop behind them, and zac with

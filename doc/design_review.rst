@@ -301,7 +301,10 @@ listed in ``signoff/pending``.
        copies the follower's share back in; a larger Ro1 costs the loop
        too much with 10 pF at X (35 deg at 400 ohm). The regulation
        amplifiers at half size (loop margins 62 and 64 deg) and Mo2/Mm4
-       centred (J5). Not met: 9.90, 8.39 and 11.39 % with the X-charge
+       centred (J5). The Mo2 path's in-phase over-copy was not taken out:
+       smaller Cpa/Cpb lowered it but cost the pfet loop its margin and the
+       sense node capacitance that cancels part of X's charge (design
+       notes). Not met: 9.90, 8.39 and 11.39 % with the X-charge
        replica of J8, which loads the fold outputs. Three recorded
        attempts (design notes, Follower's error current into Z); the row
        stays pending.

@@ -90,7 +90,7 @@ Magic extracts every finger as its own transistor. The models configuration simu
     V_X = G0·V_Y + V_os − I_o·Z_X(s),   Z_X(s) = 2·(g_AB + s·C_AB) / (gm·gmo),   I_o = I_X + s·C_X·V_X
     I_Z = −β·H(s)·[(1 − s·C_AB/gmo)·I_o − s·(C_X − C_XZ)·V_X] + I_os − g_z·(V_Z − V_Z0),   H(s) = (1 + s·tz) / (1 + s·tp1 + s²·tp2)
 
-with I_X and I_Z positive out of the pin, plus a capacitance at Y and one at Z. I_o is the output-stage current, which also charges the X node's own capacitance C_X (the Miller capacitors, the output drains, the test switch and wiring), so C_X loads the follower as the real node does. H(s) is the response of the drain-regulated Z mirrors, and (1 − s·C_AB/gmo) takes out the follower's error current, which charges A and B and returns to X through the follower's diode path without passing the output stage, so the mirrors never copy it. The X-charge replica (a follower of X driving the fold outputs) takes most of the X node's charge back out of the copy, and C_XZ is what is left: with I_X = 0 the copy still carries I_Z ≈ −s·C_XZ·V_X. A positive C_XZ means the copy carries too much. For example, at tt and 1.5 MHz with X swinging into 3.3 kΩ, a C_XZ of 1.8 pF alone gives a copy error of 5.6 %. The follower's error current (gm/2)·V_X charges the admittance of A and B, whose voltage moves the output stage, so Z_X is a small resistance 2·g_AB/(gm·gmo) in series with an inductance 2·C_AB/(gm·gmo). The transistors show this form: |Z_X| rises ten to eleven times from 1 to 10 MHz.
+with I_X and I_Z positive out of the pin, plus a capacitance at Y and one at Z. I_o is the output-stage current, which also charges the X node's own capacitance C_X (the Miller capacitors, the output drains, the test switch and wiring), so C_X loads the follower as the real node does. H(s) is the response of the drain-regulated Z mirrors, including the lead that Mo1's gate resistor gives the copy (the open-joint run drives A, which Mm1 sees directly and Mo1 through Ro1), and (1 − s·C_AB/gmo) takes out the follower's error current, which charges A and B and returns to X through the follower's diode path without passing the output stage, so the mirrors never copy it. The X-charge replica (a follower of X driving the fold outputs) takes most of the X node's charge back out of the copy, and C_XZ is what is left: with I_X = 0 the copy still carries I_Z ≈ −s·C_XZ·V_X. A positive C_XZ means the copy carries too much. For example, at tt and 1.5 MHz with X swinging into 3.3 kΩ, a C_XZ of 1.8 pF alone gives a copy error of 5.6 %. The follower's error current (gm/2)·V_X charges the admittance of A and B, whose voltage moves the output stage, so Z_X is a small resistance 2·g_AB/(gm·gmo) in series with an inductance 2·C_AB/(gm·gmo). The transistors show this form: |Z_X| rises ten to eleven times from 1 to 10 MHz.
 
 The parameters come from runs of the extracted core at each corner (`benches/model.py`). The X–XS joint is shorted for DC through a large inductor, so the operating point is the closed loop's, and in AC both sides are held at ground through large capacitors. At 1 MHz, XS and then A are driven one at a time.
 
