@@ -347,8 +347,10 @@ X-node charge in the copy
    Cc2 (about 3.5 pF of MIM) move with the capacitor corner, the output
    drains, Mf's gate and the amplifiers' inputs with the process corner, and
    the wiring (about 0.5 pF) with the capacitor corner. The replica units
-   are MIM, so they track the Miller share and not the rest: the low-passive
-   crossing at tt leaves 8.43 % in zswing against 4.57 % at tt.
+   are MIM, so they track the Miller share and not the rest. The crossing
+   at tt with low passives leaves 8.43 % in zswing against 4.57 % at tt;
+   low resistors also raise the servo's second pole (Rsf), and which of the
+   two sets that figure was not isolated.
 
    A follower of X (Mxb, 10/0.5 um LVT on a 40 uA sink) driving 3.5 pF into
    each fold output (out_n, out_p): the charge comes from the supply, the
