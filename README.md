@@ -163,7 +163,7 @@ The project needs the sign-off command `signoff` (installed on the design machin
     make tt       # netlists, then the whole-circuit bench at the typical corner, with its figures
     make check    # netlists, the project's tests, then signoff run on every configuration in signoff/
 
-`make check` is the test command that CI runs (`.ci/run`). `make flow` prints the mode logic's slack and violations from its flow run, and `make logic` runs its testbench on the RTL and on the routed netlist. `make model` compiles the Verilog-A model into `build/alconvey.osdi`, `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make plots` runs the model, the stretch filter, a Z-error sweep and the Z copy over frequency at tt and draws the datasheet's curves into `doc/`, and `make pmload` runs the loop bench at loads of 3 to 50 pF at X at every CI corner and draws the phase margin against load. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
+`make check` is the test command that CI runs (`.ci/run`). `make flow` prints the mode logic's slack and violations from its flow run, and `make logic` runs its testbench on the RTL and on the routed netlist. `make model` compiles the Verilog-A model into `build/alconvey.osdi`, `make layout` draws the core into `build/gds/`, and `make extracted` writes its merged netlist. `make plots` runs the model, the stretch filter, a Z-error sweep, the Z copy over frequency and the Z copy with X swinging at tt and draws the datasheet's curves into `doc/`, and `make pmload` runs the loop bench at loads of 3 to 50 pF at X at every CI corner and draws the phase margin against load. `make mismatch` runs the statistical rows at every CI corner with 300 samples, and `make crossings` runs the whole circuit's short benches at the crossings of the ranges from `crossings/alconvey_crossings.toml`; their results are kept in `doc/records.rst`. A single bench at one corner, while designing:
 
     signoff sim signoff/alconvey.toml zx --corner tt
 
