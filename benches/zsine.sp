@@ -14,7 +14,7 @@ Rtm1 tm1src TM1 1k
 Vtref VTREF 0 0.95
 
 * Y: 0.95 V +/- 0.15 V at 10 MHz from 50 ohm, from 5 us
-* The sine waits for twice the slowest settling of the copy after enable (2.5 us at ff_hot),
+* The sine waits 1.7 times the slowest settling of the copy after enable (2.99 us at ss_cold),
 * so that the settling is measured alone and the balance servo is at rest when the sine starts.
 Vsig ysrc 0 sin(0.95 0.15 10meg 5u)
 Rsig ysrc Y 50

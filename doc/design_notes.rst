@@ -377,6 +377,13 @@ Servo answering at 1.5 MHz
    settles later at tt and ss_cold (2.26 and 2.99 us against 1.50 and
    2.38 us); that was not traced.
 
+   Below the second pole the servo still answers, so with X swinging into
+   3.3 kohm the copy error peaks between 200 kHz and 1 MHz: 8.33, 11.5 and
+   6.21 % near 450 kHz (tt, ss_cold, ff_hot, extracted core), against 6.6 %
+   at tt before. A larger Csf (31 um) took the peak to 6.7 and 9.0 % (tt,
+   ss_cold, schematic) but the settling after enable to 3.7 and 4.0 us, so
+   it stays at 22 um and the peak is listed as open.
+
 Follower's error current into Z
    The share that the follower draws from XS is the current that charges
    A and B, about s C_AB V_A, so the copy lags the pin by C_AB/g_mo (1.2 ns
@@ -589,6 +596,18 @@ Flat copy gain in the model
    s C_AB / g_mo of I_X from its own loop parameters, 7.8 % at 10 MHz at tt.
    With both the model gives 8.24 % against 8.67 % at tt.
 
+X node's charge in the model
+   C_XZ first came from the open joint with A and B held and X driven, and
+   read -7.7 pF (schematic, tt, with the sense-node replicas of the time),
+   which made the model's zswing error 24 % at 1.5 MHz against 4.4 % on
+   the transistors. With the joint open the follower's XS side draws
+   nothing, while with X and Y moving together it draws current through Rd
+   that the output stage supplies, and the regulation loops move the sense
+   nodes and their compensation capacitors with X. C_XZ is now read with the
+   loop closed, X unloaded and Y driven at 1 MHz. It depends on frequency
+   (the balance servo), so the model follows the copy near 1.5 MHz and not
+   below 1 MHz.
+
 Planted fault on one side only
    A second Cc1 unit added to the extracted netlist alone was refused by
    signoff, because the netlist no longer matched the schematic, so no
@@ -671,5 +690,5 @@ The copy's share of X's swing in the ladder
    share does not depend on the floating capacitor. The scale is therefore
    found on the ladder of model conveyors (follower gain, Z_X with C_X, the
    copy with H(s), C_AB/gmo and C_XZ, the pin capacitances and g_z), solved
-   as chain matrices. F0 is then 1.499 MHz on the model at tt (scale
-   1.159).
+   as chain matrices. F0 is then 1.4993 MHz on the model of the drawn core
+   at tt (scale 1.169, CI run of commit a131ada).

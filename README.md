@@ -32,7 +32,7 @@ The datasheet, with every figure over the three corners, its source and the main
 
 Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The gates of Mn and Mp come from two small replica loops. Each loop runs a 1:40 copy of Mo1 or Mo2 in series with a copy of its pair device at an 11 µA reference, and drives the pair gate through a resistor until the copy carries the reference current, so the quiescent current follows IREF. The resistor lets the pfet gate sit within a few tens of millivolts of VSS, which it needs at the slow cold corner. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a replica branch that sits at the tail's own voltage, so the tail current does not change with Y. Mb7 and Mf meet at a node that joins XS through a 350 Ω resistor, and a slow servo adds to Mb7 until no DC current crosses it, so the balance at X does not rest on how well the replica matches the bias arrays.
 
-The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier (40 µA tail) that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The amplifiers' loops cross at about 20 MHz (zloop bench, schematic), so the copy follows to about 10 MHz (see the datasheet's Z copy over frequency). Two currents reach the X pin without passing Mo1 or Mo2, or pass them without reaching the pin, and the copy is corrected for both. The follower's own error current charges A and B and returns to X through Rd, so the output-stage current lags the pin current by about C_AB/g_mo (1.2 ns at tt). Mo1's gate sits behind a 186 Ω resistor (Ro1), so its copy Mm1 sees A about 0.3 ns earlier and copies that share back in. The output stage also charges the X node's own capacitance (Miller capacitors, drains, wiring), which never leaves the pin. A source follower of X (Mxb) drives 3.5 pF into each fold output, so the same charge reaches Z from the supply and cancels it there. The balance servo has a second pole near 0.4 MHz, so it no longer answers a swing at X in the megahertz range. The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
+The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier (40 µA tail) that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The amplifiers' loops cross at about 20 MHz (zloop bench, schematic), so the copy follows to about 10 MHz (see the datasheet's Z copy over frequency). Two currents reach the X pin without passing Mo1 or Mo2, or pass them without reaching the pin, and the copy is corrected for both. The follower's own error current charges A and B and returns to X through Rd, so the output-stage current lags the pin current by about C_AB/g_mo (1.2 ns at tt). Mo1's gate sits behind a 186 Ω resistor (Ro1), so its copy Mm1 sees A about 0.3 ns earlier and copies that share back in. The output stage also charges the X node's own capacitance (Miller capacitors, drains, wiring), which never leaves the pin. A source follower of X (Mxb) drives 3.5 pF into each fold output, so the same charge reaches Z from the supply and cancels it there. The balance servo has a second pole near 0.4 MHz, so it answers a swing at X only below about 1 MHz. The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
 
 ## Ports
 
@@ -152,7 +152,7 @@ The model reads 8 to 10 % low on |Z_X|. Between 1 and 10 MHz the apparent C_AB o
 | Mode logic failures, setup and hold slack, violations (logic, flow) | 0, ≥ 0, ≥ 0, 0 | 0, 3.15 ns, 0.85 ns, 0 | RTL, routed netlist |
 | Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.499 MHz (tt) | model |
 
-zac_10meg and zsine_10meg stay open after three recorded attempts each (`doc/design_notes.rst`, Z mirrors). At 10 MHz the copy leads the output stage through Mo1's gate resistor by part of the follower's error current, as far as the loop margin with 10 pF at X allows, and the X-charge replica that meets zswing costs 1.4 to 1.6 points there. Under the full-scale sine the tail current moving with Y and the class-AB second harmonic are left. The copy's error with X swinging peaks between 200 kHz and 1 MHz (8.3 % at tt and 11.5 % at ss_cold near 450 kHz), where the balance servo still answers. The datasheet has every row at each corner with its source. The crossings of the ranges are recorded in `doc/records.rst` for this core; the 300-sample mismatch runs there predate it and are repeated once the whole IP is drawn. The supply current with 30 mismatch samples at tt is 3.87 ± 0.12 mA (1σ), with 5 of 30 samples above 4 mA (review case J7, pending).
+Two rows are not met and stand in `signoff/pending`. The copy at 10 MHz (zac_10meg) leads the output stage through Mo1's gate resistor by only part of the follower's error current, because a larger resistor would leave too little loop margin with 10 pF at X, and the X-charge replica's load on the fold outputs costs 1.4 to 1.6 points there. Under the full-scale 10 MHz sine (zsine_10meg) the tail current that moves with Y and the class-AB second harmonic remain. With X swinging, the copy error peaks between 200 kHz and 1 MHz (8.3 % at tt and 11.5 % at ss_cold near 450 kHz), where the balance servo still answers. The design notes (Z mirrors) give the reasons and figures for each. The datasheet has every row at each corner with its source, and `doc/records.rst` holds the crossings of the ranges and the longer runs. With mismatch, the supply current at tt is 3.87 ± 0.12 mA (1σ of 30 samples), and 5 of the 30 samples draw more than 4 mA (review case J7, pending).
 
 ## Tools
 
