@@ -133,13 +133,21 @@ mismatch: netlist model layout extracted
 # the whole circuit's short benches at the crossings of the ranges, outside CI; figures go in doc/records.rst.
 # A missed row is a figure to record, so only a run that gave no value stops the target.
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high tt_cold tt_passives_high tt_passives_low
-CROSSING_BENCHES := zx bw loop offset zcopy startup zac zswing zsine
+CROSSING_BENCHES := zx bw loop offset zcopy startup zac zswing zsine noise step
+# the leaf schematics' device rows at the four crossings that the CI corners miss
+SCHEMATIC_CROSSINGS := ss_hot_low ff_hot_low ff_cold_high tt_cold
+SCHEMATIC_BENCHES := zloop opsat
 
 crossings: netlist model layout extracted
 	@mkdir -p build
 	@set -e; for corner in $(CROSSING_CORNERS); do \
 	  log=build/crossings_$$corner.log; \
 	  signoff sim crossings/alconvey_crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) --out build/crossings >$$log 2>&1 \
+	    || { grep -q '^row' $$log && ! grep -q 'not measured' $$log; } || { cat $$log; exit 1; }; \
+	  grep '^row' $$log; done
+	@set -e; for corner in $(SCHEMATIC_CROSSINGS); do \
+	  log=build/crossings_schematic_$$corner.log; \
+	  signoff sim crossings/schematic_crossings.toml $(SCHEMATIC_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings_schematic >$$log 2>&1 \
 	    || { grep -q '^row' $$log && ! grep -q 'not measured' $$log; } || { cat $$log; exit 1; }; \
 	  grep '^row' $$log; done
 
