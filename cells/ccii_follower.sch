@@ -62,12 +62,12 @@ C {lab_pin.sym} 1520 330 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1520 300 0 0 {name=l107 lab=VSS}
 T {10 uA from IREF, sets Ib} 1540 280 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mbr L=2 W=60 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=Mbr L=2 W=240 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l108 lab=VDD}
 C {lab_pin.sym} 1780 0 0 0 {name=l109 lab=vbpr}
 C {lab_pin.sym} 1820 30 0 0 {name=l110 lab=Pr}
 C {lab_pin.sym} 1820 0 0 0 {name=l111 lab=VDD}
-T {6 units, same structure as Mb1 and Mb7} 1840 -20 0 0 0.2 0.2 {}
+T {24 units, same structure as Mb1 and Mb7} 1840 -20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mb1c L=0.5 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=P1}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 580 300 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 620 330 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=VDD}
 T {cascode, Mb7 V_SD equal to Mb1} 640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=Mbrc L=0.5 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=Mbrc L=0.5 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 0 {name=l82 lab=Pr}
 C {lab_pin.sym} 3580 300 0 0 {name=l83 lab=vbpc}
 C {lab_pin.sym} 3620 330 0 0 {name=l84 lab=vbt}
@@ -108,7 +108,7 @@ T {cascode replica, same density as Mic} 1240 580 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 900 0 0 {name=Mi L=0.35 W=320 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l41 lab=Di}
-C {lab_pin.sym} -20 900 0 0 {name=l42 lab=Y}
+C {lab_pin.sym} -20 900 0 0 {name=l42 lab=yg}
 C {lab_pin.sym} 20 930 0 0 {name=l43 lab=S}
 C {lab_pin.sym} 20 900 0 0 {name=l44 lab=VSS}
 T {gm 10 mS at 0.63 mA buys Z_X; 112 um2 for offset} 40 880 0 0 0.2 0.2 {}
@@ -150,13 +150,13 @@ C {lab_pin.sym} 620 1030 0 0 {name=l76 lab=Bc}
 C {lab_pin.sym} 620 1000 0 0 {name=l77 lab=VSS}
 T {cascode, brings Mb3's V_DS near the tail's} 640 980 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 900 0 0 {name=Mir L=0.35 W=15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 900 0 0 {name=Mir L=0.35 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 870 0 0 {name=l86 lab=vbt}
 C {lab_pin.sym} 3580 900 0 0 {name=l87 lab=Y}
 C {lab_pin.sym} 3620 930 0 0 {name=l88 lab=Sr}
 C {lab_pin.sym} 3620 900 0 0 {name=l89 lab=VSS}
 T {Mi's density, so Sr sits at the tail voltage} 3640 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=Mb2r L=1 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1200 0 0 {name=Mb2r L=1 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3620 1170 0 0 {name=l90 lab=Sr}
 C {lab_pin.sym} 3580 1200 0 0 {name=l91 lab=vbt}
 C {lab_pin.sym} 3620 1230 0 0 {name=l92 lab=VSS}
@@ -310,3 +310,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 3300 0 0 {name=Csf W=22 L=22 MF=1 model=c
 C {lab_pin.sym} 5000 3270 0 0 {name=lcsf0 lab=servo_filt}
 C {lab_pin.sym} 5000 3330 0 0 {name=lcsf1 lab=VDD}
 T {second servo pole near 0.4 MHz, so the servo no longer answers the 1.5 MHz swing in phase} 4800 3200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 5400 3300 0 0 {name=Ryg W=5.73 L=2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 5400 3270 0 0 {name=lryg0 lab=Y}
+C {lab_pin.sym} 5400 3330 0 0 {name=lryg1 lab=yg}
+C {lab_pin.sym} 5380 3300 0 0 {name=lryg2 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5700 3300 0 0 {name=Cyg L=4 W=264 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5720 3270 0 0 {name=lcyg0 lab=VSS}
+C {lab_pin.sym} 5680 3300 0 0 {name=lcyg1 lab=yg}
+C {lab_pin.sym} 5720 3330 0 0 {name=lcyg2 lab=VSS}
+C {lab_pin.sym} 5720 3300 0 0 {name=lcyg3 lab=VSS}
+T {Y-side pole near 110 MHz: Y also reaches X through Mf and Rd, a zero that the loop gain does not show} 5400 3180 0 0 0.2 0.2 {}
+T {MOS capacitor, about 8 pF over the Y range at every corner} 5740 3290 0 0 0.2 0.2 {}

@@ -199,12 +199,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cc1 W=24 L=24 MF=1 model=cap_m
 C {lab_pin.sym} 0 770 0 0 {name=l126 lab=A1}
 C {lab_pin.sym} 0 830 0 0 {name=l127 lab=X}
 T {about 1.2 pF Miller at A} 20 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 400 650 0 0 {name=Rz2 W=1.41 L=2 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 650 0 0 {name=Rz2 W=1.41 L=3 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 620 0 0 {name=l128 lab=B}
 C {lab_pin.sym} 400 680 0 0 {name=l129 lab=B1}
 C {lab_pin.sym} 380 650 0 0 {name=l130 lab=VSS}
-T {about 0.45 kOhm. With 1.8 kOhm the loop kept only
-36 deg at ss cold while X sinks 0.8 mA.} 420 630 0 0 0.2 0.2 {}
+T {about 0.7 kOhm, for the margin into 10 pF at ff hot while X sinks 0.8 mA.
+With 1.8 kOhm the loop kept only 36 deg at ss cold.} 420 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=Cc2a W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l131 lab=B1}
 C {lab_pin.sym} 400 830 0 0 {name=l132 lab=X}
@@ -261,8 +261,8 @@ C {lab_pin.sym} 2100 1380 0 0 {name=l169 lab=VSS}
 C {capa.sym} 2200 1350 0 0 {name=Cw11 value=5f}
 C {lab_pin.sym} 2200 1320 0 0 {name=l170 lab=br}
 C {lab_pin.sym} 2200 1380 0 0 {name=l171 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 5400 0 0 0 {name=Ro1 W=5.73 L=2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 5400 0 0 0 {name=Ro1 W=5.73 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -30 0 0 {name=lro10 lab=A}
 C {lab_pin.sym} 5400 30 0 0 {name=lro11 lab=ag}
 C {lab_pin.sym} 5380 0 0 0 {name=lro12 lab=VSS}
-T {Mo1 sees A about 0.3 ns after its copy Mm1 does, so the copy leads by the share of the follower's error current} 5440 -20 0 0 0.2 0.2 {}
+T {a short lead for the copy Mm1 over Mo1; longer costs phase margin into 10 pF} 5440 -20 0 0 0.2 0.2 {}

@@ -273,16 +273,16 @@ C {lab_pin.sym} 4380 1300 0 0 {name=lxsg lab=vbn}
 C {lab_pin.sym} 4420 1330 0 0 {name=lxss lab=VSS}
 C {lab_pin.sym} 4420 1300 0 0 {name=lxsb lab=VSS}
 T {40 uA, above the replica's peak current for 0.15 V at 10 MHz} 4440 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1100 0 0 {name=Cxn1 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4800 1070 0 0 {name=lcxn10 lab=out_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1100 0 0 {name=Cxn1 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4800 1070 0 0 {name=lcxn10 lab=fold_n}
 C {lab_pin.sym} 4800 1130 0 0 {name=lcxn11 lab=xbuf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1100 0 0 {name=Cxn2 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 5000 1070 0 0 {name=lcxn20 lab=out_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1100 0 0 {name=Cxn2 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5000 1070 0 0 {name=lcxn20 lab=fold_n}
 C {lab_pin.sym} 5000 1130 0 0 {name=lcxn21 lab=xbuf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1300 0 0 {name=Cxp1 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 4800 1270 0 0 {name=lcxp10 lab=out_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1300 0 0 {name=Cxp1 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 4800 1270 0 0 {name=lcxp10 lab=fold_p}
 C {lab_pin.sym} 4800 1330 0 0 {name=lcxp11 lab=xbuf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1300 0 0 {name=Cxp2 W=29.7 L=29.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 5000 1270 0 0 {name=lcxp20 lab=out_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 1300 0 0 {name=Cxp2 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5000 1270 0 0 {name=lcxp20 lab=fold_p}
 C {lab_pin.sym} 5000 1330 0 0 {name=lcxp21 lab=xbuf}
 T {bottom plates on the follower's output; 3.5 pF a fold, sized on the extracted core} 4800 1200 0 0 0.2 0.2 {}
