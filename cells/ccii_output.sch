@@ -261,7 +261,7 @@ C {lab_pin.sym} 2100 1380 0 0 {name=l169 lab=VSS}
 C {capa.sym} 2200 1350 0 0 {name=Cw11 value=5f}
 C {lab_pin.sym} 2200 1320 0 0 {name=l170 lab=br}
 C {lab_pin.sym} 2200 1380 0 0 {name=l171 lab=VSS}
-C {sky130_fd_pr/res_high_po_5p73.sym} 5400 0 0 0 {name=Ro1 W=5.73 L=0.5 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 5400 0 0 0 {name=Ro1 W=5.73 L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -30 0 0 {name=lro10 lab=A}
 C {lab_pin.sym} 5400 30 0 0 {name=lro11 lab=ag}
 C {lab_pin.sym} 5380 0 0 0 {name=lro12 lab=VSS}

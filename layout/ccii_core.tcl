@@ -11,18 +11,18 @@ array set size {
     Mbc   {pfet_01v8     20   2    2}
     Mpd   {pfet_01v8     20   2    2}
     Mrail {nfet_01v8_lvt 10   2    1}
-    Mbr   {pfet_01v8     60   2    6}
-    Mbrc  {pfet_01v8_lvt 30   0.5  3}
+    Mbr   {pfet_01v8     240  2    24}
+    Mbrc  {pfet_01v8_lvt 120  0.5  12}
     Mi    {nfet_01v8_lvt 320  0.35 32}
     Mf    {nfet_01v8_lvt 320  0.35 32}
     Mic   {nfet_01v8_lvt 160  0.5  16}
     Mfc   {nfet_01v8_lvt 160  0.5  16}
     Mcr   {nfet_01v8_lvt 2.5  0.5  1}
-    Mir   {nfet_01v8_lvt 15   0.35 2}
+    Mir   {nfet_01v8_lvt 60   0.35 8}
     Mb2a  {nfet_01v8     330  1    66}
     Mb2b  {nfet_01v8     325  1    65}
     Mb3   {nfet_01v8     75   1    15}
-    Mb2r  {nfet_01v8     15   1    3}
+    Mb2r  {nfet_01v8     60   1    12}
     Mb3c  {nfet_01v8_lvt 75   0.5  10}
     Rq    {res_high_po_0p35 0.35 12}
     Msense {pfet_01v8    10   2    1}
@@ -35,6 +35,8 @@ array set size {
     Mke   {nfet_01v8     1    0.15 1}
     Rd    {res_high_po_2p85 2 1}
     Cd    {cap_mim_m3_1 22 22}
+    Ryg   {res_high_po_5p73 5.73 2}
+    Cyg   {nfet_01v8_lvt 264  4    12}
     Msa   {nfet_01v8     20   4    2}
     Msb   {nfet_01v8     20   4    2}
     Mst   {nfet_01v8_lvt 4    2    1}
@@ -49,7 +51,7 @@ array set size {
     Csf   {cap_mim_m3_1 22 22}
     Mo1   {pfet_01v8_lvt 288  1    16}
     Mm1   {pfet_01v8_lvt 288  1    16}
-    Ro1   {res_high_po_5p73 5.73 2}
+    Ro1   {res_high_po_5p73 5.73 1}
     Mo2   {nfet_01v8_lvt 108  0.8  8}
     Mm4   {nfet_01v8_lvt 108  0.8  8}
     Mn    {nfet_01v8_lvt 40   0.5  4}
@@ -79,7 +81,7 @@ array set size {
     Mca   {pfet_01v8_lvt 2    0.35 1}
     Mcb   {nfet_01v8_lvt 2    0.15 1}
     Rz1   {res_high_po_1p41 1.41 4}
-    Rz2   {res_high_po_1p41 1.41 2}
+    Rz2   {res_high_po_1p41 1.41 3}
     Cc1   {cap_mim_m3_1 24 24}
     Cc2a  {cap_mim_m3_1 24 24}
     Cc2b  {cap_mim_m3_1 24 24}
@@ -94,10 +96,10 @@ array set size {
     Cn    {cap_mim_m3_1 44 44}
     Cpa   {cap_mim_m3_1 29.7 29.7}
     Cpb   {cap_mim_m3_1 29.7 29.7}
-    Cxn1  {cap_mim_m3_1 29.7 29.7}
-    Cxn2  {cap_mim_m3_1 29.7 29.7}
-    Cxp1  {cap_mim_m3_1 29.7 29.7}
-    Cxp2  {cap_mim_m3_1 29.7 29.7}
+    Cxn1  {cap_mim_m3_1 18 18}
+    Cxn2  {cap_mim_m3_1 18 18}
+    Cxp1  {cap_mim_m3_1 18 18}
+    Cxp2  {cap_mim_m3_1 18 18}
     Mxb   {nfet_01v8_lvt 10   0.5  2}
     Mxs   {nfet_01v8_lvt 40   2    4}
     MRN1  {nfet_01v8_lvt 40   2    4}
@@ -882,11 +884,11 @@ foreach j {0 1} outer {bottom top} inner {top bottom} {
         foreach side {top bottom} { cbox metal1 [fx MIF $i] [pady MIF $j $side] 0.38 0.26 }
     }
     for {set i 1} {$i < $nf - 1} {incr i} {
-        set net [expr {[lindex $pattern [expr {($i - 1) / 2}]] eq "Di" ? "Y" : "XS"}]
-        set side [expr {$net eq "Y" ? $outer : $inner}]
+        set net [expr {[lindex $pattern [expr {($i - 1) / 2}]] eq "Di" ? "yg" : "XS"}]
+        set side [expr {$net eq "yg" ? $outer : $inner}]
         via1h [fx MIF $i] [pady MIF $j $side] $net
     }
-    foreach net {Y XS} side [list $outer $inner] {
+    foreach net {yg XS} side [list $outer $inner] {
         hbar metal2 [pady MIF $j $side] [expr {[fx MIF 1] - 0.25}] [expr {[fx MIF [expr {$nf - 2}]] + 0.25}] 0.52 $net
     }
 }
@@ -895,10 +897,10 @@ foreach k {5 29} { trunk MIF S [sx MIF $k] CA }
 foreach k {9} { trunk MIF Di [sx MIF $k] CA }
 foreach k {25} { trunk MIF Df [sx MIF $k] CA }
 set xk [sx MIF 13]
-foreach y [list [pady MIF 0 bottom] [pady MIF 1 top]] { via2at $xk $y Y }
-vbar metal3 $xk [pady MIF 0 bottom] [tracky CA Y] 0.52 Y
-via3at $xk [tracky CA Y] Y
-tspan CA Y $xk
+foreach y [list [pady MIF 0 bottom] [pady MIF 1 top]] { via2at $xk $y yg }
+vbar metal3 $xk [pady MIF 0 bottom] [tracky CA yg] 0.52 yg
+via3at $xk [tracky CA yg] yg
+tspan CA yg $xk
 set xk [sx MIF 21]
 set y [expr {([pady MIF 0 top] + [pady MIF 1 bottom]) / 2}]
 via2at $xk $y XS
@@ -947,10 +949,10 @@ gtrunk Mc6 vbnc 10 top CA
 set x [expr {[D Mc6 xr] + $gap}]
 lappend ties1 [expr {$x - 1.2}]
 
-# X-charge replica into out_n, right after Mc6 so the out_n track stays short. The top plates
-# take out_n because the bottom plates carry the plate-to-substrate capacitance.
-set x [mim Cxn1 $x $band(B1) out_n xbuf CA]
-set x [mim Cxn2 $x $band(B1) out_n xbuf CA]
+# X-charge replica into fold_n. The top plates take fold_n because the bottom plates carry
+# the plate-to-substrate capacitance.
+set x [mim Cxn1 $x $band(B1) fold_n xbuf CA]
+set x [mim Cxn2 $x $band(B1) fold_n xbuf CA]
 
 # class-AB replica resistors, Mun and Mcn, Miller and Z-mirror regulation capacitors
 set x [resistor Rp $x $band(B1) rp_res abp {rp_res CA abp CA}]
@@ -1031,8 +1033,8 @@ foreach k {7 21} { trunk $mc3 Z [sx MC3_0 $k] CC }
 gtrunk $mc3 pc_bias 11 bottom CC
 set x [expr {[D MC3_0 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
-set x [mim Cxp1 $x $current out_p xbuf CC]
-set x [mim Cxp2 $x $current out_p xbuf CC]
+set x [mim Cxp1 $x $current fold_p xbuf CC]
+set x [mim Cxp2 $x $current fold_p xbuf CC]
 set x [small Mcp $x $current VDD VDD abp {VDD CD abp CC}]
 set x [mim Cn $x $current rn sense_p CC]
 set x [mim Cs $x $current servo VDD CC]
@@ -1057,6 +1059,9 @@ set current $band(B2)
 set x 6
 set x [small Mb3c $x $current Bc B vbnc {Bc CA B CB vbnc CA}]
 set x [small Mir $x $current Sr vbt Y {Sr CA vbt CA Y CA}]
+# Y-side pole: Ryg from the pin to the Mi gates, Cyg a MOS capacitor under them
+set x [resistor Ryg $x $current Y yg {Y CA yg CA}]
+set x [small Cyg $x $current VSS VSS yg {VSS CA yg CA}]
 set x [small Mcr $x $current Q vcg vcg {Q CB vcg CB}]
 set x [resistor Rq $x $current S Q {S CA Q CB}]
 set x [expr {max($x, [D MIF xl] - 2)}]
