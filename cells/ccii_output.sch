@@ -26,13 +26,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ag}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=X}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {0.46 mA quiescent, 1.2 mA at I_X = +0.8 mA; area set by the Mm1 copy match} 40 -20 0 0 0.2 0.2 {}
+T {0.44 mA quiescent, 1.15 mA at I_X = +0.8 mA; area set by the Mm1 copy match} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mo2 L=0.8 W=108 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l5 lab=X}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 20 330 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l8 lab=VSS}
-T {0.46 mA quiescent, sinks 1.2 mA at I_X = -0.8 mA} 40 280 0 0 0.2 0.2 {}
+T {0.44 mA quiescent, sinks 1.2 mA at I_X = -0.8 mA} 40 280 0 0 0.2 0.2 {}
 
 T {floating class-AB pair} 400 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 150 0 0 {name=Mn L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 1480 0 0 0 {name=l35 lab=pr_gate}
 C {lab_pin.sym} 1520 30 0 0 {name=l36 lab=dp}
 C {lab_pin.sym} 1520 0 0 0 {name=l37 lab=ar}
 T {Mp / 2.75, own well} 1540 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=Mdp L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 200 0 0 {name=Mdp L=2 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l38 lab=dp}
 C {lab_pin.sym} 1480 200 0 0 {name=l39 lab=dp}
 C {lab_pin.sym} 1520 230 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} 1520 200 0 0 {name=l41 lab=VSS}
-T {wide, so dp stays low enough for Mpr} 1540 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=Mxp L=1 W=16 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {wide, so dp stays low enough for Mpr; long, for its match to Mxp} 1540 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=Mxp L=2 W=32 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l42 lab=gp}
 C {lab_pin.sym} 1780 200 0 0 {name=l43 lab=dp}
 C {lab_pin.sym} 1820 230 0 0 {name=l44 lab=VSS}
@@ -124,47 +124,47 @@ C {lab_pin.sym} 2420 200 0 0 {name=l72 lab=VDD}
 T {about 1.9 pF: dominant pole of the loop, AC ground for Mp} 2440 180 0 0 0.2 0.2 {}
 
 T {n-side replica loop} 1500 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1100 0 0 {name=Mo2r L=0.8 W=2.7 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1100 0 0 {name=Mo2r L=0.8 W=10.8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 0 {name=l80 lab=br}
 C {lab_pin.sym} 1480 1100 0 0 {name=l81 lab=br}
 C {lab_pin.sym} 1520 1130 0 0 {name=l82 lab=VSS}
 C {lab_pin.sym} 1520 1100 0 0 {name=l83 lab=VSS}
-T {Mo2 / 40} 1540 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=Mnr L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {Mo2 / 10. At 1/40 this copy and Mnr set most of the spread of the supply current with mismatch.} 1540 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 900 0 0 {name=Mnr L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l84 lab=dn}
 C {lab_pin.sym} 1480 900 0 0 {name=l85 lab=nr_gate}
 C {lab_pin.sym} 1520 930 0 0 {name=l86 lab=br}
 C {lab_pin.sym} 1520 900 0 0 {name=l87 lab=VSS}
-T {Mn / 10, same source level as Mn} 1540 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 700 0 0 {name=Mdn L=1 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {Mn / 2.5, same source level as Mn} 1540 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 700 0 0 {name=Mdn L=2 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 0 {name=l88 lab=VDD}
 C {lab_pin.sym} 1480 700 0 0 {name=l89 lab=dn}
 C {lab_pin.sym} 1520 730 0 0 {name=l90 lab=dn}
 C {lab_pin.sym} 1520 700 0 0 {name=l91 lab=VDD}
-T {wide, so dn stays high enough for Mnr} 1540 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=Mxn L=1 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {wide, so dn stays high enough for Mnr; long, for its match to Mxn} 1540 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=Mxn L=2 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 1780 700 0 0 {name=l93 lab=dn}
 C {lab_pin.sym} 1820 730 0 0 {name=l94 lab=gn}
 C {lab_pin.sym} 1820 700 0 0 {name=l95 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1100 0 0 {name=Mrn L=2 W=11 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1100 0 0 {name=Mrn L=2 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l96 lab=gn}
 C {lab_pin.sym} 1780 1100 0 0 {name=l97 lab=vbn}
 C {lab_pin.sym} 1820 1130 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 1820 1100 0 0 {name=l99 lab=VSS}
-T {replica current, 11 uA} 1840 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 900 0 0 {name=Mln L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {replica current, 41 uA; its width sets the quiescent current} 1840 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 900 0 0 {name=Mln L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l100 lab=gn}
 C {lab_pin.sym} 1780 900 0 0 {name=l101 lab=gn}
 C {lab_pin.sym} 1820 930 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 1820 900 0 0 {name=l103 lab=VSS}
 T {error current} 1840 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 900 0 0 {name=Mvn L=1 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 900 0 0 {name=Mvn L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l104 lab=vabn}
 C {lab_pin.sym} 2080 900 0 0 {name=l105 lab=gn}
 C {lab_pin.sym} 2120 930 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 2120 900 0 0 {name=l107 lab=VSS}
-T {x2 out of Rn} 2140 880 0 0 0.2 0.2 {}
+T {x0.5 out of Rn, so the loop crosses below the pole of the large Mdn and Mxn} 2140 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 700 0 0 {name=Rn W=0.35 L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 670 0 0 {name=l108 lab=rn}
 C {lab_pin.sym} 2100 730 0 0 {name=l109 lab=vabn}
