@@ -1,5 +1,6 @@
-"""Load bench: the loop bench's phase margin against the capacitance at X, and the largest load
-that keeps 45 deg. The loop bench itself runs at each load, with its cload parameter set."""
+"""Load bench: the loop bench's phase margin and the step bench's overshoot against the
+capacitance at X, and the largest load that keeps 45 deg. Both benches run at each load, with
+their cload parameter set."""
 import pathlib
 import sys
 
@@ -10,15 +11,23 @@ LOADS_PF = (3, 5, 7, 10, 15, 20, 30, 40, 50)
 MARGIN_DEG = 45.0
 
 
+def set_load(deck, bench, load_pf):
+    default = ".param cload=3p"
+    if deck.count(default) != 1:
+        raise ValueError(f"{bench}.sp: no single line '{default}'")
+    return deck.replace(default, f".param cload={load_pf:g}p")
+
+
 def load_deck(includes, load_pf):
     """The loop bench, which places the blocks itself, with the corner's includes after its title
     and its load at X set."""
     title, body = (model.BENCHES / "loop.sp").read_text().split("\n", 1)
-    deck = f"{title}\n{includes}{body}"
-    default = ".param cload=3p"
-    if deck.count(default) != 1:
-        raise ValueError(f"loop.sp: no single line '{default}'")
-    return deck.replace(default, f".param cload={load_pf:g}p")
+    return set_load(f"{title}\n{includes}{body}", "loop", load_pf)
+
+
+def step_deck(includes, load_pf):
+    """The step bench on the whole conveyor, with its load at X set."""
+    return set_load(model.bench_deck("step", includes + f".include {model.TOP}\n"), "step", load_pf)
 
 
 def largest_load(loads, margins, limit=MARGIN_DEG):
@@ -39,13 +48,18 @@ def main():
     folder = pathlib.Path(where["folder"])
     includes = f".include {where['header']}\n.include {where['netlist']}\n"
     margins = []
+    overshoots = []
     for load in LOADS_PF:
         log = model.simulate(load_deck(includes, load), folder, f"loop_{load}p")
         margin = model.read_figure(log, "pm_deg")
         margins.append(margin)
         print(f"pm_{load}p_deg = {margin:.2f}")
-    (folder / "pmload.dat").write_text(
-        "".join(f"{load:g} {margin:.4f}\n" for load, margin in zip(LOADS_PF, margins)))
+        log = model.simulate(step_deck(includes, load), folder, f"step_{load}p")
+        overshoot = model.read_figure(log, "overshoot_pct")
+        overshoots.append(overshoot)
+        print(f"os_{load}p_pct = {overshoot:.2f}")
+    (folder / "pmload.dat").write_text("".join(
+        f"{load:g} {margin:.4f} {overshoot:.4f}\n" for load, margin, overshoot in zip(LOADS_PF, margins, overshoots)))
     largest = largest_load(LOADS_PF, margins)
     if largest is None:
         print(f"every load up to {LOADS_PF[-1]} pF keeps {MARGIN_DEG:g} deg: no cmax45_pf")

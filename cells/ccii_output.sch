@@ -147,12 +147,12 @@ C {lab_pin.sym} 1820 670 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 1780 700 0 0 {name=l93 lab=dn}
 C {lab_pin.sym} 1820 730 0 0 {name=l94 lab=gn}
 C {lab_pin.sym} 1820 700 0 0 {name=l95 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1100 0 0 {name=Mrn L=2 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1100 0 0 {name=Mrn L=2 W=38 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 1070 0 0 {name=l96 lab=gn}
 C {lab_pin.sym} 1780 1100 0 0 {name=l97 lab=vbn}
 C {lab_pin.sym} 1820 1130 0 0 {name=l98 lab=VSS}
 C {lab_pin.sym} 1820 1100 0 0 {name=l99 lab=VSS}
-T {replica current, 41 uA; its width sets the quiescent current} 1840 1080 0 0 0.2 0.2 {}
+T {replica current, 39 uA; its width sets the quiescent current} 1840 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 900 0 0 {name=Mln L=2 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 870 0 0 {name=l100 lab=gn}
 C {lab_pin.sym} 1780 900 0 0 {name=l101 lab=gn}

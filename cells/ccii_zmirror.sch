@@ -267,12 +267,12 @@ C {lab_pin.sym} 4380 1100 0 0 {name=lxbg lab=X}
 C {lab_pin.sym} 4420 1130 0 0 {name=lxbs lab=xbuf}
 C {lab_pin.sym} 4420 1100 0 0 {name=lxbb lab=VSS}
 T {X-charge replica: a follower of X drives Cxn and Cxp into the fold outputs, so the charge that the copies take from the X node comes back to Z from the supply, not from X} 4440 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 1300 0 0 {name=Mxs L=2 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 1300 0 0 {name=Mxs L=2 W=30 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4420 1270 0 0 {name=lxsd lab=xbuf}
 C {lab_pin.sym} 4380 1300 0 0 {name=lxsg lab=vbn}
 C {lab_pin.sym} 4420 1330 0 0 {name=lxss lab=VSS}
 C {lab_pin.sym} 4420 1300 0 0 {name=lxsb lab=VSS}
-T {40 uA, above the replica's peak current for 0.15 V at 10 MHz} 4440 1290 0 0 0.2 0.2 {}
+T {30 uA, above the peak current of Cxn and Cxp for 0.15 V at 10 MHz} 4440 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 1100 0 0 {name=Cxn1 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 4800 1070 0 0 {name=lcxn10 lab=fold_n}
 C {lab_pin.sym} 4800 1130 0 0 {name=lcxn11 lab=xbuf}

@@ -114,14 +114,19 @@ CORNERS = ("ss_cold", "tt", "ff_hot")
 
 
 def pm_load(runs):
-    """Loop phase margin against the load at X at the three corners (make pmload)."""
-    figure, axes = plt.subplots(figsize=SIZE)
+    """Loop phase margin and step overshoot against the load at X at the three corners (make pmload)."""
+    figure, (margin, overshoot) = plt.subplots(2, 1, figsize=(SIZE[0], 1.8 * SIZE[1]), sharex=True)
     for corner in CORNERS:
-        data = curve(runs / "pmload" / corner / "pmload.dat", rows=5)
-        axes.semilogx(data[:, 0], data[:, 1], "o-", markersize=3, label=corner)
-    axes.axhline(45, color="grey", linestyle=":", label="45 deg")
-    finish(figure, axes, "load capacitance at X (pF)", "phase margin (deg)",
-           "Loop phase margin against load, worst of Y and I_X", "datasheet_pm_load.png")
+        data = curve(runs / "pmload" / corner / "pmload.dat", columns=3, rows=5)
+        margin.semilogx(data[:, 0], data[:, 1], "o-", markersize=3, label=corner)
+        overshoot.semilogx(data[:, 0], data[:, 2], "o-", markersize=3, label=corner)
+    margin.axhline(45, color="grey", linestyle=":", label="45 deg")
+    margin.set_ylabel("phase margin (deg)")
+    margin.set_title("Loop margin and 20 mV step overshoot, worst of Y and I_X")
+    margin.grid(True, which="both", alpha=0.3)
+    margin.legend(fontsize="small")
+    overshoot.axhline(20, color="grey", linestyle=":", label="20 %")
+    finish(figure, overshoot, "load capacitance at X (pF)", "overshoot (%)", "", "datasheet_pm_load.png", small=True)
 
 
 def main():

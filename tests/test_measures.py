@@ -283,3 +283,37 @@ Xdut VDD 0 alconvey
 def test_supply_current(tmp_path):
     figures, log = run("iq", IQ_STANDIN, tmp_path)
     assert figures["idd_ma"] == pytest.approx(1.8 + 0.5, rel=0.002), log
+
+
+# noise: a 1 kohm divider of two noisy resistors, white at every frequency
+
+def test_noise_of_a_resistive_divider(tmp_path):
+    netlist = "Vsig ysrc 0 0.95 ac 1\nR1 ysrc X 1k\nR2 X 0 1k\n"
+    figures, log = run("noise", netlist, tmp_path)
+    # 500 ohm of thermal noise at X, over a gain of one half, at 27 C
+    density = 2 * math.sqrt(4 * 1.380649e-23 * 300.15 * 500) * 1e9
+    for name in ("vn_1k_nv", "vn_100k_nv", "vn_1meg_nv"):
+        assert figures[name] == pytest.approx(density, rel=0.01), log
+    assert figures["vn_int_uv"] == pytest.approx(density * 1e-3 * math.sqrt(10e6 - 1e3), rel=0.01)
+
+
+# step: a series R-L-C of 50 MHz and damping 0.5 from Y to X
+
+STEP_NETLIST = """
+Vsig ysrc 0 pwl(0 0.95 20n 0.95 21n 0.97 160n 0.97 161n 0.95) ac 1
+L1 ysrc n1 1.0132u
+R1 n1 X 318.3
+C1 X 0 10p
+Ild nd 0 0
+Rild nd 0 1k
+"""
+
+
+def test_step_overshoot_and_peaking_of_a_second_order_low_pass(tmp_path):
+    figures, log = run("step", STEP_NETLIST, tmp_path)
+    zeta = 0.5
+    overshoot = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    # the 1 ns edges take a few tenths of a point off the ideal step's 16.3 %
+    assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=0.6), log
+    peaking = -20 * math.log10(2 * zeta * math.sqrt(1 - zeta ** 2))
+    assert figures["peaking_db"] == pytest.approx(peaking, abs=0.05)

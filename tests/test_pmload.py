@@ -1,4 +1,4 @@
-"""Tests of the load bench: the loop deck at a load, and the largest load that keeps 45 deg."""
+"""Tests of the load bench: the loop and step decks at a load, and the largest load that keeps 45 deg."""
 import pathlib
 import sys
 
@@ -14,6 +14,13 @@ def test_load_deck_sets_the_load_once_after_the_includes():
     lines = deck.splitlines()
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert deck.count(".param cload=20p") == 1 and ".param cload=3p" not in deck
+
+
+def test_step_deck_takes_the_whole_conveyor_and_sets_the_load_once():
+    deck = pmload.step_deck(".include header.spice\n.include cells.spice\n", 15)
+    assert ".include cells/alconvey.spice" not in deck
+    assert deck.count(f".include {pmload.model.TOP}") == 1
+    assert deck.count(".param cload=15p") == 1 and ".param cload=3p" not in deck
 
 
 def test_largest_load_between_the_bracketing_runs():
