@@ -58,8 +58,8 @@ array set size {
     Mp    {pfet_01v8_lvt 44   0.5  4}
     Mo1r  {pfet_01v8_lvt 7.2  1    1}
     Mpr   {pfet_01v8_lvt 16   0.5  1}
-    Mdp   {nfet_01v8_lvt 16   1    1}
-    Mxp   {nfet_01v8_lvt 16   1    1}
+    Mdp   {nfet_01v8_lvt 32   2    2}
+    Mxp   {nfet_01v8_lvt 32   2    2}
     Mrp   {pfet_01v8_lvt 22   2    2}
     Mlp   {pfet_01v8_lvt 2    1    1}
     Mvp   {pfet_01v8_lvt 4    1    1}
@@ -67,13 +67,13 @@ array set size {
     Msrp  {nfet_01v8     1    0.15 1}
     Mup   {pfet_01v8     1    0.15 1}
     Mcp   {pfet_01v8_lvt 15   15   1}
-    Mo2r  {nfet_01v8_lvt 2.7  0.8  1}
-    Mnr   {nfet_01v8_lvt 4    0.5  1}
-    Mdn   {pfet_01v8_lvt 32   1    2}
-    Mxn   {pfet_01v8_lvt 32   1    2}
-    Mrn   {nfet_01v8_lvt 11   2    1}
-    Mln   {nfet_01v8_lvt 1    1    1}
-    Mvn   {nfet_01v8_lvt 2    1    1}
+    Mo2r  {nfet_01v8_lvt 10.8 0.8  2}
+    Mnr   {nfet_01v8_lvt 16   0.5  2}
+    Mdn   {pfet_01v8_lvt 128  2    8}
+    Mxn   {pfet_01v8_lvt 128  2    8}
+    Mrn   {nfet_01v8_lvt 38   2    4}
+    Mln   {nfet_01v8_lvt 4    2    1}
+    Mvn   {nfet_01v8_lvt 2    2    1}
     Rn    {res_high_po_0p35 0.35 220 5}
     Msrn  {pfet_01v8     2    0.15 1}
     Mun   {nfet_01v8     1    0.15 1}
@@ -101,7 +101,7 @@ array set size {
     Cxp1  {cap_mim_m3_1 18 18}
     Cxp2  {cap_mim_m3_1 18 18}
     Mxb   {nfet_01v8_lvt 10   0.5  2}
-    Mxs   {nfet_01v8_lvt 40   2    4}
+    Mxs   {nfet_01v8_lvt 30   2    3}
     MRN1  {nfet_01v8_lvt 40   2    4}
     MRN2  {nfet_01v8_lvt 40   0.5  4}
     MRN3  {nfet_01v8_lvt 40   0.5  4}
