@@ -21,6 +21,7 @@ EXCEPTIONS = {
     ("ccii_follower", "xmkp"): "start-up inverter, off once vbpr has settled",
     ("ccii_follower", "xmkn"): "start-up inverter, in triode once vbpr has settled",
     ("ccii_follower", "xmkick"): "start-up pull-down, off once vbpr has settled",
+    ("ccii_follower", "xcyg"): "MOS capacitor",
     ("ccii_output", "xmca"): "power-down clamp, off in normal operation",
     ("ccii_output", "xmcb"): "power-down clamp, off in normal operation",
     ("ccii_output", "xmup"): "power-down clamp, off in normal operation",

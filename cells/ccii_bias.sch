@@ -176,11 +176,11 @@ C {lab_pin.sym} 2480 320 0 1 {name=l102 lab=vbpc}
 C {lab_pin.sym} 2520 350 0 0 {name=l103 lab=vbpc}
 C {lab_pin.sym} 2520 320 0 0 {name=l104 lab=VDD}
 T {density of a W=10k L=0.5 cascode at k=3} 2650 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 480 0 0 {name=R1 W=1 L=25.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 480 0 0 {name=R1 W=1 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 450 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 2500 510 0 0 {name=l106 lab=vbpc_source}
 C {lab_pin.sym} 2480 480 0 1 {name=l107 lab=VSS}
-T {8.3k at 30 uA puts 0.26 V on the source} 2650 470 0 0 0.2 0.2 {}
+T {6.2k at 30 uA puts 0.19 V on the source, so Mb1c keeps its V_SD with A high at ff, 1.62 V} 2650 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 640 0 0 {name=M27 L=0.15 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {lab_pin.sym} 2520 610 0 0 {name=l108 lab=VDD}
 C {lab_pin.sym} 2480 640 0 1 {name=l109 lab=en}

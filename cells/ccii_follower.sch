@@ -69,19 +69,19 @@ C {lab_pin.sym} 1820 30 0 0 {name=l110 lab=Pr}
 C {lab_pin.sym} 1820 0 0 0 {name=l111 lab=VDD}
 T {24 units, same structure as Mb1 and Mb7} 1840 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mb1c L=0.5 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=Mb1c L=0.5 W=1200 nf=120 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=P1}
 C {lab_pin.sym} -20 300 0 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 20 330 0 0 {name=l23 lab=A}
 C {lab_pin.sym} 20 300 0 0 {name=l24 lab=VDD}
-T {cascode, keeps r1 high at A; short to keep A's room at ff} 40 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=Mb7c L=0.5 W=600 nf=60 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode, keeps r1 high at A; short and wide to keep A's room at ff, 1.62 V} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 300 0 0 {name=Mb7c L=0.5 W=900 nf=90 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l25 lab=P7}
 C {lab_pin.sym} 580 300 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 620 330 0 0 {name=l27 lab=D}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=VDD}
-T {cascode, Mb7 V_SD equal to Mb1} 640 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=Mbrc L=0.5 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode at the density of Mb1c, Mb7 V_SD equal to Mb1} 640 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=Mbrc L=0.5 W=180 nf=18 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 0 {name=l82 lab=Pr}
 C {lab_pin.sym} 3580 300 0 0 {name=l83 lab=vbpc}
 C {lab_pin.sym} 3620 330 0 0 {name=l84 lab=vbt}
