@@ -6,13 +6,13 @@ array set size {
     Mb1b  {pfet_01v8     800  2    80}
     Mb7a  {pfet_01v8     600  2    60}
     Mb7b  {pfet_01v8     600  2    60}
-    Mb1c  {pfet_01v8_lvt 800  0.5  80}
-    Mb7c  {pfet_01v8_lvt 600  0.5  60}
+    Mb1c  {pfet_01v8_lvt 1200 0.5  120}
+    Mb7c  {pfet_01v8_lvt 900  0.5  90}
     Mbc   {pfet_01v8     20   2    2}
     Mpd   {pfet_01v8     20   2    2}
     Mrail {nfet_01v8_lvt 10   2    1}
     Mbr   {pfet_01v8     240  2    24}
-    Mbrc  {pfet_01v8_lvt 120  0.5  12}
+    Mbrc  {pfet_01v8_lvt 180  0.5  18}
     Mi    {nfet_01v8_lvt 320  0.35 32}
     Mf    {nfet_01v8_lvt 320  0.35 32}
     Mic   {nfet_01v8_lvt 160  0.5  16}
@@ -91,8 +91,8 @@ array set size {
     Mm6   {nfet_01v8     240  1    12}
     Mc2   {pfet_01v8_lvt 1000 0.5  50}
     Mc3   {pfet_01v8_lvt 1000 0.5  50}
-    Mm2   {pfet_01v8     360  1    20}
-    Mm3   {pfet_01v8     360  1    20}
+    Mm2   {pfet_01v8     720  1    40}
+    Mm3   {pfet_01v8     720  1    40}
     Cn    {cap_mim_m3_1 44 44}
     Cpa   {cap_mim_m3_1 29.7 29.7}
     Cpb   {cap_mim_m3_1 29.7 29.7}
@@ -120,7 +120,7 @@ array set size {
     MRP7  {nfet_01v8_lvt 10   0.5  2}
     MRP8  {pfet_01v8_lvt 20   0.5  2}
     MRP9  {nfet_01v8_lvt 10   0.5  2}
-    MB1   {pfet_01v8_lvt 4    2    1}
+    MB1   {pfet_01v8_lvt 7    2    1}
     MB2   {pfet_01v8_lvt 10   0.5  1}
     MB3   {nfet_01v8_lvt 10   2    1}
     Mzp   {pfet_01v8_lvt 2    0.35 1}
@@ -1012,16 +1012,16 @@ foreach k {7 21} { trunk $mc2 sense_n [sx MC2_0 $k] CC }
 gtrunk $mc2 pc_bias 11 bottom CC
 set x [expr {[D MC2_0 xr] + $gap}]
 
-# Mm2/Mm3: ABBA over ten stripes a row, the second row the first with the devices swapped, so the
+# Mm2/Mm3: ABBA over twenty stripes a row, the second row the first with the devices swapped, so the
 # pfet fold pair is common-centroid (an odd stripe count a row would leave it off centre)
 set pattern [abba [expr {[fingers Mm2] / 2}] fold_p out_p]
 lassign [array_rows 2 $pattern VDD] nf mmrows
 set mm23 [blocks MM23_ array [model Mm2] [finger_w Mm2] [gate_l Mm2] $nf 1 $x $current {VDD fold_p out_p} $mmrows rp]
-foreach k {1 9 13 21} { trunk $mm23 VDD [sx MM23_0 $k] CD }
-foreach k {5 17} { trunk $mm23 fold_p [sx MM23_0 $k] CC }
-foreach k {7 15} { trunk $mm23 out_p [sx MM23_0 $k] CC }
+foreach k {1 9 21 29 41} { trunk $mm23 VDD [sx MM23_0 $k] CD }
+foreach k {5 25 37} { trunk $mm23 fold_p [sx MM23_0 $k] CC }
+foreach k {7 17 35} { trunk $mm23 out_p [sx MM23_0 $k] CC }
 gtrunk $mm23 rp 3 bottom CC
-gtrunk $mm23 rp 19 bottom CC
+gtrunk $mm23 rp 39 bottom CC
 set x [expr {[D MM23_0 xr] + $gap}]
 lappend ties4 [expr {$x - 1.0}]
 
@@ -1132,17 +1132,17 @@ set x 6
 set nf [expr {[fingers Mb1c] / 2}]
 set stripes [alternate $nf P1 A]
 plain_dev PC1 [model Mb1c] [finger_w Mb1c] [gate_l Mb1c] $nf 2 $x $current {P1 A} [list $stripes $stripes] vbpc
-foreach k {4 36} { trunk PC1 P1 [sx PC1 $k] CC }
-foreach k {9 31} { trunk PC1 A [sx PC1 $k] CC }
-gtrunk PC1 vbpc 20 top CC
+foreach k {4 28 56} { trunk PC1 P1 [sx PC1 $k] CC }
+foreach k {13 47} { trunk PC1 A [sx PC1 $k] CC }
+gtrunk PC1 vbpc 36 top CC
 set x [expr {[D PC1 xr] + $gap}]
 railtie [rail_y $band(B3) top] [expr {$x - 1.9}] VDD CC
 
 set nf [fingers Mb7c]
 plain_dev PC7 [model Mb7c] [finger_w Mb7c] [gate_l Mb7c] $nf 1 $x $current {P7 D} [list [alternate $nf P7 D]] vbpc
-foreach k {4 32 60} { trunk PC7 P7 [sx PC7 $k] CC }
-foreach k {9 41 55} { trunk PC7 D [sx PC7 $k] CB }
-gtrunk PC7 vbpc 20 top CC
+foreach k {4 46 86} { trunk PC7 P7 [sx PC7 $k] CC }
+foreach k {13 61 81} { trunk PC7 D [sx PC7 $k] CB }
+gtrunk PC7 vbpc 30 top CC
 set x [expr {[D PC7 xr] + $gap}]
 
 set x [small Mpd $x $current VDD vbpr vbpr {VDD CC vbpr CC}]
