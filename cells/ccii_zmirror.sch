@@ -72,13 +72,13 @@ C {lab_pin.sym} 1180 -350 0 0 {name=lc2g lab=pc_bias}
 C {lab_pin.sym} 1220 -320 0 0 {name=lc2d lab=sense_n}
 C {lab_pin.sym} 1220 -350 0 0 {name=lc2b lab=VDD}
 T {MB2 density at 0.85 mA} 1260 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -550 0 0 {name=Mm2 L=1 W=720 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -550 0 0 {name=Mm2 L=0.7 W=720 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -580 0 0 {name=lm2s lab=VDD}
 C {lab_pin.sym} 1180 -550 0 0 {name=lm2g lab=rp_gate}
 C {lab_pin.sym} 1220 -520 0 0 {name=lm2d lab=fold_p}
 C {lab_pin.sym} 1220 -550 0 0 {name=lm2b lab=VDD}
-T {3 uA sigma pair at 0.85 mA, regular Vt. V_dsat stays below 0.21 V at 0.93 mA, so Mc2 and Mc3 keep about 50 mV at 1.62 V and 85 C} 1260 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -550 0 0 {name=Mm3 L=1 W=720 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
+T {regular Vt, 3.4 uA sigma pair at 0.85 mA. V_dsat stays below 0.18 V at 0.93 mA, so Mc2 and Mc3 keep 50 mV at 1.62 V and 85 C} 1260 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -550 0 0 {name=Mm3 L=0.7 W=720 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -580 0 0 {name=lm3s lab=VDD}
 C {lab_pin.sym} 1580 -550 0 0 {name=lm3g lab=rp_gate}
 C {lab_pin.sym} 1620 -520 0 0 {name=lm3d lab=out_p}
@@ -212,13 +212,13 @@ T {1:1 mirror} 1260 880 0 0 0.2 0.2 {}
 
 T {pfet cascode bias} 1200 100 0 0 0.3 0.3 {}
 T {vbpc would leave Mm2 and Mm3 at the triode edge at 0.85 mA, which cost 14 uA of Z error.
-This self-cascode gives them 0.26 V instead. vbp and vbpc are not used in this cell.} 1200 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 150 0 0 {name=MB1 L=2 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+This self-cascode gives them 0.25 V instead. vbp and vbpc are not used in this cell.} 1200 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 150 0 0 {name=MB1 L=2 W=7.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 0 {name=lb1s lab=VDD}
 C {lab_pin.sym} 1580 150 0 0 {name=lb1g lab=pc_bias}
 C {lab_pin.sym} 1620 180 0 0 {name=lb1d lab=pc_source}
 C {lab_pin.sym} 1620 150 0 0 {name=lb1b lab=VDD}
-T {triode, sets 0.26 V on Mm2 and Mm3 at tt, centred for 1.62 V with X and Z at 1.1 V} 1660 130 0 0 0.2 0.2 {}
+T {triode, sets 0.25 V on Mm2 and Mm3 at tt, centred for 1.62 V with X and Z at 1.1 V} 1660 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 250 0 0 {name=MB2 L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 220 0 0 {name=lb2s lab=pc_source}
 C {lab_pin.sym} 1580 250 0 0 {name=lb2g lab=pc_bias}
