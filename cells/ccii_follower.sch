@@ -310,7 +310,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 3300 0 0 {name=Csf W=22 L=22 MF=1 model=c
 C {lab_pin.sym} 5000 3270 0 0 {name=lcsf0 lab=servo_filt}
 C {lab_pin.sym} 5000 3330 0 0 {name=lcsf1 lab=VDD}
 T {second servo pole near 0.4 MHz, so the servo no longer answers the 1.5 MHz swing in phase} 4800 3200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_5p73.sym} 5400 3300 0 0 {name=Ryg W=5.73 L=2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 5400 3300 0 0 {name=Ryg W=5.73 L=2.4 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 3270 0 0 {name=lryg0 lab=Y}
 C {lab_pin.sym} 5400 3330 0 0 {name=lryg1 lab=yg}
 C {lab_pin.sym} 5380 3300 0 0 {name=lryg2 lab=VSS}

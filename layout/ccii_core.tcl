@@ -35,7 +35,7 @@ array set size {
     Mke   {nfet_01v8     1    0.15 1}
     Rd    {res_high_po_2p85 2 1}
     Cd    {cap_mim_m3_1 22 22}
-    Ryg   {res_high_po_5p73 5.73 2}
+    Ryg   {res_high_po_5p73 5.73 2.4}
     Cyg   {nfet_01v8_lvt 264  4    12}
     Msa   {nfet_01v8     20   4    2}
     Msb   {nfet_01v8     20   4    2}
@@ -91,8 +91,8 @@ array set size {
     Mm6   {nfet_01v8     240  1    12}
     Mc2   {pfet_01v8_lvt 1000 0.5  50}
     Mc3   {pfet_01v8_lvt 1000 0.5  50}
-    Mm2   {pfet_01v8     720  1    40}
-    Mm3   {pfet_01v8     720  1    40}
+    Mm2   {pfet_01v8     720  0.7  40}
+    Mm3   {pfet_01v8     720  0.7  40}
     Cn    {cap_mim_m3_1 44 44}
     Cpa   {cap_mim_m3_1 29.7 29.7}
     Cpb   {cap_mim_m3_1 29.7 29.7}
@@ -120,7 +120,7 @@ array set size {
     MRP7  {nfet_01v8_lvt 10   0.5  2}
     MRP8  {pfet_01v8_lvt 20   0.5  2}
     MRP9  {nfet_01v8_lvt 10   0.5  2}
-    MB1   {pfet_01v8_lvt 7    2    1}
+    MB1   {pfet_01v8_lvt 7.5  2    1}
     MB2   {pfet_01v8_lvt 10   0.5  1}
     MB3   {nfet_01v8_lvt 10   2    1}
     Mzp   {pfet_01v8_lvt 2    0.35 1}
