@@ -93,7 +93,7 @@ doc/ccii_core_layout.png: build/gds/ccii_core.gds layout/render.py
 plots: netlist model layout extracted
 # signoff sim exits 1 when a row is missed; a miss of a row that is not on signoff/pending stops here,
 # and a run that failed otherwise leaves curves missing, on which doc/plots.py fails
-	signoff sim plots/alconvey_plots.toml model filter zsweep zac zswing --corner tt -j $(JOBS) --out build/plots >build/plots.log 2>&1 \
+	signoff sim plots/alconvey_plots.toml model filter zsweep zac zswing noise --corner tt -j $(JOBS) --out build/plots >build/plots.log 2>&1 \
 	  || ! grep '^row .*, missed' build/plots.log | sed 's/^row \([^,]*\),.*/alconvey:spec:\1/' \
 	    | grep -qvxFf <(cut -d' ' -f1 signoff/pending) || { cat build/plots.log; exit 1; }
 	python3 doc/plots.py build/plots/spec

@@ -319,5 +319,5 @@ C {lab_pin.sym} 5720 3270 0 0 {name=lcyg0 lab=VSS}
 C {lab_pin.sym} 5680 3300 0 0 {name=lcyg1 lab=yg}
 C {lab_pin.sym} 5720 3330 0 0 {name=lcyg2 lab=VSS}
 C {lab_pin.sym} 5720 3300 0 0 {name=lcyg3 lab=VSS}
-T {Y-side pole near 110 MHz: Y also reaches X through Mf and Rd, a zero that the loop gain does not show} 5400 3180 0 0 0.2 0.2 {}
+T {Y-side pole near 100 MHz: Y also reaches X through Mf and Rd, a zero that the loop gain does not show} 5400 3180 0 0 0.2 0.2 {}
 T {MOS capacitor, about 8 pF over the Y range at every corner} 5740 3290 0 0 0.2 0.2 {}

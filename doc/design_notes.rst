@@ -412,6 +412,10 @@ Follower's error current into Z
    (same W/L) gave 5.56 and 6.17 % (tt, ff_hot) but zcopy's mean + 3 sigma
    rose from 32.3 to 35.3 uA at tt (schematic, 30 samples).
 
+   The row was met later by the faster tail replica and the X-charge
+   capacitors on the fold diodes (section Noise, supply current, headroom
+   and steps), and Ro1 went down to 93 ohm for the loop margin into 10 pF.
+
 Full-scale sine at 10 MHz
    The zsine bench (Y sin(0.95 V, 0.15 V, 10 MHz) from 50 ohm, X into
    187 ohm and 3 pF, Z held) peaked at +127.7/-39.1, +145.8/-70.0 and
@@ -439,8 +443,9 @@ Full-scale sine at 10 MHz
    10 MHz the tail current changes by 6+7j % of I_X (schematic, tt), because
    the replica that holds it constant (vbt) drives 5.6 pF of tail gates and
    tracks only to a few megahertz. Mi's current is held by the loop, so the
-   change comes out of Mf and crosses Rd into X. The row stays pending; a
-   faster tail replica also bears on the noise of review case J9.
+   change comes out of Mf and crosses Rd into X. A faster tail replica,
+   taken up for the noise floor, later met the row (section Noise, supply
+   current, headroom and steps).
 
 Regulation amplifiers at half size
    The amplifiers' mirrors (40/1 and 20/1 um) put poles near 80 MHz into
@@ -453,6 +458,182 @@ Regulation amplifiers at half size
    by 2 to 4 points. Both stay as they were. zcopy's mean + 3 sigma at tt moved from
    31.7 to 32.3 uA (schematic, 30 samples), from the smaller mirrors'
    offset.
+
+Noise, supply current, headroom and steps
+-----------------------------------------
+
+Figures in this section are from ``signoff sim`` on the schematics unless
+they say "extracted", which means the core drawn for this change, with the
+runs listed in the records (section Noise, supply current, headroom and
+steps). Three figures stand for tt, ss_cold and ff_hot.
+
+Tail replica and the noise floor
+   The noise bench (``.noise`` at X referred to Y, Y from 50 ohm, X into
+   1 kohm to 0.95 V, Z held) gave 458, 69.1 and 32.7 nV/rtHz at 1 kHz,
+   100 kHz and 1 MHz at tt, 89.8 uV from 1 kHz to 10 MHz. At 1 MHz the tail
+   replica's source Mb2r gave 87 % of the noise power (31.1 nV/rtHz referred
+   to Y, 1/f and thermal about equal) and the replica's pfet Mbr 10 %
+   (10.6 nV/rtHz); the tail devices Mb2a and Mb2b gave 0.7 % each. Mb2r's
+   current noise is mirrored 44 times into the tail, and since the loop
+   holds Mi's current, all of it comes out of Mf and sets V_X - V_Y to
+   delta I / g_m. Against the 10 nV/rtHz of the project row:
+
+   Attempt 1: an RC filter between the replica and the tail gates (ideal
+   300 kohm and 20 pF, a 21 kHz corner): 23.4 nV/rtHz at 1 MHz. The tail
+   then no longer follows Y, and with X swinging into 3.3 kohm the copy
+   erred by 31, 114 and 114 % at 100 kHz, 450 kHz and 1.5 MHz. The filter
+   also undid a cancellation that the replica had made: Mbr is a copy of
+   the pfet rail like Mb1, so the rail's own noise reached the tail and A
+   alike. Filtered, Mrail (13.3 nV/rtHz), Mpd and the bias generator's
+   diodes showed up. Dropped.
+
+   Attempt 2: the replica at 1:22 (Mbr, Mbrc, Mir and Mb2r twice as wide,
+   60 uA): 23.5 nV/rtHz at tt.
+
+   Attempt 3: the replica at 1:11 (four times as wide, 120 uA, 90 uA more
+   supply): 17.1, 15.1 and 19.5 nV/rtHz at 1 MHz (extracted), 236, 222 and
+   258 nV/rtHz at 1 kHz, 35.7, 33.0 and 39.4 nV/rtHz at 100 kHz, and 49.1,
+   42.8 and 56.4 uV from 1 kHz to 10 MHz. Mb2r still gives 80 % at 1 MHz
+   (12.3 nV/rtHz of 1/f and 8.9 of thermal noise), Mbr 10 % and Mb2a and
+   Mb2b 2.5 % each. This is the design.
+
+   The replica's share of the noise power goes with its ratio at a fixed
+   tail current, for thermal and 1/f noise alike, so 10 nV/rtHz at 1 MHz
+   needs a ratio near 1:3, about 440 uA in the replica, which the 4 mA
+   supply does not leave. The row stays pending. The 1:11 replica costs
+   nothing in the tracking rows: its node's pole is four times higher, the
+   systematic offset is unchanged (0.57 mV worst at tt) and the mismatch
+   offset fell from -8.4 to 8.7 mV to -4.2 to 4.1 mV (extracted, tt, 30
+   samples), because Mir and Mb2r are larger.
+
+The tail at 1 to 10 MHz and the X-charge capacitors
+   The faster replica holds the tail current while Y moves. With ammeters in
+   the zswing bench at 1.78 MHz (tt), the tail's current change fell from
+   0.07+0.34j to 0.03+0.08j of I_X, and the current that Rd carries into X
+   from -0.03-0.29j to 0.02+0.01j. The X-charge capacitors had been sized
+   to cancel that current too, so on the fold outputs they now over-copied:
+   29.7 % at 1.5 MHz. The copy path itself leads by +0.29j there (the sense
+   nodes' capacitance) against -0.14j of X's own charging current. Moved to
+   the fold diodes (fold_n, fold_p), the follower's current reaches Z with
+   the opposite sign. Unit sides of 16, 18, 21 and 25 um gave 6.3, 5.2, 3.9
+   and 4.3 % at 1.5 MHz and 36, 44, 53 and 59 uA under the 10 MHz sine (tt);
+   18 um is the design. Extracted, zac at 10 MHz went from 9.90, 8.39 and
+   11.39 % to 4.78, 4.36 and 5.34 %, the sine's peak from 77.1, 100.6 and
+   67.1 uA to 56.8, 57.5 and 51.5 uA, and zswing's mid-band peak (450 kHz)
+   from 8.33, 11.5 and 6.21 % to under 4.2 %. Both former pending rows are
+   met.
+
+Supply current with mismatch
+   The iq bench with 30 samples at tt gave a mean of 3.873 mA and a sigma of
+   0.128 mA (schematic), mean + 3 sigma 4.26 mA. The supply current's
+   sensitivity to a 1 mV gate offset of each device, times the kit's
+   sigma(V_T), put 77 % of the variance in the n-side replica loop (Mo2r,
+   Mnr, Mdn, Mxn and Mrn), 4 % in the p side and 16 % in the bias
+   generator's vbn and vbp diodes (M18, M16, M6). The n loop sets B, so it
+   sets most of the quiescent current. Sigma against the n-side replica
+   (old follower, tt):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - n replica, ratio
+        - replica (uA)
+        - Mo1 (mA)
+        - mean (mA)
+        - sigma (mA)
+        - mean + 3 sigma (mA)
+      * - 2.7/0.8, 1:40
+        - 10.5
+        - 0.488
+        - 3.872
+        - 0.128
+        - 4.256
+      * - 5.4/0.8, 1:20
+        - 20.4
+        - 0.407
+        - 3.572
+        - 0.080
+        - 3.811
+      * - 10.8/0.8, 1:10
+        - 42.9
+        - 0.431
+        - 3.723
+        - 0.065
+        - 3.920
+      * - 1:10, mirrors at L = 2 um
+        - 43.3
+        - 0.442
+        - 3.768
+        - 0.059
+        - 3.944
+
+   The 1:20 replica lowered zac at 10 MHz too little on the old follower, so
+   the design takes the 1:10 replica with Mdn, Mxn, Mdp and Mxp at L = 2 um
+   (which also removes a 14 % drain-voltage error in the copy) and the
+   error mirrors Mln and Mvn at L = 2 um, so the loop crosses below the pole
+   of the larger Mdn and Mxn (classab_n_margin 68 to 72 deg). The 1:11 tail
+   replica then added 90 uA (mean + 3 sigma 4.01 mA), so Mrn went from 40 to
+   38 um (Mo1 at 0.42 mA at tt) and the X buffer's sink Mxs from 40 to 30 uA,
+   which is still above the 25 uA that the smaller X-charge capacitors draw
+   at 10 MHz and 0.15 V. What is left is mostly the bias generator, which is
+   not drawn yet.
+
+Fold and cascode headroom at the hot low-supply crossings
+   At ff, 1.62 V, 85 C the pfet fold cascodes Mc3 and Mc2 were 47.9 and
+   44.4 mV out of saturation, because the regular-Vt mirrors Mm2 and Mm3
+   (360/1, V_dsat 0.22 to 0.28 V) and the cascodes shared 1.62 V less the
+   pin voltage. Mm2 and Mm3 at 720/1 (V_dsat 0.14 to 0.18 V) with MB1 at
+   7/2 (pc_bias 0.14 V higher) gave 45 to 52 mV but 1.1 points more zac at
+   10 MHz at ss_cold, from the larger gates on rp. At 720/0.7 with MB1 at
+   7.5/2 every fold device keeps 58 mV or more at the seven corners. The
+   fold pair's sigma rises by about 1.3 times (zcopy's mean - 3 sigma at
+   ss_cold -36.5 against -35.4 uA, schematic). LVT mirrors at the same size
+   had a higher V_dsat, and 1000 um needs parallel instances because the
+   kit's model bins stop near 1010 um.
+
+   With the fold fixed, the A-side cascode Mb1c was the worst device at ff,
+   1.62 V, 85 C: -41.6 mV with X sinking 0.8 mA, where Mo1 runs at its
+   class-AB minimum and A rises to 1.23 V. Mb1 and Mb1c then share only
+   0.39 V and need 0.37 V. A wider Mb1c alone made it worse, since its V_SG
+   fell faster than its V_dsat, and a lower vbpc took room from Mb1c. The
+   fix is Mb1c at 1200/0.5 (with Mb7c at 900/0.5 and Mbrc at 180/0.5 at the
+   same density) and vbpc 60 mV higher (R1 in the bias generator from 25.3
+   to 19 um, 6.2 kohm), which splits the room between Mb1 and Mb1c. The
+   saturation row's worst point is now 11.1 mV at ff, 1.62 V, 85 C and
+   15.2 mV at ff_hot; raising vbpc further starves Mb7a and the replica's
+   Mbr, so about 50 mV would need Mb1 itself wider.
+
+Steps into 10 pF
+   The step bench (20 mV at Y from 50 ohm, 1 ns edges, 10 pF at X, I_X at
+   -0.8, 0 and +0.8 mA) overshot 36.9 % at tt with 4.0 dB of closed-loop
+   peaking, against a loop margin of 48 deg. The ratio
+   F = H_Y (1 + T) / T of the closed loop from Y and the loop gain from the
+   loop bench, at +0.8 mA, rose from 4 deg at 10 MHz to 24 deg and 1.5 dB at
+   100 MHz: a zero in the Y path. Y moves the tail node, so Mf's current
+   changes and leaves D through Rd straight into X, a feedforward of about
+   g_m/2 beside the output stage. The output stage outruns it only by
+   2 C_L/C_c, about 6 with 10 pF. The loop bench, driven in the X-XS joint,
+   does not see it. A smaller Cd (3.94 dB) and Mir's gate on a fixed
+   voltage (3.93 dB) changed nothing.
+
+   Attempt 1: a resistor from Y to Mi's gate alone (500 ohm to 2 kohm) made
+   it worse (5.4 to 6.4 dB) and cost 5 to 12 deg, because the feedback also
+   passes Mi as a common-gate stage and Mi's gate then floats.
+
+   Attempt 2: the same resistor with a capacitor from the gate to VSS, a
+   pole that keeps the gate grounded at high frequency: 100 ohm and 8 pF
+   gave 1.26 dB and 19.0 % at tt, 150 ohm 13.5 % and 90 MHz of bandwidth,
+   200 ohm 8.9 % and 76 MHz.
+
+   Attempt 3: Ryg of 186 ohm and Cyg, an 8 pF LVT MOS capacitor (7.1 to
+   7.4 pF over the Y range at every corner), with Ro1 shortened from 2 to
+   1 um and Rz2 lengthened from 2 to 3 um for the margin at ff_hot with
+   X sinking 0.8 mA (45.7 to 48.5 deg there; 4 um cost ss_cold 4 deg).
+   Ryg at 2.4 um (223 ohm) after the other changes of this section:
+   9.6, 2.9 and 18.7 % extracted, with phase_margin_10p at 49.7, 47.0 and
+   48.4 deg. This is the design. It costs bandwidth: 74.6, 69.1 and
+   78.8 MHz (extracted) against 60 MHz, from 174 to 336 MHz before, and Y
+   now looks into 223 ohm and 8 pF at high frequency.
 
 Bias generator
 --------------

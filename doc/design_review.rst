@@ -277,10 +277,13 @@ Review of the Z-path change
 
 The landed core was simulated again with ammeters and with X moving as a
 circuit moves it: driven by Y into resistive loads, and under a full-scale
-10 MHz sine. The figures of the fixes are from the extracted core of commit
-3a16fd2 at tt, ss_cold and ff_hot (``signoff sim``), unless the line says
-otherwise. Cases J2, J4, J6, J7 and J9 of the same review are open and
-listed in ``signoff/pending``.
+10 MHz sine. The figures of the fixes to J1, J3, J5 and J8 are from the
+extracted core of commit 3a16fd2 at tt, ss_cold and ff_hot (``signoff
+sim``), and those to J2, J4, J7 and J9, with the later figures of J1 and
+J3, from the core drawn for the next change (the records, section Noise,
+supply current, headroom and steps), unless the line says otherwise. Case
+J6 waits for the test loads to be drawn and is listed in
+``signoff/pending``, as is the unmet noise row of J9.
 
 .. list-table::
    :header-rows: 1
@@ -306,9 +309,11 @@ listed in ``signoff/pending``.
        sense node capacitance that cancels part of X's charge (design
        notes). Not met: 9.90, 8.39 and 11.39 % with the X-charge
        replica of J8, which loads the fold outputs. Three recorded
-       attempts (design notes, Follower's error current into Z); the row
-       stays pending.
-     - project row zac_10meg (pending), zac_1m5 (met), phase_margin_10p
+       attempts (design notes, Follower's error current into Z). Met
+       later, when the tail replica of J9 stopped the tail current from
+       leaving through Rd and the X-charge capacitors moved to the fold
+       diodes: 4.78, 4.36 and 5.34 %.
+     - project row zac_10meg (met), zac_1m5 (met), phase_margin_10p
    * - J3
      - A 10 MHz sine of +/-0.82 mA at X left a one-sided peak |I_Z + I_X|
        of 110 to 146 uA; the copy settled slowly after enable.
@@ -316,10 +321,12 @@ listed in ``signoff/pending``.
      - The X-charge replica of J8 follows X at full swing and takes the
        peak to 77, 101 and 67 uA. What is left is in phase: the follower's
        tail current moves with Y at 10 MHz and leaves through Rd, and the
-       class-AB stage rectifies the rest (design notes). The copy settles
-       within 5 uA in 2.26, 2.99 and 2.49 us after EN.
-     - project row zsine_10meg (pending at tt and ss_cold); settling in the
-       records and the datasheet
+       class-AB stage rectifies the rest (design notes). The faster tail
+       replica of J9 took the tail's share out: 56.8, 57.5 and 51.5 uA
+       later. The copy settles within 5 uA in 2.29, 2.62 and 2.43 us after
+       EN.
+     - project row zsine_10meg (met); settling in the records and the
+       datasheet
    * - J5
      - Mo2 and Mm4 were one row of 18 fingers with odd counts, centroids
        2.06 um apart and no dummies.
@@ -339,3 +346,48 @@ listed in ``signoff/pending``.
        so it no longer answers the swing in phase. 4.57, 5.43 and 6.07 %.
        The model has C_X and the copy's share C_XZ.
      - project row zswing_1m5 (met); model bench figures model_zswing_*
+   * - J2
+     - At ff, 1.62 V, 85 C the pfet fold cascodes Mc3 and Mc2 were 47.5 and
+       44.4 mV out of saturation, 9 of 12 bias points below zero, and the
+       A-side cascode Mb1c was 41.6 mV out behind them with X sinking
+       0.8 mA. No run at the crossings showed it.
+     - major
+     - Mm2/Mm3 at 720/0.7 (V_dsat 0.14 to 0.18 V) and MB1 at 7.5/2, which
+       re-centres pc_bias; every fold device keeps 58 mV or more. Mb1c,
+       Mb7c and Mbrc one and a half times wider and vbpc 60 mV higher
+       (R1 6.2 kohm) share the room between Mb1 and Mb1c: 11.1 mV at the
+       worst point. About 50 mV there would need Mb1 wider.
+     - project row saturation at the seven corners (``make crossings``,
+       crossings/schematic_crossings.toml)
+   * - J4
+     - A 20 mV step at Y into 10 pF overshot 37 % at tt (4.0 dB of
+       closed-loop peaking) with 48 deg of loop margin.
+     - major
+     - The Y path has a zero near 150 to 250 MHz: Y moves the tail node, and
+       Mf's current reaches X through Rd beside the output stage. Ryg
+       (223 ohm) and Cyg (8 pF MOS capacitor) put a pole on Mi's gate and
+       keep it grounded at high frequency; Ro1 at 93 ohm and Rz2 at 3 um
+       for the margin. 9.6, 2.9 and 18.7 %; the bandwidth falls to 69 to
+       79 MHz (60 MHz limit). Three recorded attempts (design notes, Steps
+       into 10 pF).
+     - project row step_10p (met), ``make pmload`` (overshoot against load)
+   * - J7
+     - The supply current with 30 mismatch samples at tt had a mean of
+       3.82 to 3.87 mA and 3 to 5 samples above 4 mA.
+     - critical
+     - The n-side class-AB replica at 1:10 with L = 2 um mirrors, which
+       halves the sigma (0.128 to 0.059 mA), and Mrn at 38 um and the X
+       buffer at 30 uA to pay for the tail replica of J9.
+     - project row iq_mismatch (30 samples, mean + 3 sigma, tt)
+   * - J9
+     - The tail replica set the noise floor: 32.7 nV/rtHz at 1 MHz referred
+       to Y, 87 % of it from Mb2r mirrored 44 times.
+     - major
+     - The replica at 1:11 (120 uA): 17.1, 15.1 and 19.5 nV/rtHz, Mb2r still
+       80 %. A filter on the tail gates stops the tail from following Y, and
+       10 nV/rtHz would need a 1:3 replica (about 440 uA). Three recorded
+       attempts (design notes, Tail replica and the noise floor); the row
+       stays pending. The faster replica also met zac_10meg and
+       zsine_10meg (J1, J3).
+     - project row noise_1meg (pending), noise bench figures at 1 kHz and
+       100 kHz, the noise curve in the datasheet

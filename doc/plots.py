@@ -99,6 +99,17 @@ def zswing(runs):
            "Z copy error with X swinging, tt", "datasheet_zswing.png", small=True)
 
 
+def noise(runs):
+    """Voltage noise at X referred to Y, from the noise bench."""
+    data = curve(runs / "noise" / "tt" / "noise_curve.dat")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.loglog(data[:, 0], data[:, 1], label="extracted core, tt")
+    axes.axhline(10, color="grey", linestyle=":", label="10 nV/rtHz at 1 MHz")
+    axes.axvline(1e6, color="grey", linestyle="--")
+    finish(figure, axes, "frequency (Hz)", "noise referred to Y (nV/rtHz)",
+           "Input noise, Y from 50 ohm, X into 1 kohm", "datasheet_noise.png", small=True)
+
+
 def ladder(runs):
     data = curve(runs / "filter" / "tt" / "filter_response.dat", columns=4)
     figure, axes = plt.subplots(figsize=SIZE)
@@ -141,6 +152,7 @@ def main():
     zcopy(runs)
     zac(runs)
     zswing(runs)
+    noise(runs)
     ladder(runs)
 
 
