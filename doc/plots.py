@@ -133,7 +133,7 @@ def pm_load(runs):
         overshoot.semilogx(data[:, 0], data[:, 2], "o-", markersize=3, label=corner)
     margin.axhline(45, color="grey", linestyle=":", label="45 deg")
     margin.set_ylabel("phase margin (deg)")
-    margin.set_title("Loop margin and 20 mV step overshoot, worst of Y and I_X")
+    margin.set_title("Margin and 20 mV step overshoot, worst case")
     margin.grid(True, which="both", alpha=0.3)
     margin.legend(fontsize="small")
     overshoot.axhline(20, color="grey", linestyle=":", label="20 %")

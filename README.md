@@ -30,9 +30,9 @@ The datasheet, with every figure over the three corners, its source and the main
 
 ## How it works
 
-Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The gates of Mn and Mp come from two small replica loops. Each loop runs a 1:40 copy of Mo1 or Mo2 in series with a copy of its pair device at an 11 µA reference, and drives the pair gate through a resistor until the copy carries the reference current, so the quiescent current follows IREF. The resistor lets the pfet gate sit within a few tens of millivolts of VSS, which it needs at the slow cold corner. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a replica branch that sits at the tail's own voltage, so the tail current does not change with Y. Mb7 and Mf meet at a node that joins XS through a 350 Ω resistor, and a slow servo adds to Mb7 until no DC current crosses it, so the balance at X does not rest on how well the replica matches the bias arrays.
+Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The gates of Mn and Mp come from two small replica loops. Each loop runs a scaled copy of Mo1 or Mo2 in series with a copy of its pair device at a reference current (1:40 at 11 µA on the pfet side, 1:10 at 39 µA on the nfet side, whose larger copy halves the supply current's spread with mismatch), and drives the pair gate through a resistor until the copy carries the reference current, so the quiescent current follows IREF. The resistor lets the pfet gate sit within a few tens of millivolts of VSS, which it needs at the slow cold corner. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a 1:11 replica branch that sits at the tail's own voltage, so the tail current does not change with Y up to about 10 MHz; the replica's size is also what sets the input noise. Mi takes Y through a 223 Ω resistor with an 8 pF MOS capacitor at its gate, a pole near 100 MHz that cancels the zero of Y's second path to X (through the tail node, Mf and the resistor from Mf's node to XS), so steps into 10 pF do not ring. Mb7 and Mf meet at a node that joins XS through a 350 Ω resistor, and a slow servo adds to Mb7 until no DC current crosses it, so the balance at X does not rest on how well the replica matches the bias arrays.
 
-The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier (40 µA tail) that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The amplifiers' loops cross at about 20 MHz (zloop bench, schematic), so the copy follows to about 10 MHz (see the datasheet's Z copy over frequency). Two currents reach the X pin without passing Mo1 or Mo2, or pass them without reaching the pin, and the copy is corrected for both. The follower's own error current charges A and B and returns to X through Rd, so the output-stage current lags the pin current by about C_AB/g_mo (1.2 ns at tt). Mo1's gate sits behind a 186 Ω resistor (Ro1), so its copy Mm1 sees A about 0.3 ns earlier and copies that share back in. The output stage also charges the X node's own capacitance (Miller capacitors, drains, wiring), which never leaves the pin. A source follower of X (Mxb) drives 3.5 pF into each fold output, so the same charge reaches Z from the supply and cancels it there. The balance servo has a second pole near 0.4 MHz, so it answers a swing at X only below about 1 MHz. The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
+The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier (40 µA tail) that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The amplifiers' loops cross at about 20 MHz (zloop bench, schematic), so the copy follows to about 10 MHz (see the datasheet's Z copy over frequency). Two currents reach the X pin without passing Mo1 or Mo2, or pass them without reaching the pin, and the copy is corrected for both. The follower's own error current charges A and B and returns to X through Rd, so the output-stage current lags the pin current by about C_AB/g_mo; the fast tail replica keeps the tail's share of it small, and Mo1's gate sits behind a 93 Ω resistor (Ro1), so its copy Mm1 sees A slightly earlier. The output stage also charges the X node's own capacitance (Miller capacitors, drains, wiring), which never leaves the pin, while the copies' drain nodes, held at V_X, take more than that charge out of the copy. A source follower of X (Mxb) drives 1.3 pF into each fold's diode side, which returns the difference to Z with the right sign. The balance servo has a second pole near 0.4 MHz, so it answers a swing at X only below about 1 MHz. The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
 
 ## Ports
 
@@ -77,9 +77,9 @@ The testbench `benches/ccii_mode_tb.sv` runs in Icarus on the RTL and on the flo
 
 ![ccii_core layout](doc/ccii_core_layout.png)
 
-The core is 492 × 303 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes) and on the fold outputs out_n and out_p, because the bottom plate carries nearly all of a unit's capacitance to the substrate.
+The core is 557 × 303 µm (picture from `make picture`, metal and device layers). Mi and Mf are one common-centroid cell of two rows (ABBA over BAAB, dummies at both ends) with their cascodes Mic and Mfc split ABBA beside them. Mo1 is interdigitated with its Z copy Mm1 and Mo2 with Mm4, the sources Mb1 and Mb7 share one array of equal fingers, the tail Mb2 shares one array with the B sink Mb3 and the replica Mb2r, and the fold mirrors Mm5/Mm6 and Mm2/Mm3 are interdigitated. Every device has its own guard ring, and a p+ and an n-well strip run between the nfet and pfet halves. X and XS are separate wires and pins, joined only at the top cell's X pin. The MIM top plates sit on the high-impedance side (A1, B1, the regulation and servo nodes) and on the fold diodes fold_n and fold_p, because the bottom plate carries nearly all of a unit's capacitance to the substrate.
 
-Mo1 and Mm1 share one row but not one gate. Their fingers are strapped in runs of one device, Mm1's runs are joined on A by a metal2 bar below the row and Mo1's on ag by a bar above it, and Ro1 stands beside the row between the two bars, so ag has no channel track. The X-charge replica has two MIM units on out_n right after Mc6 and two on out_p right after Mc3, so each fold output's track ends at its last unit. Their bottom plates are on xbuf, which has one track in CA and one in CC joined by a metal3 link below the Cxp units. The follower Mxb and its bias Mxs stand in the small-nfet band just after MRP2, so Mxb's gate takes X from the track that MRP2 already uses. The servo's filter (Rsf in eight 50 µm segments and Csf) follows Cs at the end of the pfet band.
+Mo1 and Mm1 share one row but not one gate. Their fingers are strapped in runs of one device, Mm1's runs are joined on A by a metal2 bar below the row and Mo1's on ag by a bar above it, and Ro1 stands beside the row between the two bars, so ag has no channel track. The X-charge capacitors are two 18 µm MIM units on fold_n right after Mc6 and two on fold_p right after Mc3. Ryg and the MOS capacitor Cyg stand beside Mir in the small-nfet band, and the Mi gates take their own net yg from them. Their bottom plates are on xbuf, which has one track in CA and one in CC joined by a metal3 link below the Cxp units. The follower Mxb and its bias Mxs stand in the small-nfet band just after MRP2, so Mxb's gate takes X from the track that MRP2 already uses. The servo's filter (Rsf in eight 50 µm segments and Csf) follows Cs at the end of the pfet band.
 
 Magic extracts every finger as its own transistor. The models configuration simulates that netlist with each transistor's fingers merged back into one instance (`make extracted`, `layout/merge_fingers.py`), because ngspice sets up a thousand single-finger instances about ten times slower. The merge keeps every capacitor, and at tt Z_X differs by 0.1% from the unmerged netlist.
 
