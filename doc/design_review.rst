@@ -344,7 +344,9 @@ J6 waits for the test loads to be drawn and is listed in
        there. Replicas on the sense nodes were tried first and cost the
        10 MHz copy more. The balance servo gets a second pole near 0.4 MHz,
        so it no longer answers the swing in phase. 4.57, 5.43 and 6.07 %.
-       The model has C_X and the copy's share C_XZ.
+       The model has C_X and the copy's share C_XZ. With the faster tail
+       replica of J9 the capacitors moved to the fold diodes (1.3 pF each):
+       5.34, 4.07 and 2.23 %.
      - project row zswing_1m5 (met); model bench figures model_zswing_*
    * - J2
      - At ff, 1.62 V, 85 C the pfet fold cascodes Mc3 and Mc2 were 47.5 and

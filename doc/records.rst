@@ -201,13 +201,91 @@ temporary configuration with a 30-sample row): nominal 3.879 mA, samples
 5 of 30 samples above 4 mA. The nominal row is met; the spread is review
 case J7, open in ``signoff/pending``.
 
+Noise, supply current, headroom and steps
+-----------------------------------------
+
+The change of the tail replica (1:11), the X-charge capacitors on the fold
+diodes, the Y-side pole, the n-side class-AB replica at 1:10, the wider
+pfet fold and the A-side cascodes, before and after, from the CI runs of
+commits a131ada and 5cd98a6 (extracted core, ``signoff run``; the second
+took 9 minutes 11 seconds on 8 cores). The noise and step rows are new, so
+their "before" figures are from ``signoff sim signoff/alconvey.toml noise``
+and ``step`` on the schematics of commit b317517 (the circuit of a131ada).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (ss_cold, tt, ff_hot)
+     - After (ss_cold, tt, ff_hot)
+   * - zx at 10 MHz
+     - 11.1, 15.8, 20.9 ohm
+     - 11.8, 15.5, 19.3 ohm
+   * - bandwidth
+     - 311, 230, 174 MHz
+     - 69.1, 74.6, 78.8 MHz
+   * - phase margin, 3 pF and 10 pF
+     - 65.8, 65.7, 62.7 deg; 52.0, 49.1, 49.4 deg
+     - 64.5, 65.8, 62.3 deg; 47.0, 49.7, 48.4 deg
+   * - step_10p (schematic before)
+     - 36.2, 36.9, 34.8 %
+     - 2.9, 9.6, 18.7 %
+   * - zac at 10 MHz
+     - 8.39, 9.90, 11.39 %
+     - 4.36, 4.78, 5.34 %
+   * - zswing at 1.5 MHz
+     - 5.43, 4.57, 6.07 %
+     - 5.34, 4.07, 2.23 %
+   * - zsine peak
+     - 100.6, 77.1, 67.1 uA
+     - 57.5, 56.8, 51.5 uA
+   * - settling of the copy after EN
+     - 2.99, 2.26, 2.49 us
+     - 2.62, 2.29, 2.43 us
+   * - noise at 1 MHz (schematic before)
+     - 28.9, 32.7, 37.3 nV/rtHz
+     - 15.1, 17.1, 19.5 nV/rtHz
+   * - offset, mean -/+ 3 sigma
+     - -8.41 to 8.66 mV (worst)
+     - -5.48 to 6.57 mV (worst)
+   * - zcopy, mean -/+ 3 sigma
+     - -25.2 to 21.7 uA (worst)
+     - -33.0 to 30.1 uA (worst)
+   * - func, \|I_Z + I_X\|
+     - 36.1 uA (ss_cold, worst)
+     - 41.8, 8.6, 16.9 uA
+   * - startup
+     - 0.84 us (worst)
+     - 0.80, 0.81, 0.88 us
+
+The supply current at tt with 30 samples (project row iq_mismatch) is
+3.730 mA mean, 0.055 mA sigma, 3.895 mA mean + 3 sigma in the CI run of
+5cd98a6, against 3.873 mA, 0.118 mA and 4.23 mA before (5 of 30 samples
+above 4 mA). At ff_hot, for the record, ``signoff sim signoff/alconvey.toml
+iq --corner ff_hot --samples 30`` on the same commit gives 3.967 mA mean,
+0.050 mA sigma, 4.116 mA mean + 3 sigma. The sigma against the size of the
+n-side replica is in the design notes (Supply current with mismatch), from
+``signoff sim signoff/alconvey.toml iq --corner tt --schematic --samples
+30`` on the candidates in a separate clone.
+
+The noise at 1 kHz, 100 kHz and integrated from 1 kHz to 10 MHz is 222,
+236 and 258 nV/rtHz, 33.0, 35.7 and 39.4 nV/rtHz, and 42.9, 49.1 and
+56.5 uV (ss_cold, tt, ff_hot, CI run of 5cd98a6); before, at tt on the
+schematics, 458 nV/rtHz, 69.1 nV/rtHz and 89.8 uV. ``make crossings`` and
+``make pmload`` on commit a89924f, whose circuit the CI run has, are in the
+sections Crossings and Phase margin against load.
+
 Phase margin against load
 -------------------------
 
-``make pmload`` on commit a131ada, 2026-12-25 (the loop bench at each load,
-worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and +0.8 mA, core extracted;
-about 2 minutes on 4 cores). Mo1's gate resistor costs margin at large loads:
-on commit 67f878c, before it, 45 deg held up to 22.2, 16.9 and 16.4 pF.
+``make pmload`` on commit a89924f, 2026-12-25: the loop bench and the step
+bench at each load (worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and
++0.8 mA for the margin, of both edges and the three I_X for the 20 mV
+step's overshoot), core extracted, 7 minutes on 3 cores. Each cell gives the
+margin and the overshoot. The Y-side pole keeps the overshoot below what the
+margin alone gives, while the lower output-stage current and Rz2 at 3 um
+moved the largest load for 45 deg from 18.5, 13.4 and 13.3 pF (commit
+a131ada) to 11.8, 13.4 and 12.3 pF (ss_cold, tt, ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -217,45 +295,45 @@ on commit 67f878c, before it, 45 deg held up to 22.2, 16.9 and 16.4 pF.
      - tt
      - ff_hot
    * - 3 pF
-     - 65.8 deg
-     - 65.7 deg
-     - 62.7 deg
+     - 64.5 deg, 1.2 %
+     - 65.8 deg, 2.9 %
+     - 62.3 deg, 7.4 %
    * - 5 pF
-     - 59.8 deg
-     - 59.2 deg
-     - 58.4 deg
+     - 57.5 deg, 1.3 %
+     - 60.5 deg, 3.2 %
+     - 57.9 deg, 9.3 %
    * - 7 pF
-     - 55.9 deg
-     - 54.3 deg
-     - 54.5 deg
+     - 52.4 deg, 1.8 %
+     - 55.5 deg, 4.2 %
+     - 53.8 deg, 12.7 %
    * - 10 pF
-     - 52.0 deg
-     - 49.1 deg
-     - 49.4 deg
+     - 47.0 deg, 2.9 %
+     - 49.7 deg, 9.6 %
+     - 48.4 deg, 18.7 %
    * - 15 pF
-     - 47.8 deg
-     - 43.1 deg
-     - 42.7 deg
+     - 41.4 deg, 9.9 %
+     - 42.9 deg, 18.7 %
+     - 41.1 deg, 27.4 %
    * - 20 pF
-     - 43.8 deg
-     - 37.8 deg
-     - 37.7 deg
+     - 38.0 deg, 16.0 %
+     - 37.9 deg, 26.0 %
+     - 35.3 deg, 34.6 %
    * - 30 pF
-     - 37.7 deg
-     - 30.9 deg
-     - 30.8 deg
+     - 34.4 deg, 25.0 %
+     - 30.9 deg, 36.9 %
+     - 26.9 deg, 45.3 %
    * - 40 pF
-     - 33.8 deg
-     - 26.4 deg
-     - 26.2 deg
+     - 33.0 deg, 31.4 %
+     - 25.7 deg, 44.7 %
+     - 21.1 deg, 53.1 %
    * - 50 pF
-     - 31.1 deg
-     - 23.3 deg
-     - 23.0 deg
+     - 32.2 deg, 36.7 %
+     - 21.5 deg, 50.6 %
+     - 16.9 deg, 58.9 %
    * - largest load for 45 deg
-     - 18.5 pF
+     - 11.8 pF
      - 13.4 pF
-     - 13.3 pF
+     - 12.3 pF
 
 Extraction against the schematics
 ---------------------------------
@@ -289,7 +367,91 @@ drains of Mb1c) and B.
 Crossings
 ---------
 
-``make crossings`` runs zx, bw, loop, offset and zcopy without mismatch, and
+``make crossings`` on commit a89924f, 2026-12-25 (8 minutes on 4 cores),
+runs zx, bw, loop, offset, zcopy, startup, zac, zswing, zsine, noise and
+step on the extracted core at six crossings of the ranges
+(``crossings/alconvey_crossings.toml``), and the leaf schematics' device
+rows at the four crossings that the CI corners miss
+(``crossings/schematic_crossings.toml``). Every row is met except noise_1meg
+at every crossing (pending) and zsine_10meg at ss 1.62 V 85 C (listed in
+``signoff/pending``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - zx
+     - bw
+     - pm 3 pF, 10 pF
+     - zac 10 MHz
+     - zswing 1.5 MHz
+     - zsine
+     - step 10 pF
+     - noise 1 MHz
+   * - ss 1.62 V 85 C
+     - 20.6 ohm
+     - 70.4 MHz
+     - 64.6, 49.5 deg
+     - 6.47 %
+     - 2.71 %
+     - 82.6 uA (missed)
+     - 14.1 %
+     - 19.5 nV/rtHz
+   * - ff 1.62 V 85 C
+     - 20.9 ohm
+     - 69.0 MHz
+     - 64.7, 50.5 deg
+     - 6.12 %
+     - 3.95 %
+     - 64.4 uA
+     - 13.3 %
+     - 19.2 nV/rtHz
+   * - ff 1.98 V -40 C
+     - 11.0 ohm
+     - 77.7 MHz
+     - 64.4, 47.6 deg
+     - 3.38 %
+     - 5.17 %
+     - 39.3 uA
+     - 5.3 %
+     - 14.9 nV/rtHz
+   * - tt -40 C
+     - 11.2 ohm
+     - 78.0 MHz
+     - 63.3, 46.9 deg
+     - 3.69 %
+     - 4.42 %
+     - 45.0 uA
+     - 5.7 %
+     - 15.1 nV/rtHz
+   * - tt, passives high
+     - 15.6 ohm
+     - 66.5 MHz
+     - 64.8, 48.3 deg
+     - 4.96 %
+     - 6.18 %
+     - 58.7 uA
+     - 5.6 %
+     - 16.8 nV/rtHz
+   * - tt, passives low
+     - 15.7 ohm
+     - 83.9 MHz
+     - 62.1, 47.1 deg
+     - 4.85 %
+     - 1.49 %
+     - 52.3 uA
+     - 16.4 %
+     - 17.6 nV/rtHz
+
+Startup settles in 0.75 to 0.81 us, the systematic offset stays within
+1.0 mV and I_Z + I_X without mismatch within 5.1 uA at every crossing. On
+the leaf schematics the saturation row's worst point is 26.3, 11.1, 41.4 and
+43.2 mV (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -40 C, tt -40 C; Mb1c at
+ff 1.62 V 85 C), the cascode headroom of Mic at least 37.6 mV, and the five
+small loops keep 58.6 deg or more.
+
+Earlier runs of the same target follow. Before the noise and step benches,
+``make crossings`` ran zx, bw, loop, offset and zcopy without mismatch, and
 startup, at ss 1.62 V 85 C, ff 1.62 V 85 C and tt with high and low passives,
 from ``crossings/alconvey_crossings.toml``. The run of commit a2cc935 on
 2026-12-24 had the core extracted from its layout and met every row at every

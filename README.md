@@ -110,49 +110,52 @@ The parameters come from runs of the extracted core at each corner (`benches/mod
 
 C_XZ cannot come from the open joint. There the follower's XS side is held and draws nothing, while in the closed loop X and Y move together and the XS side draws current through Rd, which the output stage supplies and the mirrors copy. C_XZ also depends on frequency, because the balance servo nulls the Rd current at low frequency, so the model holds the 1 MHz value: it follows the copy with X swinging near 1.5 MHz but not below 1 MHz, where the servo shapes the error.
 
-The `model` bench runs these, then runs the zx, bw, zac, zswing and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters with the misfit of H(s) at each fit frequency, and for the record the bandwidth, the Z copy over frequency, the Z copy with X swinging (`model_zswing_*` and `transistor_zswing_*`, at 100 kHz, 800 kHz and 1.5 MHz) and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`, as the stretch filter does. From `signoff sim signoff/alconvey.toml model` at each corner on the extracted core of commit 3a16fd2:
+The `model` bench runs these, then runs the zx, bw, zac, zswing and zcopy decks once on the transistors and once on the model, which stands in for the `alconvey` subcircuit with the same ports. It prints `zx_err_pct` (model over transistors minus one at 10 MHz), the fitted parameters with the misfit of H(s) at each fit frequency, and for the record the bandwidth, the Z copy over frequency, the Z copy with X swinging (`model_zswing_*` and `transistor_zswing_*`, at 100 kHz, 800 kHz and 1.5 MHz) and the Z copy gain of both. Another bench can take the parameters from `parameters()` and the card from `model_card()` in `benches/model.py`, as the stretch filter does. From the model bench of the CI run of commit 5cd98a6 (extracted core, each corner):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| \|Z_X\| at 10 MHz, transistors and model | 15.8, 14.3 Ω | 11.12, 10.27 Ω | 20.89, 18.77 Ω |
-| zx_err_pct | −9.48 % | −7.65 % | −10.13 % |
-| gm, gmo | 11.04, 4.869 mS | 12.47, 6.86 mS | 9.705, 4.479 mS |
-| C_AB, g_AB | 6.075 pF, 8.96 µS | 6.957 pF, 7.12 µS | 6.431 pF, 22.0 µS |
-| tz, tp1, tp2 | 6.77 ns, 6.28 ns, 3.41 ns² | 7.57 ns, 7.10 ns, 4.41 ns² | 5.85 ns, 5.39 ns, 3.87 ns² |
-| C_X, C_XZ | 4.29, 1.95 pF | 4.75, 2.21 pF | 3.86, 2.69 pF |
-| Y→X bandwidth, transistors and model | 229.7, 191.9 MHz | 311.1, 219.9 MHz | 173.7, 172.7 MHz |
-| Z copy error at 10 MHz (zac), transistors and model | 9.90, 8.36 % | 8.39, 7.44 % | 11.39, 9.58 % |
-| Z copy error with X swinging (zswing) at 1.5 MHz, transistors and model | 4.57, 5.36 % | 5.43, 6.37 % | 6.07, 7.44 % |
-| same at 800 kHz | 6.87, 2.86 % | 9.14, 3.40 % | 6.09, 3.97 % |
-| same at 100 kHz | 2.95, 0.36 % | 3.13, 0.43 % | 2.59, 0.50 % |
+| \|Z_X\| at 10 MHz, transistors and model | 15.46, 15.4 Ω | 11.75, 11.76 Ω | 19.31, 19.5 Ω |
+| zx_err_pct | −0.40 % | 0.03 % | 0.96 % |
+| gm, gmo | 11.0, 4.71 mS | 12.4, 5.69 mS | 9.69, 4.45 mS |
+| C_AB, g_AB | 6.30 pF, 13.8 µS | 6.56 pF, 9.32 µS | 6.61 pF, 30.6 µS |
+| tz, tp1, tp2 | 6.35 ns, 5.10 ns, 4.88 ns² | 6.98 ns, 5.72 ns, 4.96 ns² | 5.80 ns, 4.63 ns, 5.12 ns² |
+| C_X, C_XZ | 4.31, −0.80 pF | 4.77, −1.14 pF | 3.88, −0.22 pF |
+| Y→X bandwidth, transistors and model | 74.6, 179 MHz | 69.1, 198 MHz | 78.8, 165 MHz |
+| Z copy error at 10 MHz (zac), transistors and model | 4.78, 6.00 % | 4.36, 5.47 % | 5.34, 6.84 % |
+| Z copy error with X swinging (zswing) at 1.5 MHz, transistors and model | 4.07, 2.60 % | 5.34, 3.45 % | 2.23, 1.01 % |
+| same at 800 kHz | 3.08, 1.38 % | 4.14, 1.83 % | 1.73, 0.52 % |
+| same at 100 kHz | 1.30, 0.18 % | 1.44, 0.24 % | 1.16, 0.07 % |
 
-The model reads 8 to 10 % low on |Z_X|. Between 1 and 10 MHz the apparent C_AB of the transistors grows and gm·gmo falls a little, which a single inductance cannot follow. Below 1 MHz the model misses most of the zswing error, because it has no balance servo. Z_X is a plain R–L, so C_X and the bench's 3 pF resonate with L_X above 100 MHz, and the model's Y→X response peaks far higher than the transistors' (13 to 17 dB against under 1 dB on the schematic). Its bandwidth reads 16 % low at tt, 29 % low at ss_cold and within 1 % at ff_hot. Only zx_err_pct is held to a limit.
+The model follows |Z_X| within 1 % at 10 MHz. A negative C_XZ means that the copy now carries a little less than the X node's charge, because the X-charge capacitors on the fold diodes were sized for the swing at 1.5 MHz. The model has no balance servo, so it misses most of the zswing error below 1 MHz, and it has no Y-side pole (Ryg and Cyg), so its Y→X bandwidth reads two to three times the transistors'. Z_X is a plain R–L, so C_X and the bench's 3 pF resonate with L_X above 100 MHz. The model is meant for frequencies up to a few tens of megahertz, and only zx_err_pct is held to a limit.
 
 ## Results
 
-`.ci/run` on a clean clone of commit a131ada on 2026-12-25, with an empty HOME, gave SIGNOFF PASS for `signoff/core.toml` (the drawn core: zero DRC errors, LVS match, zx_core) and `signoff/schematic.toml` (the project's rows that read device parameters), and SIGNOFF OPEN for `signoff/alconvey.toml` (every row of the specification and the project's own), whose failing rows zac_10meg and zsine_10meg are on the pending list; 155 tests passed, exit status 0, about 9 minutes on 8 cores. The main figures, worst over tt, ss_cold and ff_hot, from that run:
+`.ci/run` on a clean clone of commit 5cd98a6 on 2026-12-25, with an empty HOME, gave SIGNOFF PASS for `signoff/core.toml` (the drawn core: zero DRC errors, LVS match, zx_core) and `signoff/schematic.toml` (the project's rows that read device parameters), and SIGNOFF OPEN for `signoff/alconvey.toml` (every row of the specification and the project's own), whose one failing row noise_1meg is on the pending list; 160 tests passed, exit status 0, 9 minutes 11 seconds on 8 cores. The main figures, worst over tt, ss_cold and ff_hot, from that run:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 20.9 Ω (ff_hot) | extracted core |
-| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 174 MHz (ff_hot) | extracted core |
-| V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −8.41 to 8.66 mV | extracted core |
-| I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −25.2 to 21.7 µA | extracted core |
-| Loop phase margin (loop) | ≥ 45° | 62.7° (ff_hot) | extracted core |
-| Loop phase margin with 10 pF at X (project row phase_margin_10p) | ≥ 45° | 49.1° (tt) | extracted core |
-| Start-up settling (startup) | ≤ 2 µs | 0.839 µs (ss_cold) | extracted core |
-| Test-mode gain error (tmgain) | ±2 % | −0.057 % (ss_cold) | extracted core |
-| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.88 mA | extracted core |
-| Whole circuit at 1 MHz, \|I_Z + I_X\| and \|V_X − V_Y\| (func) | ≤ 50 µA, ≤ 15 mV | 36.1 µA (ss_cold), 1.95 mV | extracted core |
+| \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 19.3 Ω (ff_hot) | extracted core |
+| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 69.1 MHz (ss_cold) | extracted core |
+| V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −5.48 to 6.57 mV | extracted core |
+| I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −33.0 to 30.1 µA | extracted core |
+| Loop phase margin (loop) | ≥ 45° | 62.3° (ff_hot) | extracted core |
+| Loop phase margin with 10 pF at X (project row phase_margin_10p) | ≥ 45° | 47.0° (ss_cold) | extracted core |
+| Overshoot of 20 mV steps with 10 pF at X (project row step_10p) | ≤ 20 % | 18.7 % (ff_hot) | extracted core |
+| Start-up settling (startup) | ≤ 2 µs | 0.885 µs (ff_hot) | extracted core |
+| Test-mode gain error (tmgain) | ±2 % | −0.060 % (ss_cold) | extracted core |
+| Quiescent supply current (iq) | ≤ 4 mA at tt | 3.74 mA | extracted core |
+| Same, mean + 3σ of 30 samples (project row iq_mismatch) | ≤ 4 mA at tt | 3.89 mA | extracted core |
+| Whole circuit at 1 MHz, \|I_Z + I_X\| and \|V_X − V_Y\| (func) | ≤ 50 µA, ≤ 15 mV | 41.8 µA (ss_cold), 5.18 mV | extracted core |
 | Z copy vector error at 1.5 MHz (project row zac_1m5) | ≤ 3 % | 1.47 % (ff_hot) | extracted core |
-| Z copy vector error at 10 MHz (project row zac_10meg) | ≤ 8 % | 11.4 % (ff_hot), 9.90 % (tt), 8.39 % (ss_cold): not met, pending | extracted core |
-| Z copy with Y driven and X into 3.3 kΩ, 1.5 MHz (project row zswing_1m5) | ≤ 8 % | 6.07 % (ff_hot) | extracted core |
-| Peak Z copy error under a 10 MHz sine of ±0.82 mA (project row zsine_10meg) | ≤ 75 µA | 101 µA (ss_cold), 77.1 µA (tt): not met, pending; 67.1 µA at ff_hot | extracted core |
-| Model against transistors, \|Z_X\| at 10 MHz (model) | ±20 % | −10.1 % (ff_hot) | model |
+| Z copy vector error at 10 MHz (project row zac_10meg) | ≤ 8 % | 5.34 % (ff_hot) | extracted core |
+| Z copy with Y driven and X into 3.3 kΩ, 1.5 MHz (project row zswing_1m5) | ≤ 8 % | 5.34 % (ss_cold) | extracted core |
+| Peak Z copy error under a 10 MHz sine of ±0.82 mA (project row zsine_10meg) | ≤ 75 µA | 57.5 µA (ss_cold) | extracted core |
+| Input noise at 1 MHz, referred to Y (project row noise_1meg) | ≤ 10 nV/√Hz | 19.5 nV/√Hz (ff_hot), 17.1 (tt), 15.1 (ss_cold): not met, pending | extracted core |
+| Model against transistors, \|Z_X\| at 10 MHz (model) | ±20 % | 0.96 % (ff_hot) | model |
 | Mode logic failures, setup and hold slack, violations (logic, flow) | 0, ≥ 0, ≥ 0, 0 | 0, 3.15 ns, 0.85 ns, 0 | RTL, routed netlist |
-| Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.499 MHz (tt) | model |
+| Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.4995 MHz (tt) | model |
 
-Two rows are not met and stand in `signoff/pending`. The copy at 10 MHz (zac_10meg) leads the output stage through Mo1's gate resistor by only part of the follower's error current, because a larger resistor would leave too little loop margin with 10 pF at X, and the X-charge replica's load on the fold outputs costs 1.4 to 1.6 points there. Under the full-scale 10 MHz sine (zsine_10meg) the tail current that moves with Y and the class-AB second harmonic remain. With X swinging, the copy error peaks between 200 kHz and 1 MHz (8.3 % at tt and 11.5 % at ss_cold near 450 kHz), where the balance servo still answers. The design notes (Z mirrors) give the reasons and figures for each. The datasheet has every row at each corner with its source, and `doc/records.rst` holds the crossings of the ranges and the longer runs. With mismatch, the supply current at tt is 3.87 ± 0.12 mA (1σ of 30 samples), and 5 of the 30 samples draw more than 4 mA (review case J7, pending).
+One row is not met and stands in `signoff/pending`. The input noise comes from the tail's replica branch, whose current noise the tail mirrors eleven times, and the loop puts all of the tail's noise into V_X − V_Y. Its noise power goes with the mirror ratio, so 10 nV/√Hz would need a replica of about 440 µA, which the 4 mA supply does not leave (design notes, Noise, supply current, headroom and steps). With mismatch the supply current at tt is 3.73 ± 0.055 mA (1σ of 30 samples). At the crossings of the ranges (`make crossings`, `doc/records.rst`) every row holds except the noise and the 10 MHz sine at ss, 1.62 V, 85 °C (82.6 µA, listed in `signoff/pending`). The loop keeps 45° up to 11.8 pF at the worst corner, and steps into 10 pF overshoot at most 18.7 % because Mi's gate sits behind a pole that cancels Y's second path to X (datasheet, curves). The datasheet has every row at each corner with its source, and `doc/records.rst` holds the longer runs.
 
 ## Tools
 
