@@ -685,6 +685,25 @@ Fold mirror rows off centre
    360/1 um) each row holds ten stripes, and the second row is the first
    with the devices swapped, so the pair is common-centroid again.
 
+Gate resistor too short for the poly rule
+   Ro1 at 0.5 um (res_high_po 5.73) failed Magic's P+poly.1a check
+   ("xhrpoly resistor width < 0.35um") at its place beside the Mo1 row.
+   At 1 um it passes; the loop's margin into 10 pF is 1.4 deg lower at tt
+   than with 0.5 um, which the step row still meets.
+
+Trunk on a gate tap
+   With Mb1c at 120 fingers the P1 trunk at stripe 30 and the vbpc gate
+   trunk at finger 30 sat half a pitch apart on metal3, so P1, P7 and Pr
+   shorted to vbpc and the extraction no longer matched the schematic
+   (67 nets against 68). The P1 trunks moved to stripes 4, 28 and 56 and
+   the gate trunk to finger 36.
+
+MOS capacitor in the saturation row
+   Cyg, an nfet with drain, source and body on VSS, has V_DS = 0, so the
+   saturation row read -0.48 to -0.59 V at every corner once it was in the
+   follower. It is listed among the row's exceptions as a MOS capacitor,
+   like Mcp and Mcn (the exception key is the instance name, xcyg).
+
 Generated cells with the same name
    Two different pfets (10/0.5 um by 65 and 20/0.5 um by 25) got the same
    name from the device generator, so Mc2 and Mc3 were drawn as Mb7c. That

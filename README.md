@@ -126,7 +126,7 @@ The `model` bench runs these, then runs the zx, bw, zac, zswing and zcopy decks 
 | same at 800 kHz | 3.08, 1.38 % | 4.14, 1.83 % | 1.73, 0.52 % |
 | same at 100 kHz | 1.30, 0.18 % | 1.44, 0.24 % | 1.16, 0.07 % |
 
-The model follows |Z_X| within 1 % at 10 MHz. A negative C_XZ means that the copy now carries a little less than the X node's charge, because the X-charge capacitors on the fold diodes were sized for the swing at 1.5 MHz. The model has no balance servo, so it misses most of the zswing error below 1 MHz, and it has no Y-side pole (Ryg and Cyg), so its Y→X bandwidth reads two to three times the transistors'. Z_X is a plain R–L, so C_X and the bench's 3 pF resonate with L_X above 100 MHz. The model is meant for frequencies up to a few tens of megahertz, and only zx_err_pct is held to a limit.
+The model follows |Z_X| within 1 % at 10 MHz. A negative C_XZ means that the copy carries a little less than the X node's charge: the X-charge capacitors on the fold diodes are sized for the swing at 1.5 MHz. The model has no balance servo, so it misses most of the zswing error below 1 MHz, and it has no Y-side pole (Ryg and Cyg), so its Y→X bandwidth reads two to three times the transistors'. Z_X is a plain R–L, so C_X and the bench's 3 pF resonate with L_X above 100 MHz. The model is meant for frequencies up to a few tens of megahertz, and only zx_err_pct is held to a limit.
 
 ## Results
 
