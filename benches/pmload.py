@@ -1,5 +1,6 @@
 """Load bench: the loop bench's phase margin and the step bench's overshoot against the
-capacitance at X, and the largest load that keeps 45 deg. Both benches run at each load, with
+capacitance at X, and the load where a straight line between the two runs that bracket 45 deg
+crosses it (cmax45_pf, an estimate, not a run at that load). Both benches run at each load, with
 their cload parameter set."""
 import pathlib
 import sys

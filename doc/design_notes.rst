@@ -403,7 +403,7 @@ Follower's error current into Z
    400 ohm (with 200 ohm on Mo2) gave 5.11 % at tt and 5.49 % at ff_hot,
    but the loop kept only 35 deg with 10 pF at X. A shorter nulling
    resistor Rz1 (L 4 um, 1.2 kohm) wins back 5 to 8 deg, and Ro1 of 186 ohm
-   (res_high_po 5.73 x 2 um) holds 47.6 deg with 10 pF (schematic; 49.1 deg worst on the drawn core, and 45 deg now holds up to 13.3 pF at X instead of 16.4 pF, make pmload). With the other
+   (res_high_po 5.73 x 2 um) holds 47.6 deg with 10 pF (schematic; 49.1 deg worst on the drawn core, and 42.7 deg worst with 15 pF at X instead of 46.4 deg, make pmload). With the other
    changes of this note and the regulation amplifiers at half size: 5.99,
    5.91 and 6.75 %. This is the design.
 

@@ -251,7 +251,7 @@ runs.
        The project row phase_margin_10p holds 45 deg with 10 pF at every
        corner: 53.1 deg worst (ff_hot) with the new Z path. The datasheet
        gives the margin against 3 to 50 pF at three corners (``make
-       pmload``): 45 deg holds up to 16.4 pF at ff_hot, the worst corner.
+       pmload``): 46.4 deg with 15 pF at ff_hot, the worst corner.
      - project row phase_margin_10p; ``make pmload``
    * - H3
      - The Z copy's vector error at 10 MHz was 17.2, 19.9 and 24.0 % at
@@ -393,3 +393,10 @@ J6 waits for the test loads to be drawn and is listed in
        zsine_10meg (J1, J3).
      - project row noise_1meg (pending), noise bench figures at 1 kHz and
        100 kHz, the noise curve in the datasheet
+   * - D1
+     - The datasheet gave Y as 0.19 pF, omitted the source at Y for
+       bandwidth and the capacitance on IREF for start-up, and interpolated
+       45 deg to 11.8 pF.
+     - major
+     - Corrected to the runs' conditions.
+     - datasheet Pins, Operating conditions

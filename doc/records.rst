@@ -284,8 +284,9 @@ bench at each load (worst of Y at 0.8 and 1.1 V and I_X at -0.8, 0 and
 step's overshoot), core extracted, 7 minutes on 3 cores. Each cell gives the
 margin and the overshoot. The Y-side pole keeps the overshoot below what the
 margin alone gives, while the lower output-stage current and Rz2 at 3 um
-moved the largest load for 45 deg from 18.5, 13.4 and 13.3 pF (commit
-a131ada) to 11.8, 13.4 and 12.3 pF (ss_cold, tt, ff_hot).
+took the margin with 15 pF from 47.8, 43.1 and 42.7 deg (commit a131ada) to
+41.4, 42.9 and 41.1 deg (ss_cold, tt, ff_hot). The sweep has no run between
+10 and 15 pF, so it does not place the load at which 45 deg is lost.
 
 .. list-table::
    :header-rows: 1
@@ -330,10 +331,6 @@ a131ada) to 11.8, 13.4 and 12.3 pF (ss_cold, tt, ff_hot).
      - 32.2 deg, 36.7 %
      - 21.5 deg, 50.6 %
      - 16.9 deg, 58.9 %
-   * - largest load for 45 deg
-     - 11.8 pF
-     - 13.4 pF
-     - 12.3 pF
 
 Extraction against the schematics
 ---------------------------------

@@ -1,4 +1,5 @@
-"""Tests of the load bench: the loop and step decks at a load, and the largest load that keeps 45 deg."""
+"""Tests of the load bench: the loop and step decks at a load, and the load where the line between
+two runs crosses 45 deg."""
 import pathlib
 import sys
 

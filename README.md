@@ -135,7 +135,7 @@ The model follows |Z_X| within 1 % at 10 MHz. A negative C_XZ means that the cop
 | Row | Limit | Worst | Source |
 |---|---|---|---|
 | \|Z_X\| at 10 MHz (zx) | ≤ 25 Ω | 19.3 Ω (ff_hot) | extracted core |
-| Y→X bandwidth into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 69.1 MHz (ss_cold) | extracted core |
+| Y→X bandwidth from 50 Ω into 3 pF ∥ 1 kΩ (bw) | ≥ 60 MHz | 69.1 MHz (ss_cold) | extracted core |
 | V_X − V_Y, mean ∓ 3σ of 30 samples (offset) | ±15 mV | −5.48 to 6.57 mV | extracted core |
 | I_Z + I_X, mean ∓ 3σ of 30 samples (zcopy) | ±50 µA | −33.0 to 30.1 µA | extracted core |
 | Loop phase margin (loop) | ≥ 45° | 62.3° (ff_hot) | extracted core |
@@ -155,7 +155,7 @@ The model follows |Z_X| within 1 % at 10 MHz. A negative C_XZ means that the cop
 | Mode logic failures, setup and hold slack, violations (logic, flow) | 0, ≥ 0, ≥ 0, 0 | 0, 3.15 ns, 0.85 ns, 0 | RTL, routed netlist |
 | Butterworth ladder F0, stretch (filter) | 1.5 MHz ± 3 % | 1.4995 MHz (tt) | model |
 
-One row is not met and stands in `signoff/pending`. The input noise comes from the tail's replica branch, whose current noise the tail mirrors eleven times, and the loop puts all of the tail's noise into V_X − V_Y. Its noise power goes with the mirror ratio, so 10 nV/√Hz would need a replica of about 440 µA, which the 4 mA supply does not leave (design notes, Noise, supply current, headroom and steps). With mismatch the supply current at tt is 3.73 ± 0.055 mA (1σ of 30 samples). At the crossings of the ranges (`make crossings`, `doc/records.rst`) every row holds except the noise and the 10 MHz sine at ss, 1.62 V, 85 °C (82.6 µA, listed in `signoff/pending`). The loop keeps 45° up to 11.8 pF at the worst corner, and steps into 10 pF overshoot at most 18.7 % because Mi's gate sits behind a pole that cancels Y's second path to X (datasheet, curves). The datasheet has every row at each corner with its source, and `doc/records.rst` holds the longer runs.
+One row is not met and stands in `signoff/pending`. The input noise comes from the tail's replica branch, whose current noise the tail mirrors eleven times, and the loop puts all of the tail's noise into V_X − V_Y. Its noise power goes with the mirror ratio, so 10 nV/√Hz would need a replica of about 440 µA, which the 4 mA supply does not leave (design notes, Noise, supply current, headroom and steps). With mismatch the supply current at tt is 3.73 ± 0.055 mA (1σ of 30 samples). At the crossings of the ranges (`make crossings`, `doc/records.rst`) every row holds except the noise and the 10 MHz sine at ss, 1.62 V, 85 °C (82.6 µA, listed in `signoff/pending`). Above 10 pF at X the loop's margin can fall below 45°, and steps into 10 pF overshoot at most 18.7 % because Mi's gate sits behind a pole that cancels Y's second path to X (datasheet, curves). The datasheet has every row at each corner with its source, and `doc/records.rst` holds the longer runs.
 
 ## Tools
 

@@ -11,7 +11,7 @@ The core (follower, class-AB output stage and Z mirrors) is drawn and extracted.
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | supply and ground |
-| Y | input | 0.8 to 1.1 V | high-impedance voltage input (about 0.19 pF) |
+| Y | input | 0.8 to 1.1 V | voltage input, high impedance at DC, about 8 pF behind 223 Ω (Ryg and Cyg at Mi's gate) |
 | X | inout | 0.8 to 1.1 V, ±0.8 mA | follower output, low impedance |
 | Z | output | 0.7 to 1.1 V, ±0.8 mA | current output, I_Z = −I_X (about 1.2 pF) |
 | IREF | input | 20 µA into the pin | reference current from the bench |
@@ -28,8 +28,9 @@ The core (follower, class-AB output stage and Z mirrors) is drawn and extracted.
 | Y and X | 0.8 to 1.1 V |
 | Z | 0.7 to 1.1 V |
 | I_X, I_Z | ±0.8 mA |
-| Load at X | 3 pF for every characteristic below, with any resistive load that keeps I_X in range; the loop keeps 45° of phase margin up to 11.8 pF at the worst corner, and 20 mV steps into 10 pF overshoot at most 18.7 % (see the curve) |
-| IREF | 20 µA |
+| Source at Y | 50 Ω for the bandwidth row; a source of higher resistance forms a lower pole with the 8 pF at Y |
+| Load at X | 3 pF for every characteristic below, with any resistive load that keeps I_X in range. The loop keeps 45° of phase margin with 10 pF at X at every corner (47.0° worst, ss_cold, project row phase_margin_10p). Above 10 pF the margin can fall below 45°, and with 15 pF it is 41.1 to 42.9°. 20 mV steps into 10 pF overshoot at most 18.7 % (see the curve) |
+| IREF | 20 µA from a current source; the start-up figures are taken with no capacitance on IREF beyond the pin's own. IREF is held at VSS while EN is low, so capacitance on the pin adds its charging time by IREF after EN rises |
 
 The characteristics are given at three corners: ss_cold (ss, 1.62 V, −40 °C, passives high), tt (tt, 1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, passives low).
 
@@ -103,7 +104,7 @@ The curves are drawn by `doc/plots.py`: those at tt from the bench runs of `make
 
 ![Y to X response](datasheet_bw.png)
 
-Into 3 pF and 1 kΩ the transistors fall through −3 dB at about 75 MHz at tt, set by the pole that Ryg and Cyg put on Mi's gate (about 223 Ω and 8 pF). The pole cancels a zero of Y's second path to X, through the tail node, Mf and the resistor from Mf's node to XS, which would otherwise make steps into 10 pF ring. Y therefore looks into about 223 Ω and 8 pF at high frequency. The model has no such pole and reads 165 to 198 MHz, so it is meant for frequencies up to a few tens of megahertz.
+From 50 Ω at Y, into 3 pF and 1 kΩ, the transistors fall through −3 dB at about 75 MHz at tt, set by the pole that Ryg and Cyg put on Mi's gate (about 223 Ω and 8 pF). The pole cancels a zero of Y's second path to X, through the tail node, Mf and the resistor from Mf's node to XS, which would otherwise make steps into 10 pF ring. The model has no such pole and reads 165 to 198 MHz, so it is meant for frequencies up to a few tens of megahertz.
 
 ![Z copy error](datasheet_zcopy.png)
 
@@ -144,7 +145,7 @@ At ss, 1.62 V, 85 °C the peak reaches 82.6 µA (`make crossings`, commit a89924
 
 ![Phase margin against load at X](datasheet_pm_load.png)
 
-The loop's phase margin falls with the capacitance at X, most at I_X = −0.8 mA, where the crossover moves onto the output pole. With 10 pF the worst margin is 47.0° (ss_cold, project row phase_margin_10p), and 45° holds up to 11.8 pF at ss_cold, 13.4 pF at tt and 12.3 pF at ff_hot (`make pmload`, commit a89924f). A 20 mV step at Y overshoots 2.9, 9.6 and 18.7 % into 10 pF (ss_cold, tt, ff_hot, project row step_10p) and 9.9, 18.7 and 27.4 % into 15 pF, less than the margin alone would give, because the Y-side pole takes out the zero of Y's second path to X. A probe, pad or cable of more than about 10 pF at X wants an isolating series resistor between the X pin and that load.
+The loop's phase margin falls with the capacitance at X, most at I_X = −0.8 mA, where the crossover moves onto the output pole (`make pmload`, commit a89924f). The points are the runs, at 3, 5, 7, 10, 15, 20, 30, 40 and 50 pF; the lines between them were not simulated. A 20 mV step at Y overshoots 2.9, 9.6 and 18.7 % into 10 pF (ss_cold, tt, ff_hot, project row step_10p) and 9.9, 18.7 and 27.4 % into 15 pF, less than the margin alone would give, because the Y-side pole takes out the zero of Y's second path to X. A probe, pad or cable of more than about 10 pF at X wants an isolating series resistor between the X pin and that load.
 
 ![Input noise against frequency](datasheet_noise.png)
 
