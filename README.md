@@ -26,11 +26,11 @@ The datasheet, with every figure over the three corners, its source and the main
   X, Z ---[ ccii_testsw: 500 ohm res_high_po, switch to VTREF ]--- VTREF
 ```
 
-`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. All are hand-written. The drawn core's schematic for LVS is `ccii_core` with its three leaves and without their wire-load capacitors (`build/cells/ccii_core.spice`). The mode decoder `ccii_mode` is RTL, described below.
+`ccii_core` (follower, output stage and Z mirrors) and the top cell `alconvey` are hand-written SPICE in `cells/`. The leaf cells are xschem schematics in `cells/`, netlisted by the Makefile into `build/cells/`. The drawn core's schematic for LVS is `ccii_core` with its three leaves and without their wire-load capacitors (`build/cells/ccii_core.spice`). The mode decoder `ccii_mode` is RTL, described below.
 
 ## How it works
 
-Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The gates of Mn and Mp come from two small replica loops. Each loop runs a scaled copy of Mo1 or Mo2 in series with a copy of its pair device at a reference current (1:40 at 11 µA on the pfet side, 1:10 at 39 µA on the nfet side, whose larger copy halves the supply current's spread with mismatch), and drives the pair gate through a resistor until the copy carries the reference current, so the quiescent current follows IREF. The resistor lets the pfet gate sit within a few tens of millivolts of VSS, which it needs at the slow cold corner. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a 1:11 replica branch that sits at the tail's own voltage, so the tail current does not change with Y up to about 10 MHz; the replica's size is also what sets the input noise. Mi takes Y through a 223 Ω resistor with an 8 pF MOS capacitor at its gate, a pole near 100 MHz that cancels the zero of Y's second path to X (through the tail node, Mf and the resistor from Mf's node to XS), so steps into 10 pF do not ring. Mb7 and Mf meet at a node that joins XS through a 350 Ω resistor, and a slow servo adds to Mb7 until no DC current crosses it, so the balance at X does not rest on how well the replica matches the bias arrays.
+Mi takes Y and the diode-connected Mf takes XS, which the top cell joins to X at the pin. Both run at about 0.65 mA behind identical cascodes, so their V_DS stay equal over the Y range. Mb7 feeds Mf its own current, so at I_X = 0 the output stage carries equal currents in Mo1 and Mo2. The error current of the pair charges node A, which drives the LVT pfet Mo1, and a floating pair (Mn, Mp) carries the signal from A to B, the gate of Mo2. The gates of Mn and Mp come from two small replica loops. Each loop runs a scaled copy of Mo1 or Mo2 in series with a copy of its pair device at a reference current (1:40 at 11 µA on the pfet side, 1:10 at 39 µA on the nfet side, whose larger copy keeps the supply current's spread with mismatch to 0.055 mA, 1σ at tt), and drives the pair gate through a resistor until the copy carries the reference current, so the quiescent current follows IREF. The resistor lets the pfet gate sit within a few tens of millivolts of VSS, which it needs at the slow cold corner. Two Miller capacitors with nulling resistors close the loop. The tail of the pair mirrors a 1:11 replica branch that sits at the tail's own voltage, so the tail current does not change with Y up to about 10 MHz; the replica's size is also what sets the input noise. Mi takes Y through a 223 Ω resistor with an 8 pF MOS capacitor at its gate, a pole near 100 MHz that cancels the zero of Y's second path to X (through the tail node, Mf and the resistor from Mf's node to XS), so steps into 10 pF do not ring. Mb7 and Mf meet at a node that joins XS through a 350 Ω resistor, and a slow servo adds to Mb7 until no DC current crosses it, so the balance at X does not rest on how well the replica matches the bias arrays.
 
 The Z mirrors copy Mo1 and Mo2 at their gates (Mm1, Mm4), so the X swing is not reduced. Each copy's drain is held at V_X by a small amplifier (40 µA tail) that drives the gates of its folding mirror, and the two folds meet in cascodes at Z. The amplifiers' loops cross at about 20 MHz (zloop bench, schematic), so the copy follows to about 10 MHz (see the datasheet's Z copy over frequency). Two currents reach the X pin without passing Mo1 or Mo2, or pass them without reaching the pin, and the copy is corrected for both. The follower's own error current charges A and B and returns to X through Rd, so the output-stage current lags the pin current by about C_AB/g_mo; the fast tail replica keeps the tail's share of it small, and Mo1's gate sits behind a 93 Ω resistor (Ro1), so its copy Mm1 sees A slightly earlier. The output stage also charges the X node's own capacitance (Miller capacitors, drains, wiring), which never leaves the pin, while the copies' drain nodes, held at V_X, take more than that charge out of the copy. A source follower of X (Mxb) drives 1.3 pF into each fold's diode side, which returns the difference to Z with the right sign. The balance servo has a second pole near 0.4 MHz, so it answers a swing at X only below about 1 MHz. The bias generator mirrors IREF into four rails. The test switches are transmission gates behind matched 500 Ω res_high_po loads, with the pfet well switched to VTREF only while closed, so VTREF may be open or at VSS in normal mode.
 

@@ -29,7 +29,7 @@ The core (follower, class-AB output stage and Z mirrors) is drawn and extracted.
 | Z | 0.7 to 1.1 V |
 | I_X, I_Z | ±0.8 mA |
 | Source at Y | 50 Ω for the bandwidth row; a source of higher resistance forms a lower pole with the 8 pF at Y |
-| Load at X | 3 pF for every characteristic below, with any resistive load that keeps I_X in range. The loop keeps 45° of phase margin with 10 pF at X at every corner (47.0° worst, ss_cold, project row phase_margin_10p). Above 10 pF the margin can fall below 45°, and with 15 pF it is 41.1 to 42.9°. 20 mV steps into 10 pF overshoot at most 18.7 % (see the curve) |
+| Load at X | 3 pF for every characteristic below, with any resistive load that keeps I_X in range. The loop keeps 45° of phase margin with 10 pF at X at every corner (47.0° worst, ss_cold, project row phase_margin_10p). Above 10 pF the margin can fall below 45°, and with 15 pF it is 41.1 to 42.9° (`make pmload`, commit a89924f). 20 mV steps into 10 pF overshoot at most 18.7 % (see the curve) |
 | IREF | 20 µA from a current source; the start-up figures are taken with no capacitance on IREF beyond the pin's own. IREF is held at VSS while EN is low, so capacitance on the pin adds its charging time by IREF after EN rises |
 
 The characteristics are given at three corners: ss_cold (ss, 1.62 V, −40 °C, passives high), tt (tt, 1.8 V, 27 °C) and ff_hot (ff, 1.98 V, 85 °C, passives low).
